@@ -1,0 +1,41 @@
+* divider: res_xhigh_po divider with a start tap and a regulation tap
+
+.subckt divider vdd vss vpump byp tap
+
+* 5.2 Mohm in all, 1.41 um wide for 0.1 % ratio sigma
+* upper section, 3.62 Mohm
+xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
+xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
+
+* start tap step, 31 kohm, lifts the ratio from 0.2978 to 0.3038
+xrb start reg vss sky130_fd_pr__res_xhigh_po w=1.41 l=21.2
+
+* lower section, 1.55 Mohm
+xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=524.3
+xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=524.3
+
+* byp selects the start tap, its complement made here
+xinvn byp_b byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xinvp byp_b byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* transmission gates into the comparator gate, no dc current
+* the pmos carries most of the conduction at 1.2 V
+xsn start byp tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xsp start byp_b tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ as=0.244 ad=0.244 ps=2.26 pd=2.26
+xrn reg byp_b tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xrp reg byp tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* wire estimates
+cwstart start vss 5f
+cwreg reg vss 5f
+cwtap tap vss 5f
+cwbyp byp_b vss 2f
+.ends divider

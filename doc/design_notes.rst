@@ -1,0 +1,37 @@
+Design notes
+============
+
+Each entry records a design failure met while building the schematic, its cause and its fix. Figures name the run that made them.
+
+Stage diode drop
+----------------
+
+The stage diode was sized with ``bench/stage.sp`` (one nfet_g5v0d10v5 diode in its isolated well with both well switches, the anode swinging 1.8 V either side of the cathode at 1 MHz through 47 kOhm). With 20/0.5 um the drop while it conducts is 0.835 V at 20.5 uA (tt) and 0.954 V at 18.0 uA (ss_cold), from ``signoff sim signoff/bias_pump.toml stage`` at each corner, schematic. A DC sweep of the bare device in a scratch deck gave 0.875 V (10/0.5 um) and 0.833 V (20/0.5 um) at 20 uA at tt, so the width was doubled from the plan's 10 um.
+
+These drops are about 80 mV above the plan's 0.75 V at tt and at the top of its 0.85 to 0.95 V range at ss_cold. The stage equation still gives about 6.9 V open-circuit at ss_cold (VDD 1.62 V, a = 0.99, dS = 0.5 V), well above the 4.4 V row, so k = 7 and C = 55 pF (30 MIM units of 1.82 pF, 54.5 pF) were kept. The well follows the anode within 0.4 mV while the diode blocks.
+
+Well junctions that ngspice cannot step
+---------------------------------------
+
+Cause: the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` and ``diode_ps2dn`` carry a series resistance of 0.9 nOhm per um2, which ngspice 45 turns into an internal node with about 1e11 S of conductance. On a node of high impedance, such as a p-well between its two well switches, every transient stalled at steps of 1e-13 s or stopped with "timestep too small", at any drawn area from 1 um2 up. Gear integration, larger gmin and rshunt did not help.
+
+Fix: the p-well to deep n-well junctions are instantiated with ``area=0`` and their bottom area carried in the sidewall term (``perim`` plus 0.98 times the area, because the two capacitance coefficients of the model are within 2%). This keeps the junction capacitance and breakdown and lets the runs complete. The forward current of these junctions is lost, because ngspice computes the saturation current from the area alone, so ``junction_ua`` of the unreg bench holds only the deep n-well to substrate junctions, which keep their full areas on the low-impedance ``vpump`` node. This is listed in ``signoff/pending``.
+
+Controller flip-flops in ngspice
+--------------------------------
+
+Cause: at ngspice's default truncation tolerance (trtol 7), the transistor netlists of the kit's flip-flops changed state on the wrong clock edge, and the synchroniser and the start-up counter misbehaved without any error. In the first whole-circuit loop run this showed as ``byp`` rising again after the controller had entered regulation.
+
+Fix: every run uses ``method=gear trtol=0.1``, set once in ``[spice]`` of ``signoff/bias_pump.toml``. A run with the step held to 0.05 ns matched the RTL, and so did this setting with 1 and 10 ns steps.
+
+Clock driver
+------------
+
+The first sizing (160 um output pfet) rose in 17 ns at tt and would have failed the 20 ns edge at ss_cold, so the output pfet was widened to 320 um at L = 0.18 um. Plain output feedback in the non-overlap generator let the phases overlap by 1.6 ns at the 10% points at tt, because a 10 to 20 ns edge takes several ns to fall from the NOR threshold to 10%. A low-threshold sense inverter (0.42/4 pfet) and a slow-releasing hold inverter (0.42/4 nfet) fixed it. With L = 0.15 um output devices the idle driver leaked 10.2 uA at ff_hot, and L = 0.18 um brought it to 3.8 uA. These figures come from scratch decks of the driver with a 4 x 55 pF plus 4 x 3 pF load per phase.
+
+Comparator
+----------
+
+A regular pfet_01v8 latch load needs about 1.2 V of gate drive at ss_cold at 0.4 uA, which left both latch nodes at 0.43 V and the input pair in triode, so the loads and the bias mirror were changed to pfet_01v8_lvt. A short 0.42/1 second-stage pfet did not track the latch, and at ff_hot the hysteresis vanished and the offset reached 7.8 mV, so it was made a copy of the 1/8 load.
+
+The delay is not fixed. With 5 mV of overdrive behind 1.4 MOhm it is 1.39 us rising and 0.87 us falling at tt and 1.61 us and 1.07 us at ss_cold, against 300 ns in the architecture. The high latch node must fall about 0.7 V driven by roughly 0.1 uA of excess current into about 100 fF, and the input capacitance behind 1.4 MOhm adds 100 to 200 ns. Clamps between the latch nodes and a resistor across them were tried and did not help. With the load area set by the offset target, the delay scales roughly as the inverse of the offset squared times the current. These figures come from scratch decks of the comparator and its bias with a flip-flop load. The delay adds to the pump step in regulation and is listed in ``signoff/pending``.

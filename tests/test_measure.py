@@ -1,0 +1,437 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (RawFileError, fit_tone, pulse_bursts, read_raw, ripple_pp,
+                           settle_time, value_at_fall, vector_key)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LOOP_POST = ROOT / "model" / "loop_post.py"
+PSRR_POST = ROOT / "model" / "psrr_post.py"
+
+LOOP_ARGS = ["--enable-at", "10e-6", "--window-start", "145e-6", "--vdd", "1.8"]
+
+
+# raw reader
+
+@pytest.mark.parametrize("name, key", [
+    ("v(vout)", "vout"), ("vout", "vout"), ("V(XDUT.BYP)", "xdut.byp"),
+    ("v(xdut.byp)", "xdut.byp"), ("i(vdd)", "i(vdd)"), ("time", "time"),
+])
+def test_vector_names(name, key):
+    assert vector_key(name) == key
+
+
+def test_binary_transient():
+    vectors = read_raw(CASES / "tran_binary.ngraw")
+    assert sorted(vectors) == ["i(vin)", "in", "time", "xdut.mid"]
+    time = vectors["time"]
+    assert time[0] == 0 and time[-1] == pytest.approx(3e-6)
+    knots = np.interp([0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6], time, vectors["in"])
+    assert knots == pytest.approx([0.5, 1.0, 0.25, -0.5, 0.25], abs=1e-12)
+    assert vectors["xdut.mid"] == pytest.approx(vectors["in"] / 2, abs=1e-12)
+    assert vectors["i(vin)"] == pytest.approx(-vectors["in"] / 2e3, abs=1e-15)
+
+
+def test_ascii_matches_binary():
+    binary = read_raw(CASES / "tran_binary.ngraw")
+    ascii = read_raw(CASES / "tran_ascii.ngraw")
+    assert sorted(ascii) == sorted(binary)
+    for key in binary:
+        assert ascii[key] == pytest.approx(binary[key], rel=1e-13, abs=1e-18)
+
+
+@pytest.mark.parametrize("name", ["ac_binary.ngraw", "ac_ascii.ngraw"])
+def test_complex_ac(name):
+    vectors = read_raw(CASES / name)
+    frequency = vectors["frequency"]
+    assert not np.iscomplexobj(frequency)
+    assert frequency == pytest.approx([500, 1000, 1500])
+    assert vectors["acin"] == pytest.approx(np.ones(3))
+    assert vectors["xac.mid"] == pytest.approx(1 / (1 + 1j * frequency / 1e3), abs=1e-12)
+
+
+def test_loop_case_names():
+    vectors = read_raw(CASES / "loop_ok.ngraw")
+    assert sorted(vectors) == ["time", "vout", "vpump", "xdut.byp", "xdut.clk_a", "xdut.cmp"]
+
+
+def cut_binary_byte(data):
+    return data[:-4]
+
+
+def cut_binary_point(data):
+    return data[:-8 * 6]
+
+
+def cut_binary_header(data):
+    return data[:data.index(b"Binary:\n") + 8]
+
+
+def cut_ascii_number(data):
+    return data[:-6]
+
+
+def cut_ascii_line(data):
+    return data[:data.rstrip(b"\n").rindex(b"\n") + 1]
+
+
+def cut_ascii_point(data):
+    last = list(re.finditer(rb"\n\s*\d+\t", data))[-1]
+    return data[:last.start() + 1]
+
+
+def more_points(data):
+    return re.sub(rb"No. Points: *(\d+)", lambda match: b"No. Points: %d" % (int(match[1]) + 1),
+                  data)
+
+
+def fewer_points(data):
+    return re.sub(rb"No. Points: *(\d+)", lambda match: b"No. Points: %d" % (int(match[1]) - 1),
+                  data)
+
+
+def word_points(data):
+    return re.sub(rb"No. Points: *\d+", b"No. Points: many", data)
+
+
+def more_variables(data):
+    return re.sub(rb"No. Variables: *(\d+)",
+                  lambda match: b"No. Variables: %d" % (int(match[1]) + 1), data)
+
+
+def drop_line(prefix):
+    def edit(data):
+        start = data.index(prefix)
+        return data[:start] + data[data.index(b"\n", start) + 1:]
+    edit.__name__ = "drop_" + prefix.decode().strip().strip(":").replace(". ", "_").lower()
+    return edit
+
+
+def letter_in_value(data):
+    header_end = data.index(b"Values:\n") + 8
+    return data[:header_end] + data[header_end:].replace(b"e-01", b"x-01", 1)
+
+
+def nan_in_ascii(data):
+    header_end = data.index(b"Values:\n") + 8
+    return data[:header_end] + re.sub(rb"\t-?\d\.\d+e[+-]\d+", b"\tnan", data[header_end:], 1)
+
+
+def nan_in_binary(data):
+    return data[:-8] + np.array([np.nan]).tobytes()
+
+
+def trailing_garbage(data):
+    return data + b"\x00" * 3
+
+
+@pytest.mark.parametrize("case, edit", [
+    ("loop_ok.ngraw", cut_binary_byte),
+    ("loop_ok.ngraw", cut_binary_point),
+    ("loop_ok.ngraw", cut_binary_header),
+    ("ac_binary.ngraw", cut_binary_byte),
+    ("tran_ascii.ngraw", cut_ascii_number),
+    ("tran_ascii.ngraw", cut_ascii_line),
+    ("tran_ascii.ngraw", cut_ascii_point),
+    ("ac_ascii.ngraw", cut_ascii_number),
+    ("loop_ok.ngraw", more_points),
+    ("loop_ok.ngraw", fewer_points),
+    ("tran_ascii.ngraw", more_points),
+    ("tran_ascii.ngraw", fewer_points),
+    ("loop_ok.ngraw", word_points),
+    ("tran_ascii.ngraw", more_variables),
+    ("loop_ok.ngraw", drop_line(b"No. Variables:")),
+    ("loop_ok.ngraw", drop_line(b"No. Points:")),
+    ("loop_ok.ngraw", drop_line(b"Variables:\n")),
+    ("loop_ok.ngraw", drop_line(b"Binary:")),
+    ("tran_ascii.ngraw", drop_line(b"Values:")),
+    ("tran_ascii.ngraw", letter_in_value),
+    ("tran_ascii.ngraw", nan_in_ascii),
+    ("loop_ok.ngraw", nan_in_binary),
+    ("loop_ok.ngraw", trailing_garbage),
+], ids=lambda value: value.__name__ if callable(value) else value)
+def test_broken_raw_fails(tmp_path, case, edit):
+    data = (CASES / case).read_bytes()
+    broken = edit(data)
+    assert broken != data
+    path = tmp_path / "broken.raw"
+    path.write_bytes(broken)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_empty_raw_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_deck_is_not_a_raw_file(tmp_path):
+    path = tmp_path / "deck.raw"
+    path.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+# tone fit
+
+def uneven_time(start, stop, count, seed):
+    generator = np.random.default_rng(seed)
+    steps = generator.lognormal(0.0, 1.0, count)
+
+    # a cluster of short steps, as ngspice takes around clock edges
+    steps[count // 3: count // 3 + count // 5] *= 0.05
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return start + (time - start) * (stop - start) / (time[-1] - start)
+
+
+def tone_trace(time, amplitude, phase, frequency, offset=1.8, drift=40.0):
+    centre = (time[0] + time[-1]) / 2
+    return (offset + drift * (time - centre)
+            + amplitude * np.cos(2 * math.pi * frequency * time + phase))
+
+
+@pytest.mark.parametrize("amplitude, phase", [(1e-3, 0.7), (0.3e-3, -2.2), (0.3e-3, 2.2)])
+def test_fit_tone_amplitude_and_phase(amplitude, phase):
+    frequency = 1e4
+    time = uneven_time(310e-6, 310e-6 + 2.4 / frequency, 700, seed=5)
+    tone = fit_tone(time, tone_trace(time, amplitude, phase, frequency), frequency)
+    assert tone.amplitude == pytest.approx(amplitude, rel=0.01)
+    assert abs(tone.phase - phase) < 0.01
+    assert tone.offset == pytest.approx(1.8, abs=1e-9)
+    assert tone.drift == pytest.approx(40.0, rel=1e-6)
+
+
+def test_fit_tone_two_traces_keep_their_own_tone():
+    frequency = 1e5
+    time = uneven_time(0.0, 2 / frequency, 500, seed=11)
+    supply = tone_trace(time, 50e-3, 0.4, frequency)
+    output = tone_trace(time, 0.5e-3, -1.1, frequency, offset=4.0, drift=-3.0)
+    supply_tone = fit_tone(time, supply, frequency)
+    output_tone = fit_tone(time, output, frequency)
+    assert supply_tone.amplitude == pytest.approx(50e-3, rel=0.01)
+    assert output_tone.amplitude == pytest.approx(0.5e-3, rel=0.01)
+    assert abs(supply_tone.phase - 0.4) < 0.01
+    assert abs(output_tone.phase + 1.1) < 0.01
+
+
+def test_fit_tone_weights_uneven_steps():
+    frequency = 1e4
+    time = uneven_time(0.0, 2 / frequency, 600, seed=3)
+    centre = (time[0] + time[-1]) / 2
+
+    # a ripple at three times the tone, even about the window centre, is orthogonal to every
+    # fitted term over time but not over samples, so only a time-weighted fit ignores it
+    ripple = 0.5e-3 * np.cos(2 * math.pi * 3 * frequency * (time - centre))
+    trace = tone_trace(time, 1e-3, 1.2, frequency) + ripple
+    tone = fit_tone(time, trace, frequency)
+    assert tone.amplitude == pytest.approx(1e-3, rel=0.01)
+    assert abs(tone.phase - 1.2) < 0.01
+
+
+def test_fit_tone_needs_two_periods():
+    frequency = 1e4
+    time = np.linspace(0.0, 1.9 / frequency, 400)
+    with pytest.raises(ValueError):
+        fit_tone(time, tone_trace(time, 1e-3, 0.0, frequency), frequency)
+    time = np.linspace(0.0, 2 / frequency, 400)
+    assert fit_tone(time, tone_trace(time, 1e-3, 0.0, frequency), frequency).amplitude == \
+        pytest.approx(1e-3, rel=1e-6)
+
+
+# ripple and settling
+
+def knots(points, step=0.1):
+    times, values = zip(*points)
+    time = np.arange(times[0], times[-1] + step / 2, step)
+    return time, np.interp(time, times, values)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(0, 10), (1, 10), (2, 0), (4, 3), (6, -1), (8, 0), (9, -10), (10, -10)], 4.0),
+    ([(0, 10), (1, 10), (2, 0), (4, -3), (6, 1), (8, 0), (9, -10), (10, -10)], 4.0),
+    ([(0, 10), (1, 10), (2, 0), (4, 0.5), (6, -2), (8, 0), (9, -10), (10, -10)], 2.5),
+])
+def test_ripple_pp(points, expected):
+    time, trace = knots(points)
+    assert ripple_pp(time, trace, 2.0, 8.0) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, expected", [
+    # overshoot then undershoot: last entry through 0.98 on the way up at 38
+    ([(0, 0), (10, 0), (20, 1.3), (30, 0.9), (40, 1.0), (100, 1.0)], 28.0),
+    # undershoot then overshoot: last entry through 1.02 on the way down at 46
+    ([(0, 0), (10, 0), (20, 0.95), (30, 1.1), (50, 1.0), (100, 1.0)], 36.0),
+    # inside the band from the start
+    ([(0, 0), (10, 1.01), (100, 1.0)], 0.0),
+])
+def test_settle_time(points, expected):
+    time, trace = knots(points)
+    assert settle_time(time, trace, 10.0, 1.0, 0.02) == pytest.approx(expected, abs=1e-9)
+
+
+def test_settle_time_ignores_what_comes_before_start():
+    time, trace = knots([(0, 5), (9, 5), (10, 0), (20, 1.0), (100, 1.0)])
+    assert settle_time(time, trace, 10.0, 1.0, 0.02) == pytest.approx(9.8, abs=1e-9)
+
+
+def test_settle_time_fails_outside_band():
+    time, trace = knots([(0, 0), (10, 0), (20, 1.0), (90, 1.0), (100, 1.05)])
+    with pytest.raises(ValueError):
+        settle_time(time, trace, 10.0, 1.0, 0.02)
+
+
+# clock bursts and edges
+
+def clock(rises, period=1e-6, high=1.8, edge=5e-9, stop=None):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high),
+                   (rise + period / 2 - edge / 2, high), (rise + period / 2 + edge / 2, 0.0)]
+    points.append((stop or rises[-1] + 5 * period, 0.0))
+    breakpoints, values = zip(*points)
+    time = np.union1d(np.linspace(0.0, points[-1][0], 2001), breakpoints)
+    return time, np.interp(time, breakpoints, values)
+
+
+@pytest.mark.parametrize("rises, expected", [
+    ([1, 2, 3, 4, 5, 7, 8], [5, 2]),
+    ([1, 2, 4, 5, 6, 7, 8], [2, 5]),
+    ([1, 10, 11, 12, 13, 20], [1, 4, 1]),
+])
+def test_pulse_bursts(rises, expected):
+    time, signal = clock([rise * 1e-6 for rise in rises])
+    assert pulse_bursts(time, signal, 1e-6, 0.9) == expected
+
+
+def test_pulse_bursts_without_pulses():
+    time = np.linspace(0.0, 1e-5, 101)
+    assert pulse_bursts(time, np.zeros_like(time), 1e-6, 0.9) == []
+
+
+def test_value_at_fall_takes_first_falling_edge():
+    time, signal = clock([1e-6, 5e-6], period=4e-6, stop=12e-6)
+    trace = 1e6 * time
+    assert value_at_fall(time, signal, trace, 0.9) == pytest.approx(3.0, abs=1e-6)
+    assert value_at_fall(time, -signal, trace, -0.9) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_value_at_fall_without_fall():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        value_at_fall(time, np.full_like(time, 1.8), time, 0.9)
+
+
+# post scripts
+
+def run_script(script, arguments, environment=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment or {})
+    result = subprocess.run([sys.executable, str(script), *arguments], capture_output=True,
+                            text=True, env=env, timeout=60)
+    return result
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        values[name] = float(value)
+    return values
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error:"), result.stderr
+
+
+def test_loop_post_figures():
+    result = run_script(LOOP_POST, ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_ARGS])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["settle_us", "ripple_mv", "pulses_per_event", "handover_mv"]
+    assert values["settle_us"] == pytest.approx(102.0, abs=1e-3)
+    assert values["ripple_mv"] == pytest.approx(2.0, abs=1e-4)
+    assert values["pulses_per_event"] == 3
+    assert values["handover_mv"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_loop_post_from_environment(tmp_path):
+    shutil.copyfile(CASES / "loop_ok.ngraw", tmp_path / "loop.raw")
+    result = run_script(LOOP_POST, ["--enable-at", "10e-6", "--window-start", "145e-6"],
+                        {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_us"] == pytest.approx(102.0, abs=1e-3)
+    assert values["handover_mv"] == pytest.approx(50.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--raw", "ABSENT", *LOOP_ARGS],
+    ["--raw", "TRUNCATED", *LOOP_ARGS],
+    ["--raw", str(CASES / "psrr_ok.ngraw"), *LOOP_ARGS],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "90e-6", "--window-start", "145e-6",
+     "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "350e-6",
+     "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "500e-6",
+     "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "145e-6"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--vdd", "1.8"],
+], ids=["missing", "truncated", "no_byp", "no_fall", "no_pulses", "window_after_end", "no_vdd",
+        "no_window"])
+def test_loop_post_failures(tmp_path, arguments):
+    truncated = tmp_path / "loop.raw"
+    truncated.write_bytes((CASES / "loop_ok.ngraw").read_bytes()[:-100])
+    replace = {"ABSENT": str(tmp_path / "absent.raw"), "TRUNCATED": str(truncated)}
+    assert_failed(run_script(LOOP_POST, [replace.get(item, item) for item in arguments]))
+
+
+def test_psrr_post_figures():
+    result = run_script(PSRR_POST, ["--raw", str(CASES / "psrr_ok.ngraw"), "--tone-hz", "1e4"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["tone_mv", "vout_tone_uv", "rejection_db"]
+    assert values["tone_mv"] == pytest.approx(50.0, rel=1e-4)
+    assert values["vout_tone_uv"] == pytest.approx(300.0, rel=1e-4)
+    assert values["rejection_db"] == pytest.approx(20 * math.log10(50 / 0.3), abs=1e-3)
+
+
+def test_psrr_post_from_environment(tmp_path):
+    shutil.copyfile(CASES / "psrr_ok.ngraw", tmp_path / "psrr.raw")
+    result = run_script(PSRR_POST, [],
+                        {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TONE_HZ": "10000"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rejection_db"] == pytest.approx(44.437, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--raw", "ABSENT", "--tone-hz", "1e4"],
+    ["--raw", "TRUNCATED", "--tone-hz", "1e4"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--tone-hz", "1e4"],
+    ["--raw", str(CASES / "psrr_ok.ngraw")],
+    ["--raw", str(CASES / "psrr_ok.ngraw"), "--tone-hz", "1e3"],
+], ids=["missing", "truncated", "no_vdd", "no_tone", "short_trace"])
+def test_psrr_post_failures(tmp_path, arguments):
+    truncated = tmp_path / "psrr.raw"
+    truncated.write_bytes((CASES / "psrr_ok.ngraw").read_bytes()[:-100])
+    replace = {"ABSENT": str(tmp_path / "absent.raw"), "TRUNCATED": str(truncated)}
+    assert_failed(run_script(PSRR_POST, [replace.get(item, item) for item in arguments]))
