@@ -3,14 +3,15 @@
 .subckt divider vdd vss vpump byp tap
 
 * 5.2 Mohm in all, 1.41 um wide for 0.1 % ratio sigma
-* upper section, 3.62 Mohm
-xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
-xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
-xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
-xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=1.41 l=612.8
+* upper section, 3.59 Mohm
+xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
+xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
 
-* start tap step, 31 kohm, lifts the ratio from 0.2978 to 0.3038
-xrb start reg vss sky130_fd_pr__res_xhigh_po w=1.41 l=21.2
+* start tap step, 66 kohm, lifts the ratio from 0.2978 to 0.3105
+* the start mode overshoots its trip by about 0.15 V, so its tap sits that far below the final vout
+xrb start reg vss sky130_fd_pr__res_xhigh_po w=1.41 l=44.8
 
 * lower section, 1.55 Mohm
 xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=524.3

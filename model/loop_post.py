@@ -26,8 +26,9 @@ def measure(args):
     settle = settle_time(time, vout, args.enable_at, final, 0.01)
     ripple = ripple_pp(time, vout, args.window_start, end)
 
+    # in regulation a passed period blocks the next, so pulses two periods apart are one event
     window = time >= args.window_start
-    bursts = pulse_bursts(time[window], clock[window], args.period, threshold)
+    bursts = pulse_bursts(time[window], clock[window], args.period, threshold, gap=2.5)
     if not bursts:
         raise ValueError("no xdut.clk_a pulse in the regulated window")
 

@@ -260,14 +260,14 @@ def _crossings(t, signal, threshold, rising):
     return hits, t[hits] + fraction * (t[hits + 1] - t[hits]), fraction
 
 
-def pulse_bursts(t, clock, period, threshold):
+def pulse_bursts(t, clock, period, threshold, gap=1.5):
     t, clock = _trace(t, clock)
     if not period > 0:
         raise ValueError(f"clock period {period} is not positive")
     _, edges, _ = _crossings(t, clock, threshold, rising=True)
     if edges.size == 0:
         return []
-    breaks = np.flatnonzero(np.diff(edges) >= 1.5 * period)
+    breaks = np.flatnonzero(np.diff(edges) >= gap * period)
     bounds = np.concatenate(([0], breaks + 1, [edges.size]))
     return [int(count) for count in np.diff(bounds)]
 

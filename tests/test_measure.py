@@ -319,6 +319,16 @@ def test_pulse_bursts(rises, expected):
     assert pulse_bursts(time, signal, 1e-6, 0.9) == expected
 
 
+@pytest.mark.parametrize("rises, expected", [
+    ([1, 3, 5, 9, 11], [3, 2]),
+    ([1, 3, 7, 9, 11, 13], [2, 4]),
+])
+def test_pulse_bursts_every_other_period(rises, expected):
+    time, signal = clock([rise * 1e-6 for rise in rises])
+    assert pulse_bursts(time, signal, 1e-6, 0.9, gap=2.5) == expected
+    assert pulse_bursts(time, signal, 1e-6, 0.9) == [1] * len(rises)
+
+
 def test_pulse_bursts_without_pulses():
     time = np.linspace(0.0, 1e-5, 101)
     assert pulse_bursts(time, np.zeros_like(time), 1e-6, 0.9) == []
