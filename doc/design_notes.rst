@@ -24,6 +24,8 @@ Cause: at ngspice's default truncation tolerance (trtol 7), the transistor netli
 
 Fix: every run uses ``method=gear trtol=0.1``, set once in ``[spice]`` of ``signoff/bias_pump.toml``. A run with the step held to 0.05 ns matched the RTL, and so did this setting with 1 and 10 ns steps.
 
+The setting costs time. Copies of the tt loop deck were run with trtol 7 and 1 beside the sign-off run. With trtol 7 the whole 450 us took 10 CPU minutes against about 20 at trtol 0.1, but ``vout`` settled at 3.76 V, because the controller again left its states on wrong edges. With trtol 1 the first 30 us (both chains pumping) ran 1.6 times faster than at trtol 0.1, but the whole run was no faster, so trtol 0.1 stays.
+
 Clock driver
 ------------
 
@@ -35,3 +37,22 @@ Comparator
 A regular pfet_01v8 latch load needs about 1.2 V of gate drive at ss_cold at 0.4 uA, which left both latch nodes at 0.43 V and the input pair in triode, so the loads and the bias mirror were changed to pfet_01v8_lvt. A short 0.42/1 second-stage pfet did not track the latch, and at ff_hot the hysteresis vanished and the offset reached 7.8 mV, so it was made a copy of the 1/8 load.
 
 The delay is not fixed. With 5 mV of overdrive behind 1.4 MOhm it is 1.39 us rising and 0.87 us falling at tt and 1.61 us and 1.07 us at ss_cold, against 300 ns in the architecture. The high latch node must fall about 0.7 V driven by roughly 0.1 uA of excess current into about 100 fF, and the input capacitance behind 1.4 MOhm adds 100 to 200 ns. Clamps between the latch nodes and a resistor across them were tried and did not help. With the load area set by the offset target, the delay scales roughly as the inverse of the offset squared times the current. These figures come from scratch decks of the comparator and its bias with a flip-flop load. The delay adds to the pump step in regulation and is listed in ``signoff/pending``.
+
+Start tap hand-over
+-------------------
+
+Cause: the first start tap (31 kOhm step, ratio 0.3038) put the start-mode trip of ``vpump`` just at the final ``vout``. Both chains keep pumping through the comparator's delay after the trip, so start mode overshot its trip by about 0.15 V, and ``vout`` fell back by that much after ``byp`` fell. The tt loop run showed 82 mV at the hand-over and 165 us of settling, and the ff_hot run 141 mV.
+
+Fix: the step was raised to 66 kOhm (ratio 0.3105), which sets the start-mode trip about 0.15 V below the final ``vout``. The tt loop run then gave 43.6 mV at the hand-over and 91.6 us of settling, with ``vout`` at 4.015 V (``signoff sim signoff/bias_pump.toml loop --corner tt``, schematic).
+
+Ripple and pulses per event
+---------------------------
+
+In regulation each event is three passed periods, two periods apart, because ``cmp`` rises 1.4 us after ``vpump`` crosses its trip and the sample at the end of the next blocked period still reads low. In the first tt run the three pulses lifted ``vpump`` by about 6, 40 and 42 mV. The tt loop run gives 8.0 mV peak-to-peak at ``vout`` against the specification's 5 mV. A faster comparator is the fix and is open, so the ripple row is listed in ``signoff/pending``.
+
+Mismatch bench
+--------------
+
+Cause: the first mismatch bench started ``vpump`` and ``vout`` at the nominal regulation point and measured ``vout`` in two 35 us passes, failing any sample whose drift, carried over 200 us, exceeded 1 mV. Every sample failed. While the controller counts its 16 start periods, ``byp`` is high and the bypass switch ties ``vout`` to ``vpump``. After the hand-over ``vout`` relaxes by the filter drop (about 60 mV at tt) with the 160 us filter time constant, so no sample can hold 1 mV within a run short enough for CI.
+
+Fix: each sample now starts ``vpump`` and ``vout`` together at 4.09 V, above the trip of every sample and below the start-mode trip, and runs 80 us. Nothing pumps until ``vpump`` has drooped to the sample's own trip in regulation. The post script takes the trip (``vpump`` at the first ``clk_a`` rise) and the top of that event, and gives the sensor node's DC point from the middle of the sawtooth that they bound, less the sensor current through R_f. The chain's inner nodes start from the operating point with the clocks at rest, and the first event took six pulses, with a step of about 77 to 81 mV in the two tt samples run so far. The figure is an estimate built on the droop being linear. The two-pass bench with a 200 us hold of the architecture was not run, and is listed in ``signoff/pending``.

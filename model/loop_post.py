@@ -1,21 +1,15 @@
 #!/usr/bin/env python3
 import sys
 
-from measure import (PostParser, environment_float, need_vector, pulse_bursts, raw_path,
+from measure import (PostParser, logic_threshold, need_vectors, pulse_bursts, raw_path,
                      read_raw, ripple_pp, run_post, settle_time, value_at_fall, window_mean)
 
 
 def measure(args):
-    vdd = args.vdd if args.vdd is not None else environment_float("SIGNOFF_VDD")
-    if vdd is None or not vdd > 0:
-        raise ValueError("no logic supply given (--vdd or $SIGNOFF_VDD)")
-    threshold = vdd / 2
+    threshold = logic_threshold(args.vdd)
 
     vectors = read_raw(raw_path(args.raw, "loop.raw"))
-    time = need_vector(vectors, "time")
-    vout = need_vector(vectors, "vout")
-    bypass = need_vector(vectors, "xdut.byp")
-    clock = need_vector(vectors, "xdut.clk_a")
+    time, vout, bypass, clock = need_vectors(vectors, "time", "vout", "xdut.byp", "xdut.clk_a")
 
     end = time[-1]
     if not args.window_start < end:

@@ -272,6 +272,31 @@ def pulse_bursts(t, clock, period, threshold, gap=1.5):
     return [int(count) for count in np.diff(bounds)]
 
 
+def event_span(t, y, clock, start, period, threshold, gap=2.5):
+    """Value of y at the first clock rise after start, and its largest value over that event.
+
+    An event is a burst of clock pulses less than gap periods apart; it must end at least
+    gap periods before the trace does, or it may not be whole.
+    """
+    t, y = _trace(t, y)
+    _, clock = _trace(t, clock)
+    if not period > 0:
+        raise ValueError(f"clock period {period} is not positive")
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"fewer than two samples after {start:g} s")
+    _, edges, _ = _crossings(t[after], clock[after], threshold, rising=True)
+    if edges.size == 0:
+        raise ValueError(f"no clock pulse after {start:g} s")
+    breaks = np.flatnonzero(np.diff(edges) >= gap * period)
+    last = edges[breaks[0]] if breaks.size else edges[-1]
+    if last + gap * period > t[-1]:
+        raise ValueError(f"the event from {edges[0]:g} s may not be whole at the end of the trace")
+    inside = (t >= edges[0]) & (t <= last + period)
+    first = float(np.interp(edges[0], t, y))
+    return first, float(max(first, y[inside].max()))
+
+
 def value_at_fall(t, signal, y, threshold):
     t, signal = _trace(t, signal)
     _, y = _trace(t, y)
@@ -300,6 +325,13 @@ def environment_float(name):
         raise ValueError(f"${name} is {text!r}, not a number") from None
 
 
+def logic_threshold(given):
+    vdd = given if given is not None else environment_float("SIGNOFF_VDD")
+    if vdd is None or not vdd > 0:
+        raise ValueError("no logic supply given (--vdd or $SIGNOFF_VDD)")
+    return vdd / 2
+
+
 def raw_path(given, name):
     if given:
         return given
@@ -313,6 +345,10 @@ def need_vector(vectors, name):
     if name not in vectors:
         raise ValueError(f"vector {name} is not in the raw file")
     return vectors[name]
+
+
+def need_vectors(vectors, *names):
+    return tuple(need_vector(vectors, name) for name in names)
 
 
 def run_post(measure, args):

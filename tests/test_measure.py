@@ -9,13 +9,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (RawFileError, fit_tone, pulse_bursts, read_raw, ripple_pp,
+from model.measure import (RawFileError, event_span, fit_tone, pulse_bursts, read_raw, ripple_pp,
                            settle_time, value_at_fall, vector_key)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LOOP_POST = ROOT / "model" / "loop_post.py"
 PSRR_POST = ROOT / "model" / "psrr_post.py"
+MISMATCH_POST = ROOT / "model" / "mismatch_post.py"
 
 LOOP_ARGS = ["--enable-at", "10e-6", "--window-start", "145e-6", "--vdd", "1.8"]
 
@@ -357,6 +358,14 @@ def run_script(script, arguments, environment=None):
     return result
 
 
+def run_with_bad_raw(script, good, tmp_path, arguments):
+    """Run with ABSENT and TRUNCATED in the arguments standing for a missing and a cut raw file."""
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_bytes(good.read_bytes()[:-100])
+    replace = {"ABSENT": str(tmp_path / "absent.raw"), "TRUNCATED": str(truncated)}
+    return run_script(script, [replace.get(item, item) for item in arguments])
+
+
 def figures(output):
     values = {}
     for line in output.splitlines():
@@ -409,10 +418,7 @@ def test_loop_post_from_environment(tmp_path):
 ], ids=["missing", "truncated", "no_byp", "no_fall", "no_pulses", "window_after_end", "no_vdd",
         "no_window"])
 def test_loop_post_failures(tmp_path, arguments):
-    truncated = tmp_path / "loop.raw"
-    truncated.write_bytes((CASES / "loop_ok.ngraw").read_bytes()[:-100])
-    replace = {"ABSENT": str(tmp_path / "absent.raw"), "TRUNCATED": str(truncated)}
-    assert_failed(run_script(LOOP_POST, [replace.get(item, item) for item in arguments]))
+    assert_failed(run_with_bad_raw(LOOP_POST, CASES / "loop_ok.ngraw", tmp_path, arguments))
 
 
 def test_psrr_post_figures():
@@ -441,7 +447,78 @@ def test_psrr_post_from_environment(tmp_path):
     ["--raw", str(CASES / "psrr_ok.ngraw"), "--tone-hz", "1e3"],
 ], ids=["missing", "truncated", "no_vdd", "no_tone", "short_trace"])
 def test_psrr_post_failures(tmp_path, arguments):
-    truncated = tmp_path / "psrr.raw"
-    truncated.write_bytes((CASES / "psrr_ok.ngraw").read_bytes()[:-100])
-    replace = {"ABSENT": str(tmp_path / "absent.raw"), "TRUNCATED": str(truncated)}
-    assert_failed(run_script(PSRR_POST, [replace.get(item, item) for item in arguments]))
+    assert_failed(run_with_bad_raw(PSRR_POST, CASES / "psrr_ok.ngraw", tmp_path, arguments))
+
+
+def sawtooth(time, events, trip, top, droop_to):
+    """Reservoir that droops linearly to trip, steps to top over each event, and droops on."""
+    value = np.full_like(time, top)
+    level = top
+    last = 0.0
+    for start, stop in events:
+        before = (time >= last) & (time < start)
+        value[before] = level - (level - trip) * (time[before] - last) / (start - last)
+        during = (time >= start) & (time < stop)
+        value[during] = trip + (top - trip) * (time[during] - start) / (stop - start)
+        level, last = top, stop
+    after = time >= last
+    value[after] = top - (top - droop_to) * (time[after] - last) / (time[-1] - last)
+    return value
+
+
+@pytest.mark.parametrize("trip, top", [(4.02, 4.11), (4.11, 4.02 + 0.2)])
+def test_event_span_trip_and_top(trip, top):
+    rises = [30, 32, 34]
+    time, signal = clock([rise * 1e-6 for rise in rises], stop=60e-6)
+    vpump = sawtooth(time, [(30e-6, 35e-6)], trip, top, top - 0.05)
+    found_trip, found_top = event_span(time, vpump, signal, 20e-6, 1e-6, 0.9)
+    assert found_trip == pytest.approx(trip, abs=2e-3)
+    assert found_top == pytest.approx(top, abs=2e-3)
+
+
+def test_event_span_takes_the_first_event_after_start():
+    rises = [5, 30, 32, 50]
+    time, signal = clock([rise * 1e-6 for rise in rises], stop=70e-6)
+    vpump = 4.0 + 0.1 * (time > 31e-6) - 0.03 * (time > 45e-6)
+    trip, top = event_span(time, vpump, signal, 10e-6, 1e-6, 0.9)
+    assert (trip, top) == (pytest.approx(4.0), pytest.approx(4.1))
+
+
+@pytest.mark.parametrize("rises, stop", [([], 60e-6), ([55, 57], 59e-6)])
+def test_event_span_needs_a_whole_event(rises, stop):
+    if rises:
+        time, signal = clock([rise * 1e-6 for rise in rises], stop=stop)
+    else:
+        time = np.linspace(0, stop, 1001)
+        signal = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        event_span(time, np.full_like(time, 4.0), signal, 20e-6, 1e-6, 0.9)
+
+
+def test_mismatch_post_figures():
+    result = run_script(MISMATCH_POST, ["--raw", str(CASES / "mismatch_ok.ngraw"), "--vdd", "1.8"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["trip_v", "step_mv", "filter_kohm", "vout_v"]
+    assert values["trip_v"] == pytest.approx(4.02, abs=2e-4)
+    assert values["step_mv"] == pytest.approx(80.0, abs=0.2)
+    assert values["filter_kohm"] == pytest.approx(600.0, rel=1e-4)
+    assert values["vout_v"] == pytest.approx(4.0, abs=2e-4)
+
+
+def test_mismatch_post_from_environment(tmp_path):
+    shutil.copyfile(CASES / "mismatch_ok.ngraw", tmp_path / "mismatch.raw")
+    result = run_script(MISMATCH_POST, [], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vout_v"] == pytest.approx(4.0, abs=2e-4)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--raw", "ABSENT", "--vdd", "1.8"],
+    ["--raw", "TRUNCATED", "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--vdd", "1.8"],
+    ["--raw", str(CASES / "mismatch_ok.ngraw")],
+    ["--raw", str(CASES / "mismatch_ok.ngraw"), "--vdd", "1.8", "--filter-window", "70e-6"],
+], ids=["missing", "truncated", "no_ready", "no_vdd", "window_before_regulation"])
+def test_mismatch_post_failures(tmp_path, arguments):
+    assert_failed(run_with_bad_raw(MISMATCH_POST, CASES / "mismatch_ok.ngraw", tmp_path, arguments))

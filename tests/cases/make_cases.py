@@ -88,6 +88,38 @@ write psrr_ok.ngraw v(vout) v(vdd)
 """
 
 
+# mismatch bench stand-in
+# ready rises at 20 us. a clk_a pulse at 10 us comes before it and must not count. vpump
+# droops from 4.09 V to its trip of 4.02 V at 40 us, where an event of three pulses two
+# periods apart lifts it to 4.10 V by 45 us, and droops again. vout sits 60 mV below vpump
+# over 600 kohm. answers: trip 4.02 V, step 80 mV, R_f 600 kohm,
+# vout_v = 4.06 / (1 + 600k / 40meg) = 4.0 V.
+
+def mismatch_deck():
+    vpump = [(0, 4.09), (10e-6, 4.08), (10.5e-6, 4.095), (40e-6, 4.02), (45e-6, 4.10),
+             (80e-6, 4.05)]
+    ready = [(0, 0), (19.995e-6, 0), (20.005e-6, 1.8)]
+    return f"""mismatch bench stand-in
+vpump vpump 0 pwl({pwl(vpump)})
+vdrop vpump vout 60m
+rf vpump vout 600k
+vready ready 0 pwl({pwl(ready)})
+vclk clk 0 pwl({pwl(clock_pulses([10e-6, 40e-6, 42e-6, 44e-6]))})
+.subckt dut clk
+rclk clk_a 0 1meg
+vbuf clk_a clk 0
+.ends
+xdut clk dut
+.save v(vout) v(vpump) v(xdut.clk_a) v(ready) @rf[i]
+.control
+tran 0.1u 80u
+let ifilter = @rf[i]
+write mismatch_ok.ngraw v(vout) v(vpump) v(xdut.clk_a) v(ready) ifilter
+.endc
+.end
+"""
+
+
 # reader cases
 # the same transient written binary and ascii: v(xdut.mid) is half of v(in) and
 # i(vin) is -v(in)/2k. the ac run is an rc low pass with its corner at 1 kHz.
@@ -123,6 +155,7 @@ write ac_binary.ngraw v(acin) v(xac.mid)
 DECKS = {
     "loop.cir": (loop_deck, ["loop_ok.ngraw"]),
     "psrr.cir": (psrr_deck, ["psrr_ok.ngraw"]),
+    "mismatch.cir": (mismatch_deck, ["mismatch_ok.ngraw"]),
     "reader.cir": (reader_deck, ["tran_binary.ngraw", "tran_ascii.ngraw", "ac_ascii.ngraw",
                                  "ac_binary.ngraw"]),
 }
