@@ -55,4 +55,4 @@ Mismatch bench
 
 Cause: the first mismatch bench started ``vpump`` and ``vout`` at the nominal regulation point and measured ``vout`` in two 35 us passes, failing any sample whose drift, carried over 200 us, exceeded 1 mV. Every sample failed. While the controller counts its 16 start periods, ``byp`` is high and the bypass switch ties ``vout`` to ``vpump``. After the hand-over ``vout`` relaxes by the filter drop (about 60 mV at tt) with the 160 us filter time constant, so no sample can hold 1 mV within a run short enough for CI.
 
-Fix: each sample now starts ``vpump`` and ``vout`` together at 4.09 V, above the trip of every sample and below the start-mode trip, and runs 80 us. Nothing pumps until ``vpump`` has drooped to the sample's own trip in regulation. The post script takes the trip (``vpump`` at the first ``clk_a`` rise) and the top of that event, and gives the sensor node's DC point from the middle of the sawtooth that they bound, less the sensor current through R_f. The chain's inner nodes start from the operating point with the clocks at rest, and the first event took six pulses, with a step of about 77 to 81 mV in the two tt samples run so far. The figure is an estimate built on the droop being linear. The two-pass bench with a 200 us hold of the architecture was not run, and is listed in ``signoff/pending``.
+Fix: each sample now starts ``vpump`` and ``vout`` together at 4.08 V, above the trip of every sample and below the start-mode trip, and runs 90 us, because at ss_cold the first event takes up to twelve pulses. Nothing pumps until ``vpump`` has drooped to the sample's own trip in regulation. The post script takes the trip (``vpump`` at the first ``clk_a`` rise) and the top of that event, and gives the sensor node's DC point from the middle of the sawtooth that they bound, less the sensor current through R_f. The chain's inner nodes start from the operating point with the clocks at rest. In the first runs (two samples a corner, with the start at 4.09 V) the first event took six pulses and lifted ``vpump`` by 77 to 81 mV at tt, three pulses and 65 to 71 mV at ff_hot, and twelve pulses and 35 mV at ss_cold. The figure is an estimate built on the droop being linear. The two-pass bench with a 200 us hold of the architecture was not run, and is listed in ``signoff/pending``.

@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work, and each fau
      - ``cmp`` sampled at the end of a passed period still sees ``vpump`` before that period's charge, so every regulation event is two pulses, which breaks ripple, PSRR and accuracy at ff_hot.
      - blocks ripple, psrr_10k, accuracy
      - In regulation a passed period blocks the next one.
-     - ``loop`` bench, ``pulses_per_event`` at every corner; the logic bench case is open (``logic`` in ``signoff/pending``)
+     - ``loop`` bench, ``pulses_per_event`` at every corner; the logic bench case is open (``bias_pump:spec:logic_bench`` in ``signoff/pending``)
    * - 3
      - With one divider tap the hand-over drops ``vout`` by the filter drop and settling becomes 325 to 397 us.
      - blocks settling
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work, and each fau
      - A 200 us mismatch run from a nominal start shows about 63% of each sample's offset.
      - false pass on accuracy, CI time
      - Two passes a sample, the second from the first one's regulation point, failing a sample that still drifts by more than 1 mV.
-     - ``mismatch`` bench; the 1.5 ms comparison run of one ss_cold sample is open (``mismatch_long`` in ``signoff/pending``)
+     - ``mismatch`` bench, ``vout_v`` at every corner. It reads each sample's own trip from ``vpump``, which droops to it within the run, rather than ``vout`` relaxing through the filter, so it runs one pass instead of two. The 1.5 ms comparison run of one ss_cold sample is open (``mismatch_long`` in ``signoff/pending``)
    * - 8
      - The budgets ignored the resistor corners and the temperature coefficient of res_xhigh_po, which ngspice drops.
      - erodes accuracy margin
