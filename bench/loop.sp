@@ -8,13 +8,13 @@ rsupply supply vdd 1
 
 .save v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp) i(vsupply)
 .save @r.xdut.xdiv.xrc2.rend2[i]
-.tran 10n 450u 0 100n
+.tran 10n 400u 0 100n
 
 .control
 run
-meas tran vout_v avg v(vout) from=350u to=450u
-meas tran supply_avg avg i(vsupply) from=350u to=450u
-meas tran divider_avg avg @r.xdut.xdiv.xrc2.rend2[i] from=350u to=450u
+meas tran vout_v avg v(vout) from=300u to=400u
+meas tran supply_avg avg i(vsupply) from=300u to=400u
+meas tran divider_avg avg @r.xdut.xdiv.xrc2.rend2[i] from=300u to=400u
 let idd_ua = -supply_avg*1e6
 let idiv_ua = abs(divider_avg)*1e6
 print idd_ua idiv_ua

@@ -4,7 +4,7 @@
 * vpump and vout start together above the regulation trip of every sample and below the
 * start-mode trip, so nothing pumps until the controller has entered regulation and vpump
 * has drooped to the sample's own trip
-.param vpump_start=4.08
+.param vpump_start=4.075
 
 * supply through its source impedance
 vsupply supply 0 {vdd}
@@ -14,7 +14,7 @@ rsupply supply vdd 1
 .ic v(vpump)={vpump_start} v(vout)={vpump_start}
 
 .save v(vout) v(vpump) v(xdut.clk_a) v(ready) @r.xdut.xfilter.xrf.rend1[i]
-.tran 10n 90u 0 100n
+.tran 10n 85u 0 100n
 
 .control
 run

@@ -3,16 +3,21 @@
 
 .param tone_hz=10k
 
-* supply through its source impedance, with its tone from 300 us
-vsupply supply 0 dc {vdd} sin({vdd} 50m {tone_hz} 300u)
+* start near the regulated state
+* vpump and vout start together above the start-mode trip, so nothing pumps while the controller
+* counts its start periods, and they droop to about the final vout by the time it regulates
+.ic v(vpump)=4.02 v(vout)=4.02
+
+* supply through its source impedance, with its tone from 120 us
+vsupply supply 0 dc {vdd} sin({vdd} 50m {tone_hz} 120u)
 rsupply supply vdd 1
 .include stimulus.inc
 
-.save v(vout) v(vdd)
-.tran 10n {350u+2/tone_hz} 0 100n
+.save v(vout) v(vdd) v(vpump) v(ready)
+.tran 10n {120u+2/tone_hz} 0 100n
 
 .control
 run
-write psrr.raw v(vout) v(vdd)
+write psrr.raw v(vout) v(vdd) v(vpump) v(ready)
 .endc
 .end

@@ -24,7 +24,7 @@ Cause: at ngspice's default truncation tolerance (trtol 7), the transistor netli
 
 Fix: every run uses ``method=gear trtol=0.1``, set once in ``[spice]`` of ``signoff/bias_pump.toml``. A run with the step held to 0.05 ns matched the RTL, and so did this setting with 1 and 10 ns steps.
 
-The setting costs time. Copies of the tt loop deck were run with trtol 7 and 1 beside the sign-off run. With trtol 7 the whole 450 us took 10 CPU minutes against about 20 at trtol 0.1, but ``vout`` settled at 3.76 V, because the controller again left its states on wrong edges. With trtol 1 the first 30 us (both chains pumping) ran 1.6 times faster than at trtol 0.1, but the whole run was no faster, so trtol 0.1 stays.
+The setting costs time. Copies of the tt loop deck were run with trtol 7 and 1 beside the sign-off run. With trtol 7 the whole 450 us took 10 CPU minutes against about 20 at trtol 0.1, but ``vout`` settled at 3.76 V, because the controller again left its states on wrong edges. With trtol 1 the first 30 us (both chains pumping) ran 1.6 times faster than at trtol 0.1, but the whole run was stopped unfinished after 19 CPU minutes, about what the whole trtol 0.1 run took, so trtol 0.1 stays and trtol 1 was not checked against the RTL.
 
 Clock driver
 ------------
@@ -55,4 +55,9 @@ Mismatch bench
 
 Cause: the first mismatch bench started ``vpump`` and ``vout`` at the nominal regulation point and measured ``vout`` in two 35 us passes, failing any sample whose drift, carried over 200 us, exceeded 1 mV. Every sample failed. While the controller counts its 16 start periods, ``byp`` is high and the bypass switch ties ``vout`` to ``vpump``. After the hand-over ``vout`` relaxes by the filter drop (about 60 mV at tt) with the 160 us filter time constant, so no sample can hold 1 mV within a run short enough for CI.
 
-Fix: each sample now starts ``vpump`` and ``vout`` together at 4.08 V, above the trip of every sample and below the start-mode trip, and runs 90 us, because at ss_cold the first event takes up to twelve pulses. Nothing pumps until ``vpump`` has drooped to the sample's own trip in regulation. The post script takes the trip (``vpump`` at the first ``clk_a`` rise) and the top of that event, and gives the sensor node's DC point from the middle of the sawtooth that they bound, less the sensor current through R_f. The chain's inner nodes start from the operating point with the clocks at rest. In the first runs (two samples a corner, with the start at 4.09 V) the first event took six pulses and lifted ``vpump`` by 77 to 81 mV at tt, three pulses and 65 to 71 mV at ff_hot, and twelve pulses and 35 mV at ss_cold. The figure is an estimate built on the droop being linear. The two-pass bench with a 200 us hold of the architecture was not run, and is listed in ``signoff/pending``.
+Fix: each sample now starts ``vpump`` and ``vout`` together at 4.075 V, above the trip of every sample and below the start-mode trip, and runs 85 us, because at ss_cold the first event takes twelve pulses (22 us). Nothing pumps until ``vpump`` has drooped to the sample's own trip in regulation. The post script takes the trip (``vpump`` at the first ``clk_a`` rise) and the top of that event, and gives the sensor node's DC point from the middle of the sawtooth that they bound, less the sensor current through R_f. The chain's inner nodes start from the operating point with the clocks at rest. In the first runs (two samples a corner, with the start at 4.09 V) the first event took six pulses and lifted ``vpump`` by 77 to 81 mV at tt, three pulses and 65 to 71 mV at ff_hot, and twelve pulses and 35 mV at ss_cold. The figure is an estimate built on the droop being linear. The two-pass bench with a 200 us hold of the architecture was not run, and is listed in ``signoff/pending``.
+
+Bench lengths
+-------------
+
+At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench now starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``, and starts the tone at 120 us. The controller regulates from 20 us. At tt, ``vout`` stayed within 3.99 to 4.01 V from 20 us to the end of the run. It gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The loop bench runs 400 us and averages from 300 us, and the mismatch bench runs 85 us from 4.075 V.

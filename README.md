@@ -18,14 +18,14 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
 
 ## Results
 
-All figures are schematic. Those below come from `signoff sim signoff/bias_pump.toml BENCH --corner CORNER` runs of each bench at each corner (mismatch: two samples a corner), with the settings that `signoff run` uses.
+All figures are schematic, from `signoff sim signoff/bias_pump.toml BENCH --corner CORNER` runs with the settings that `signoff run` uses. The loop figures come from 450 us runs averaged from 350 us, before the bench was cut to 400 us averaged from 300 us. The mismatch figures come from the 30 samples a corner of a `signoff run` with the bench starting at 4.08 V and running 90 us, before its start was moved to 4.075 V and its length to 85 us. `make test` runs every bench again at its present length, and its report is `build/signoff/bias_pump/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | regulation_tt, regulation | 3.92 to 4.08 V | 4.015 V | 3.975 V | 4.029 V | loop |
-| accuracy (mean and 3 sigma) | 3.92 to 4.08 V | 4.000 to 4.005 V, 2 samples | 3.972 to 3.976 V, 2 samples | 4.003 to 4.010 V, 2 samples | mismatch |
+| accuracy, mean less and plus 3 sigma | 3.92 to 4.08 V | 3.966 to 4.017 V | 3.951 to 3.983 V | 3.984 to 4.016 V | mismatch |
 | unregulated | at least 4.4 V at ss_cold | | 6.41 V | | unreg |
-| psrr_10k | at least 40 dB | 27.3 dB | | | psrr |
+| psrr_10k | at least 40 dB | 30.2 dB | 38.9 dB | | psrr |
 | ripple | at most 5 mV | 8.0 mV | 6.4 mV | 7.5 mV | loop |
 | settling | at most 300 us at ss_cold | 91.6 us | 122 us | 45.4 us | loop |
 | supply_current | at most 60 uA at tt | 22.3 uA | 17.1 uA | 28.6 uA | loop |
@@ -33,7 +33,7 @@ All figures are schematic. Those below come from `signoff sim signoff/bias_pump.
 | pulses per regulated event | | 3 | 5 | 2 | loop |
 | hand-over step at `vout` | | 43.6 mV | -15.6 mV | 5.6 mV | loop |
 
-The stress row, psrr_10k at ss_cold and ff_hot and the stretch row psrr_100k are run by `make test`, whose report is `build/signoff/bias_pump/report.json`.
+The ff_hot mismatch statistic holds 29 samples, because the run was stopped while its last sample ran. The stress row, psrr_10k at ff_hot and the stretch row psrr_100k have figures only in the report of `make test`.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
