@@ -48,7 +48,7 @@ Fix: the step was raised to 66 kOhm (ratio 0.3105), which sets the start-mode tr
 Ripple and pulses per event
 ---------------------------
 
-In regulation each event is three passed periods, two periods apart, because ``cmp`` rises 1.4 us after ``vpump`` crosses its trip and the sample at the end of the next blocked period still reads low. In the first tt run the three pulses lifted ``vpump`` by about 6, 40 and 42 mV. The tt loop run gives 8.0 mV peak-to-peak at ``vout`` against the specification's 5 mV. A faster comparator is the fix and is open, so the ripple row is listed in ``signoff/pending``.
+In regulation each event is three passed periods, two periods apart, because ``cmp`` rises 1.4 us after ``vpump`` crosses its trip and the sample at the end of the next blocked period still reads low. In the first tt run the three pulses lifted ``vpump`` by about 6, 40 and 42 mV. The 450 us tt loop run (``signoff sim``) gave 8.0 mV peak-to-peak at ``vout`` and the 400 us run in CI (``.ci/run`` of commit 28e20ff) 8.8 mV, against the specification's 5 mV. A faster comparator is the fix and is open, so the ripple row is listed in ``signoff/pending``.
 
 Mismatch bench
 --------------

@@ -18,22 +18,24 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/bias_pump.toml BENCH --corner CORNER` runs with the settings that `signoff run` uses. The loop figures come from 450 us runs averaged from 350 us, before the bench was cut to 400 us averaged from 300 us. The mismatch figures come from the 30 samples a corner of a `signoff run` with the bench starting at 4.08 V and running 90 us, before its start was moved to 4.075 V and its length to 85 us. `make test` runs every bench again at its present length, and its report is `build/signoff/bias_pump/report.json`.
+All figures are schematic, from one `.ci/run` on a clean clone of commit 28e20ff (`make test`, which runs `signoff run signoff/bias_pump.toml -j 8`), read from its report `build/signoff/bias_pump/report.json` and the benches' logs. The loop bench runs 400 us and averages from 300 us; the mismatch bench runs 30 samples a corner, each from 4.075 V for 85 us; the psrr bench starts near the regulated state and fits the tone from 120 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.015 V | 3.975 V | 4.029 V | loop |
-| accuracy, mean less and plus 3 sigma | 3.92 to 4.08 V | 3.966 to 4.017 V | 3.951 to 3.983 V | 3.984 to 4.016 V | mismatch |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.018 V | 3.973 V | 4.030 V | loop |
+| accuracy, mean less and plus 3 sigma | 3.92 to 4.08 V | 3.966 to 4.017 V | 3.951 to 3.983 V | 3.984 to 4.015 V | mismatch |
 | unregulated | at least 4.4 V at ss_cold | | 6.41 V | | unreg |
-| psrr_10k | at least 40 dB | 30.2 dB | 38.9 dB | | psrr |
-| ripple | at most 5 mV | 8.0 mV | 6.4 mV | 7.5 mV | loop |
-| settling | at most 300 us at ss_cold | 91.6 us | 122 us | 45.4 us | loop |
-| supply_current | at most 60 uA at tt | 22.3 uA | 17.1 uA | 28.6 uA | loop |
-| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop |
+| psrr_10k | at least 40 dB | 30.2 dB | 38.9 dB | 26.2 dB | psrr |
+| psrr_100k (stretch) | at least 60 dB | 59.1 dB | 69.3 dB | 53.1 dB | psrr |
+| ripple | at most 5 mV | 8.8 mV | 5.9 mV | 7.5 mV | loop |
+| settling | at most 300 us at ss_cold | 83.1 us | 122 us | 45.4 us | loop |
+| stress | at most 5.5 V at ff_hot | | | 4.90 V | stress |
+| supply_current | at most 60 uA at tt | 13.2 uA | 11.5 uA | 28.6 uA | loop |
+| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.93 uA | loop |
 | pulses per regulated event | | 3 | 5 | 2 | loop |
-| hand-over step at `vout` | | 43.6 mV | -15.6 mV | 5.6 mV | loop |
+| hand-over step at `vout` | | 40.4 mV | -13.9 mV | 5.3 mV | loop |
 
-The ff_hot mismatch statistic holds 29 samples, because the run was stopped while its last sample ran. The stress row, psrr_10k at ff_hot and the stretch row psrr_100k have figures only in the report of `make test`.
+The supply current is averaged over the last 100 us of the loop run, which holds one or two regulated events, so it moves with their count: earlier `signoff sim` runs of the loop bench at 450 us, averaged from 350 us, gave 22.3 uA at tt and 17.1 uA at ss_cold. The unregulated run also gives a largest shortfall of S2's gate of 41 mV over the `clka` falls and a deep n-well junction current of 1.6e-5 uA.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
