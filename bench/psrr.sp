@@ -2,19 +2,22 @@
 .include ../design/bias_pump.spice
 
 .param tone_hz=10k
+* the tone starts well after the controller enters regulation (near 20 us); the run ends two
+* tone periods later, and the post script fits those two periods
+.param tone_start=120u
 
 * start near the regulated state
 * vpump and vout start together above the start-mode trip, so nothing pumps while the controller
 * counts its start periods, and they droop to about the final vout by the time it regulates
 .ic v(vpump)=4.02 v(vout)=4.02
 
-* supply through its source impedance, with its tone from 120 us
-vsupply supply 0 dc {vdd} sin({vdd} 50m {tone_hz} 120u)
+* supply through its source impedance, with its tone from tone_start
+vsupply supply 0 dc {vdd} sin({vdd} 50m {tone_hz} {tone_start})
 rsupply supply vdd 1
 .include stimulus.inc
 
 .save v(vout) v(vdd) v(vpump) v(ready)
-.tran 10n {120u+2/tone_hz} 0 100n
+.tran 10n {tone_start+2/tone_hz} 0 100n
 
 .control
 run
