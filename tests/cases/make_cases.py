@@ -1,4 +1,5 @@
-# writes the ngspice raw files beside this script, from small decks of ideal sources
+# writes the ngspice raw files beside this script, from small decks of ideal sources;
+# tests/conftest.py runs it at the start of every pytest session, and its outputs are not committed
 import shutil
 import subprocess
 import sys

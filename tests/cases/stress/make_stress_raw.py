@@ -1,4 +1,5 @@
-# generates stress_ok.ngraw beside this script, from a stand-in deck of ideal sources
+# generates stress_ok.ngraw beside this script, from a stand-in deck of ideal sources;
+# tests/conftest.py runs it at the start of every pytest session, and its output is not committed
 import shutil
 import subprocess
 import sys
