@@ -1,0 +1,30 @@
+* chain: one pump chain alone, clocked by its own driver and never gated, 1.2 uA load
+.include ../design/pump_chain.spice
+.include ../design/clock_driver.spice
+
+* supply and clock through their source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock_source clk 1k
+
+* the driver's own output resistance and edges reach the chain
+xdriver vdd 0 clk clka clkb clock_driver
+xchain vdd clka clkb vpump 0 pump_chain
+
+* the row's 1.2 uA load beside 20 pF
+iload vpump 0 pwl(0 0 1u 1.2u)
+cload vpump 0 20p
+rbleed vpump 0 1g
+
+.save v(vpump)
+.tran 10n 200u 0 100n
+
+.control
+run
+meas tran vpump_v avg v(vpump) from=190u to=200u
+meas tran vpump_early avg v(vpump) from=180u to=190u
+let vpump_drift_mv = (vpump_v-vpump_early)*1e3
+print vpump_drift_mv
+.endc
+.end
