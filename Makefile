@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test clean
+.PHONY: all sim test crossings mismatch-long clean
 
 all: ctrl
 
@@ -19,6 +19,23 @@ test: ctrl
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
+
+# block benches at the crossings of the ranges, once, outside CI
+CROSSING_BENCHES ?= stage chain unreg
+CROSSING_CORNERS ?= ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc
+
+crossings: ctrl
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/records/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) \
+	  --corner $(CROSSING_CORNERS) 2>&1 | tee build/records/crossings.log
+
+# one ss_cold mismatch sample run to 1.5 ms, against the short mismatch bench's figure
+mismatch-long: ctrl
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/records/long.toml mismatch_long --corner ss_cold --samples 1 \
+	  2>&1 | tee build/records/mismatch_long.log
+	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner ss_cold --samples 1 \
+	  2>&1 | tee build/records/mismatch_short.log
 
 clean:
 	rm -rf build

@@ -8,16 +8,18 @@ rsupply supply vdd 1
 
 .save v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp) i(vsupply)
 .save @r.xdut.xdiv.xrc2.rend2[i]
+
+* isolated p-wells, against their deep n-wells at vpump
+.save v(xdut.xchaina.xd1.well) v(xdut.xchaina.xd2.well) v(xdut.xchaina.xd3.well) v(xdut.xchaina.xd4.well) v(xdut.xchaina.xd5.well)
+.save v(xdut.xchaina.xd6.well) v(xdut.xchaina.xd7.well) v(xdut.xchaina.xdout.well) v(xdut.xchaina.b7) v(xdut.xchaina.g2)
+.save v(xdut.xchainb.xd1.well) v(xdut.xchainb.xd2.well) v(xdut.xchainb.xd3.well) v(xdut.xchainb.xd4.well) v(xdut.xchainb.xd5.well)
+.save v(xdut.xchainb.xd6.well) v(xdut.xchainb.xd7.well) v(xdut.xchainb.xdout.well) v(xdut.xchainb.b7) v(xdut.xchainb.g2)
 .tran 10n 400u 0 100n
 
 .control
 run
-meas tran vout_v avg v(vout) from=300u to=400u
-meas tran supply_avg avg i(vsupply) from=300u to=400u
-meas tran divider_avg avg @r.xdut.xdiv.xrc2.rend2[i] from=300u to=400u
-let idd_ua = -supply_avg*1e6
-let idiv_ua = abs(divider_avg)*1e6
-print idd_ua idiv_ua
-write loop.raw v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp)
+let isupply = i(vsupply)
+let idivider = @r.xdut.xdiv.xrc2.rend2[i]
+write loop.raw v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp) isupply idivider v(xdut.xchaina.xd1.well) v(xdut.xchaina.xd2.well) v(xdut.xchaina.xd3.well) v(xdut.xchaina.xd4.well) v(xdut.xchaina.xd5.well) v(xdut.xchaina.xd6.well) v(xdut.xchaina.xd7.well) v(xdut.xchaina.xdout.well) v(xdut.xchaina.b7) v(xdut.xchaina.g2) v(xdut.xchainb.xd1.well) v(xdut.xchainb.xd2.well) v(xdut.xchainb.xd3.well) v(xdut.xchainb.xd4.well) v(xdut.xchainb.xd5.well) v(xdut.xchainb.xd6.well) v(xdut.xchainb.xd7.well) v(xdut.xchainb.xdout.well) v(xdut.xchainb.b7) v(xdut.xchainb.g2)
 .endc
 .end

@@ -260,6 +260,39 @@ def _crossings(t, signal, threshold, rising):
     return hits, t[hits] + fraction * (t[hits + 1] - t[hits]), fraction
 
 
+def rise_times(t, signal, threshold):
+    t, signal = _trace(t, signal)
+    return _crossings(t, signal, threshold, rising=True)[1]
+
+
+def events_between(pulses, marks):
+    """Pulse times grouped between successive marks, each group (mark, next mark]."""
+    pulses = np.asarray(pulses, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise ValueError("fewer than two marks, so no whole event")
+    if np.any(np.diff(marks) <= 0):
+        raise ValueError("marks are not in order")
+    return [pulses[(pulses > first) & (pulses <= last)].tolist()
+            for first, last in zip(marks[:-1], marks[1:])]
+
+
+def largest_step(t, y, starts, stop):
+    """Largest rise of y from each start to its highest point before the next start or stop."""
+    t, y = _trace(t, y)
+    if len(starts) == 0:
+        raise ValueError("no event to measure a step over")
+    ends = list(starts[1:]) + [stop]
+    steps = []
+    for start, end in zip(starts, ends):
+        if not start < end:
+            raise ValueError(f"event at {start:g} s ends before it starts")
+        inside = (t >= start) & (t <= end)
+        base = float(np.interp(start, t, y))
+        steps.append(max(base, float(y[inside].max(initial=base))) - base)
+    return max(steps)
+
+
 def pulse_bursts(t, clock, period, threshold, gap=1.5):
     t, clock = _trace(t, clock)
     if not period > 0:
@@ -273,10 +306,11 @@ def pulse_bursts(t, clock, period, threshold, gap=1.5):
 
 
 def event_span(t, y, clock, start, period, threshold, gap=2.5):
-    """Value of y at the first clock rise after start, and its largest value over that event.
+    """Value of y at the first clock rise after start, and its peak after that event.
 
-    An event is a burst of clock pulses less than gap periods apart; it must end at least
-    gap periods before the trace does, or it may not be whole.
+    An event is a burst of clock pulses less than gap periods apart. The reservoir goes on
+    rising for a while after the last pulse, so the peak is taken up to the next event or
+    the end of the trace, and must come at least gap periods before that end.
     """
     t, y = _trace(t, y)
     _, clock = _trace(t, clock)
@@ -290,11 +324,16 @@ def event_span(t, y, clock, start, period, threshold, gap=2.5):
         raise ValueError(f"no clock pulse after {start:g} s")
     breaks = np.flatnonzero(np.diff(edges) >= gap * period)
     last = edges[breaks[0]] if breaks.size else edges[-1]
+    stop = edges[breaks[0] + 1] if breaks.size else t[-1]
     if last + gap * period > t[-1]:
         raise ValueError(f"the event from {edges[0]:g} s may not be whole at the end of the trace")
-    inside = (t >= edges[0]) & (t <= last + period)
+    inside = (t >= edges[0]) & (t <= stop)
     first = float(np.interp(edges[0], t, y))
-    return first, float(max(first, y[inside].max()))
+    peak = int(np.argmax(y[inside]))
+    if t[inside][peak] > stop - gap * period:
+        raise ValueError(f"the rise after the event from {edges[0]:g} s has not stopped by "
+                         f"{stop:g} s")
+    return first, float(max(first, y[inside][peak]))
 
 
 def value_at_fall(t, signal, y, threshold):

@@ -60,6 +60,7 @@ class Device(NamedTuple):
     name: str
     terminals: tuple
     nodes: tuple
+    model: str = ""
 
 
 class Netlist(NamedTuple):
@@ -294,7 +295,8 @@ def expand(netlist, instance, nodes, prefix, trail, devices):
             devices.append(Device(f"{name}.{element.name}", PLAIN_TERMINALS[element.letter],
                                   inner))
         elif element.model.startswith(KIT_PREFIX):
-            devices.append(Device(f"{name}.{element.name}", kit_terminals(element), inner))
+            devices.append(Device(f"{name}.{element.name}", kit_terminals(element), inner,
+                                  element.model))
         else:
             expand(netlist, element, inner, name + ".", trail + (cell.name,), devices)
 
@@ -365,6 +367,46 @@ def describe(stress, time):
             f"{stress.volts:.4g} V at {time[stress.index]:.6g} s")
 
 
+# isolated wells
+
+WELL_JUNCTION = re.compile(r"diode_pw2dn")
+
+
+def well_forward(devices, vectors):
+    """Largest voltage of any p-well above its deep n-well, and where it happened."""
+    junctions = [device for device in devices if WELL_JUNCTION.search(device.model)]
+    if not junctions:
+        raise StressError("no p-well to deep n-well junction among the devices")
+    worst = None
+    for device in junctions:
+        well, deep = device.nodes
+        for node in (well, deep):
+            if node != GROUND and node not in vectors:
+                raise StressError(f"raw file has no vector for node {node} (terminal of "
+                                  f"{device.name})")
+        forward = ((0.0 if well == GROUND else vectors[well])
+                   - (0.0 if deep == GROUND else vectors[deep]))
+        forward = np.broadcast_to(forward, vectors["time"].shape)
+        index = int(np.argmax(forward))
+        if worst is None or forward[index] > worst[0]:
+            worst = (float(forward[index]), device, index)
+    return worst
+
+
+def describe_well(worst, time):
+    volts, device, index = worst
+    well, deep = device.nodes
+    return (f"{device.name}: p-well ({well}) above deep n-well ({deep}) by {volts:.4g} V "
+            f"at {time[index]:.6g} s")
+
+
+def read_devices(args):
+    netlist = Netlist({}, set())
+    read_netlist(input_path(args.cells, "cells.spice"), False, netlist)
+    instances = read_netlist(input_path(args.deck, "run.sp"), True, netlist)
+    return flatten(netlist, instances, args.top)
+
+
 # command line
 
 def input_path(given, name):
@@ -377,23 +419,22 @@ def input_path(given, name):
 
 
 def measure(args):
-    netlist = Netlist({}, set())
-    read_netlist(input_path(args.cells, "cells.spice"), False, netlist)
-    instances = read_netlist(input_path(args.deck, "run.sp"), True, netlist)
-    devices = flatten(netlist, instances, args.top)
-
+    devices = read_devices(args)
     vectors = read_raw(input_path(args.raw, "stress.raw"))
     time = vectors.get("time")
     if time is None:
         raise StressError("raw file has no time vector")
     stresses = device_stresses(devices, vectors)
+    well = well_forward(devices, vectors)
 
     # a stable sort keeps the first of equal devices on top
     ranking = sorted(stresses, key=lambda stress: -stress.volts)[:5]
     worst = ranking[0]
 
     lines = [f"max_pair_v = {worst.volts:.6g}",
+             f"well_forward_mv = {well[0] * 1e3:.6g}",
              f"worst pair: {describe(worst, time)}",
+             f"worst well: {describe_well(well, time)}",
              f"worst {len(ranking)} of {len(devices)} devices:"]
     lines += [f"  {rank}. {describe(stress, time)}" for rank, stress in
               enumerate(ranking, start=1)]

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (RawFileError, event_span, fit_tone, pulse_bursts, read_raw, ripple_pp,
-                           settle_time, value_at_fall, vector_key)
+from model.measure import (RawFileError, event_span, events_between, fit_tone, largest_step,
+                           pulse_bursts, read_raw, ripple_pp, settle_time, value_at_fall,
+                           vector_key)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,7 +19,8 @@ LOOP_POST = ROOT / "model" / "loop_post.py"
 PSRR_POST = ROOT / "model" / "psrr_post.py"
 MISMATCH_POST = ROOT / "model" / "mismatch_post.py"
 
-LOOP_ARGS = ["--enable-at", "10e-6", "--window-start", "145e-6", "--vdd", "1.8"]
+LOOP_FILES = ["--deck", str(CASES / "loop.cir"), "--cells", str(CASES / "loop_cells.spice")]
+LOOP_ARGS = [*LOOP_FILES, "--enable-at", "10e-6", "--window-start", "145e-6", "--vdd", "1.8"]
 
 
 # raw reader
@@ -62,7 +64,8 @@ def test_complex_ac(name):
 
 def test_loop_case_names():
     vectors = read_raw(CASES / "loop_ok.ngraw")
-    assert sorted(vectors) == ["time", "vout", "vpump", "xdut.byp", "xdut.clk_a", "xdut.cmp"]
+    assert sorted(vectors) == ["idivider", "isupply", "time", "vout", "vpump", "xdut.byp",
+                               "xdut.clk_a", "xdut.cmp", "xdut.well"]
 
 
 def cut_binary_byte(data):
@@ -382,72 +385,135 @@ def assert_failed(result):
     assert len(lines) == 1 and lines[0].startswith("error:"), result.stderr
 
 
+# answers of the loop stand-in, from the numbers that make_cases.py gives it
+LOOP_FINAL = 4 + 4e-3 * 50 / 260 * (1 - math.exp(-260 / 50))
+LOOP_ANSWERS = {
+    "vout_v": LOOP_FINAL,
+    "ripple_mv": (1 + 4) - (-1 + 4 * math.exp(-260 / 50)),
+    "idd_ua": 20.0,
+    "idiv_ua": 0.8,
+    "settle_us": 100 + 20 * (0.99 * LOOP_FINAL - 3.9) / 0.1 - 10,
+    "pulses_per_event": 3,
+    "event_step_mv": 50.0,
+    "window_drift_mv": 4 * (math.exp(-(390 - 145) / 50) - math.exp(-(150 - 145) / 50)),
+    "handover_mv": (4.05 - LOOP_FINAL) * 1e3,
+    "well_forward_mv": (2.0 - 4.25 * 15 / 50) * 1e3,
+}
+
+
 def test_loop_post_figures():
     result = run_script(LOOP_POST, ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_ARGS])
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["settle_us", "ripple_mv", "pulses_per_event", "handover_mv"]
-    assert values["settle_us"] == pytest.approx(102.0, abs=1e-3)
-    assert values["ripple_mv"] == pytest.approx(2.0, abs=1e-4)
-    assert values["pulses_per_event"] == 3
-    assert values["handover_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert list(values) == list(LOOP_ANSWERS)
+    for name, answer in LOOP_ANSWERS.items():
+        assert values[name] == pytest.approx(answer, abs=2e-3, rel=1e-5), name
 
 
 def test_loop_post_from_environment(tmp_path):
     shutil.copyfile(CASES / "loop_ok.ngraw", tmp_path / "loop.raw")
+    shutil.copyfile(CASES / "loop.cir", tmp_path / "run.sp")
+    shutil.copyfile(CASES / "loop_cells.spice", tmp_path / "cells.spice")
     result = run_script(LOOP_POST, ["--enable-at", "10e-6", "--window-start", "145e-6"],
                         {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["settle_us"] == pytest.approx(102.0, abs=1e-3)
-    assert values["handover_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert values["settle_us"] == pytest.approx(LOOP_ANSWERS["settle_us"], abs=2e-3)
+    assert values["well_forward_mv"] == pytest.approx(LOOP_ANSWERS["well_forward_mv"], abs=1e-3)
 
 
 @pytest.mark.parametrize("arguments", [
     ["--raw", "ABSENT", *LOOP_ARGS],
     ["--raw", "TRUNCATED", *LOOP_ARGS],
     ["--raw", str(CASES / "psrr_ok.ngraw"), *LOOP_ARGS],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "90e-6", "--window-start", "145e-6",
-     "--vdd", "1.8"],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "350e-6",
-     "--vdd", "1.8"],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "500e-6",
-     "--vdd", "1.8"],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--enable-at", "10e-6", "--window-start", "145e-6"],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--vdd", "1.8"],
-], ids=["missing", "truncated", "no_byp", "no_fall", "no_pulses", "window_after_end", "no_vdd",
-        "no_window"])
+    ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_FILES, "--enable-at", "90e-6",
+     "--window-start", "145e-6", "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_FILES, "--enable-at", "10e-6",
+     "--window-start", "375e-6", "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_FILES, "--enable-at", "10e-6",
+     "--window-start", "500e-6", "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_FILES, "--enable-at", "10e-6",
+     "--window-start", "145e-6"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), *LOOP_FILES, "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--deck", str(CASES / "absent.sp"),
+     "--cells", str(CASES / "loop_cells.spice"), "--enable-at", "10e-6",
+     "--window-start", "145e-6", "--vdd", "1.8"],
+    ["--raw", str(CASES / "loop_ok.ngraw"), "--deck", str(CASES / "loop.cir"),
+     "--cells", str(CASES / "loop_cells.spice"), "--top", "xother", "--enable-at", "10e-6",
+     "--window-start", "145e-6", "--vdd", "1.8"],
+], ids=["missing", "truncated", "no_byp", "no_fall", "one_cmp_rise", "window_after_end",
+        "no_vdd", "no_window", "no_deck", "no_top"])
 def test_loop_post_failures(tmp_path, arguments):
     assert_failed(run_with_bad_raw(LOOP_POST, CASES / "loop_ok.ngraw", tmp_path, arguments))
 
 
+@pytest.mark.parametrize("sizes", [(0.03, 0.05), (0.05, 0.03)])
+def test_largest_step_in_either_order(sizes):
+    time = np.linspace(0, 100e-6, 10001)
+    starts = [20e-6, 60e-6]
+    vpump = np.full_like(time, 4.0)
+    for start, size in zip(starts, sizes):
+        rising = (time > start) & (time < start + 2e-6)
+        vpump[rising] = 4.0 + size * (time[rising] - start) / 2e-6
+        after = time >= start + 2e-6
+        vpump[after] = np.maximum(4.0, 4.0 + size - 1e3 * (time[after] - start - 2e-6))
+    assert largest_step(time, vpump, starts, time[-1]) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_events_between_marks():
+    events = events_between([1, 5, 6, 11, 25, 26, 27], [4, 10, 20, 30])
+    assert events == [[5, 6], [11], [25, 26, 27]]
+    with pytest.raises(ValueError):
+        events_between([5], [4])
+    with pytest.raises(ValueError):
+        events_between([5], [10, 4])
+
+
+PSRR_RAWS = ["--raw-plus", str(CASES / "psrr_plus_ok.ngraw"),
+             "--raw-minus", str(CASES / "psrr_minus_ok.ngraw")]
+
+
 def test_psrr_post_figures():
-    result = run_script(PSRR_POST, ["--raw", str(CASES / "psrr_ok.ngraw"), "--tone-hz", "1e4"])
+    result = run_script(PSRR_POST, [*PSRR_RAWS, "--tone-hz", "1e4"])
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["tone_mv", "vout_tone_uv", "rejection_db"]
+    assert list(values) == ["tone_mv", "vout_tone_uv", "rejection_db", "rejection_single_db"]
     assert values["tone_mv"] == pytest.approx(50.0, rel=1e-4)
     assert values["vout_tone_uv"] == pytest.approx(300.0, rel=1e-4)
     assert values["rejection_db"] == pytest.approx(20 * math.log10(50 / 0.3), abs=1e-3)
 
+    # one run alone takes in the ripple that the difference drops
+    assert abs(values["rejection_single_db"] - values["rejection_db"]) > 1
+
 
 def test_psrr_post_from_environment(tmp_path):
-    shutil.copyfile(CASES / "psrr_ok.ngraw", tmp_path / "psrr.raw")
+    shutil.copyfile(CASES / "psrr_plus_ok.ngraw", tmp_path / "psrr_plus.raw")
+    shutil.copyfile(CASES / "psrr_minus_ok.ngraw", tmp_path / "psrr_minus.raw")
     result = run_script(PSRR_POST, [],
                         {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TONE_HZ": "10000"})
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["rejection_db"] == pytest.approx(44.437, abs=1e-3)
 
 
+def test_psrr_post_same_run_twice_fails():
+    result = run_script(PSRR_POST, ["--raw-plus", str(CASES / "psrr_plus_ok.ngraw"),
+                                    "--raw-minus", str(CASES / "psrr_plus_ok.ngraw"),
+                                    "--tone-hz", "1e4"])
+    assert_failed(result)
+
+
 @pytest.mark.parametrize("arguments", [
-    ["--raw", "ABSENT", "--tone-hz", "1e4"],
-    ["--raw", "TRUNCATED", "--tone-hz", "1e4"],
-    ["--raw", str(CASES / "loop_ok.ngraw"), "--tone-hz", "1e4"],
-    ["--raw", str(CASES / "psrr_ok.ngraw")],
-    ["--raw", str(CASES / "psrr_ok.ngraw"), "--tone-hz", "1e3"],
-], ids=["missing", "truncated", "no_vdd", "no_tone", "short_trace"])
+    ["--raw-plus", "ABSENT", "--raw-minus", str(CASES / "psrr_minus_ok.ngraw"), "--tone-hz", "1e4"],
+    ["--raw-plus", "TRUNCATED", "--raw-minus", str(CASES / "psrr_minus_ok.ngraw"),
+     "--tone-hz", "1e4"],
+    ["--raw-plus", str(CASES / "loop_ok.ngraw"), "--raw-minus", str(CASES / "loop_ok.ngraw"),
+     "--tone-hz", "1e4"],
+    [*PSRR_RAWS],
+    [*PSRR_RAWS, "--tone-hz", "9e3"],
+    ["--raw-plus", str(CASES / "psrr_plus_ok.ngraw"), "--tone-hz", "1e4"],
+], ids=["missing", "truncated", "no_vdd", "no_tone", "short_trace", "one_run"])
 def test_psrr_post_failures(tmp_path, arguments):
-    assert_failed(run_with_bad_raw(PSRR_POST, CASES / "psrr_ok.ngraw", tmp_path, arguments))
+    assert_failed(run_with_bad_raw(PSRR_POST, CASES / "psrr_plus_ok.ngraw", tmp_path, arguments))
 
 
 def sawtooth(time, events, trip, top, droop_to):
@@ -482,6 +548,20 @@ def test_event_span_takes_the_first_event_after_start():
     vpump = 4.0 + 0.1 * (time > 31e-6) - 0.03 * (time > 45e-6)
     trip, top = event_span(time, vpump, signal, 10e-6, 1e-6, 0.9)
     assert (trip, top) == (pytest.approx(4.0), pytest.approx(4.1))
+
+
+def test_event_span_takes_the_rise_after_the_last_pulse():
+    time, signal = clock([30e-6, 32e-6], stop=60e-6)
+    vpump = 4.0 + 0.06 * np.clip((time - 30e-6) / 8e-6, 0, 1) - 1e3 * np.clip(time - 38e-6, 0, 1)
+    trip, top = event_span(time, vpump, signal, 20e-6, 1e-6, 0.9)
+    assert (trip, top) == (pytest.approx(4.0), pytest.approx(4.06, abs=1e-4))
+
+
+def test_event_span_fails_while_still_rising():
+    time, signal = clock([30e-6, 32e-6], stop=60e-6)
+    vpump = 4.0 + 1e3 * np.clip(time - 30e-6, 0, 1)
+    with pytest.raises(ValueError):
+        event_span(time, vpump, signal, 20e-6, 1e-6, 0.9)
 
 
 @pytest.mark.parametrize("rises, stop", [([], 60e-6), ([55, 57], 59e-6)])

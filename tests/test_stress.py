@@ -13,6 +13,7 @@ STRESS_POST = ROOT / "model" / "stress_post.py"
 
 sys.path.insert(0, str(ROOT / "model"))
 import stress_post  # noqa: E402
+from measure import read_raw  # noqa: E402
 
 
 def run_stress(arguments, environment=None):
@@ -39,12 +40,18 @@ def copy_case(folder, edit_cells=None, edit_deck=None):
     return case_arguments(folder)
 
 
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    assert list(values) == ["max_pair_v", "well_forward_mv"], output
+    return values
+
+
 def figure(output):
-    figures = [line for line in output.splitlines() if " = " in line]
-    assert len(figures) == 1, output
-    name, _, value = figures[0].partition(" = ")
-    assert name == "max_pair_v"
-    return float(value)
+    return figures(output)["max_pair_v"]
 
 
 def report_lines(output):
@@ -126,11 +133,12 @@ def test_case_worst_pair():
     report = report_lines(result.stdout)
     assert report[0] == ("worst pair: xdut.xp1.xb.xr1 r1 (out) above r0 (xdut.xp1.xb.mid) "
                          "by 8 V at 5.01e-06 s")
-    assert report[1] == "worst 5 of 12 devices:"
-    ranked = [line.split()[1] for line in report[2:]]
+    assert report[1].startswith("worst well: ")
+    assert report[2] == "worst 5 of 12 devices:"
+    ranked = [line.split()[1] for line in report[3:]]
     assert ranked[:2] == ["xdut.xp1.xb.xr1", "xdut.xp1.xb.xm1"]
     assert sorted(ranked[2:]) == ["xdut.cout", "xdut.xp1.xa.xm1", "xdut.xp1.xa.xr1"]
-    assert [float(line.split(" by ")[1].split()[0]) for line in report[2:]] == \
+    assert [float(line.split(" by ")[1].split()[0]) for line in report[3:]] == \
         pytest.approx([8.0, 7.5, 5.0, 5.0, 4.8], abs=1e-9)
 
 
@@ -258,3 +266,52 @@ def test_missing_file_fails(tmp_path, missing):
 
 def test_no_signoff_dir_fails():
     assert_failed(run_stress([]))
+
+
+# isolated wells
+
+def test_case_well_forward():
+    result = run_stress(case_arguments())
+    assert result.returncode == 0, result.stderr
+    vectors = read_raw(CASES / "stress_ok.ngraw")
+    highest = max(vectors["xdut.xp1.xa.mid"].max(), vectors["xdut.xp1.xb.mid"].max())
+    assert highest > 0.1
+    assert figures(result.stdout)["well_forward_mv"] == pytest.approx(highest * 1e3, rel=1e-6)
+
+
+def junction(name, well, deep):
+    return stress_post.Device(name, ("a", "c"), (well, deep),
+                              "sky130_fd_pr__model__parasitic__diode_pw2dn")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_well_forward_takes_the_worst_well(order):
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time,
+               "dnw": np.full_like(time, 1.0),
+               "well_a": np.where(time > 0.5e-6, 1.2, 0.5),
+               "well_b": np.where(time > 0.7e-6, 1.05, 0.9)}
+    devices = [junction("xa", "well_a", "dnw"), junction("xb", "well_b", "dnw")]
+    devices = [devices[index] for index in order]
+    devices.append(stress_post.Device("xm", ("d", "g", "s", "b"), ("well_a", "0", "0", "0"),
+                                      "sky130_fd_pr__nfet_01v8"))
+    volts, device, index = stress_post.well_forward(devices, vectors)
+    assert volts == pytest.approx(0.2)
+    assert device.name == "xa"
+    assert time[index] > 0.5e-6
+
+
+def test_well_forward_below_the_deep_well_is_negative():
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "dnw": 3.0 + time * 0, "well": 1.0 + time * 1e6}
+    volts, _, index = stress_post.well_forward([junction("xa", "well", "dnw")], vectors)
+    assert volts == pytest.approx(-1.0)
+    assert index == 10
+
+
+def test_well_forward_needs_its_nodes():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(stress_post.StressError):
+        stress_post.well_forward([junction("xa", "well", "dnw")], {"time": time, "dnw": time})
+    with pytest.raises(stress_post.StressError):
+        stress_post.well_forward([], {"time": time})

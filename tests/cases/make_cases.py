@@ -27,63 +27,107 @@ def clock_pulses(rises, high=1.8, width=0.5e-6, edge=5e-9):
 
 
 # loop bench stand-in
-# enable at 10 us, vout overshoots to 4.2 V, undershoots to 3.9 V, then rides a
-# 2 mV triangle centred on 4.000 V with whole periods from 145 us to the end at 405 us.
-# answers: settle 102 us (3.96 V crossed at 112 us), ripple 2 mV, largest burst in the
-# window 3, byp falls through 0.9 V at 80 us where vout is 4.05 V, so handover 50 mV.
-# byp also falls at 2 us, before enable, which the script must not take.
+# enable at 10 us, vout overshoots to 4.2 V, undershoots to 3.9 V and reaches 4.0 V at 120 us.
+# from 145 us to the end at 405 us it is 4.0 V plus a 4 mV exponential of 50 us plus a 2 mV
+# sawtooth of 20 us, whole periods from 145 us. cmp rises every 20 us from 150 us to 390 us,
+# and the clk_a pulses between those rises are 1, 1, 1, 2, 1, none, 3 (271, 280 and 288 us,
+# too far apart for one burst), then 1 each. vpump steps 30 mV at each event from 4.05 V,
+# 45 mV at 228 us and 50 mV from 271 to 290 us. one p-well rises to 2.0 V at 25 us while
+# vpump is 1.275 V. supply current is 100 uA before 140 us and 20 uA after, divider current
+# 1.5 uA and 0.8 uA. test_measure.py derives every answer from these numbers.
+
+LOOP_EVENTS = [(168, 30), (188, 30), (208, 30), (228, 45), (248, 30), (271, 50), (308, 30),
+               (328, 30), (348, 30), (368, 30), (388, 30)]
+LOOP_EXTRA_PULSES = [148, 229, 280, 288]
+
 
 def loop_deck():
-    vout = [(0, 0), (10e-6, 0), (60e-6, 4.2), (100e-6, 3.9), (120e-6, 4.0)]
-    for step in range(15):
-        vout.append((125e-6 + 20e-6 * step, 4.001))
-        if step < 14:
-            vout.append((135e-6 + 20e-6 * step, 3.999))
+    early = [(0, 0), (10e-6, 0), (60e-6, 4.2), (100e-6, 3.9), (120e-6, 4.0), (145e-6, 4.005)]
+    saw = [(0, 0), (145e-6, 0)]
+    for period in range(13):
+        begin = 145e-6 + 20e-6 * period
+        saw += [(begin + 1e-9, 1e-3), (begin + 20e-6, -1e-3)]
     bypass = [(0, 1.8), (1.995e-6, 1.8), (2.005e-6, 0), (9.995e-6, 0), (10.005e-6, 1.8),
               (79.995e-6, 1.8), (80.005e-6, 0)]
     start_mode = [10e-6 + 1e-6 * count for count in range(12)]
-    regulated = [150e-6, 151e-6, 200e-6, 201e-6, 202e-6, 260e-6, 320e-6, 321e-6]
-    compare = [(0, 0), (100e-6, 0), (100.01e-6, 1.8), (149e-6, 1.8), (149.01e-6, 0),
-               (150e-6, 0), (150.01e-6, 1.8)]
+    regulated = sorted([rise for rise, _ in LOOP_EVENTS] + LOOP_EXTRA_PULSES)
+    compare = [(0, 0), (100e-6, 0), (100.01e-6, 1.8), (149e-6, 1.8), (149.01e-6, 0)]
+    for rise in range(150, 391, 20):
+        compare += [(rise * 1e-6 - 10e-9, 0), (rise * 1e-6, 1.8), (rise * 1e-6 + 5e-6, 1.8),
+                    (rise * 1e-6 + 5.01e-6, 0)]
     vpump = [(0, 0), (10e-6, 0), (60e-6, 4.25), (120e-6, 4.05)]
+    for rise, step in LOOP_EVENTS:
+        top = (290e-6 if rise == 271 else rise * 1e-6 + 2e-6)
+        vpump += [(rise * 1e-6, 4.05), (top, 4.05 + step * 1e-3)]
+    well = [(0, 0), (20e-6, 0), (25e-6, 2.0), (30e-6, 0)]
+    supply = [(0, -100e-6), (140e-6, -100e-6), (140.01e-6, -20e-6)]
+    divider = [(0, 1.5e-6), (140e-6, 1.5e-6), (140.01e-6, 0.8e-6)]
     return f"""loop bench stand-in
-.subckt dut out pump
+.include loop_cells.spice
+vsupply isupply 0 pwl({pwl(supply)})
+vdivider idivider 0 pwl({pwl(divider)})
+vearly early 0 pwl({pwl(early)})
+vsaw saw 0 pwl({pwl(saw)})
+bvout vout 0 v = time < 145u ? v(early) : 4 + 4m*exp(-(time-145u)/50u) + v(saw)
+vpump vpump 0 pwl({pwl(vpump)})
 vbyp byp 0 pwl({pwl(bypass)})
-vclk clk_a 0 pwl({pwl(clock_pulses(start_mode + regulated))})
-vcmp cmp 0 pwl({pwl(compare)})
-rbyp byp 0 1meg
-rclk clk_a 0 1meg
-rcmp cmp 0 1meg
-vout out 0 pwl({pwl(vout)})
-vpump pump 0 pwl({pwl(vpump)})
+vclk clk 0 pwl({pwl(clock_pulses(start_mode + [rise * 1e-6 for rise in regulated]))})
+vcmp compare 0 pwl({pwl(compare)})
+vwell pwell 0 pwl({pwl(well)})
+xdut vpump byp clk compare pwell dut
+.subckt dut pump byp_in clk_in cmp_in well_in
+rbyp byp_in byp 1
+rclk clk_in clk_a 1
+rcmp cmp_in cmp 1
+rwell well_in well 1
+xjw well pump sky130_fd_pr__model__parasitic__diode_pw2dn
 .ends
-xdut vout vpump dut
 rout vout 0 40meg
-rpump vpump 0 40meg
 .control
-tran 5u 405u
-write loop_ok.ngraw v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp)
+tran 0.25u 405u
+let isupply = v(isupply)
+let idivider = v(idivider)
+write loop_ok.ngraw v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp) v(xdut.well) isupply idivider
 .endc
 .end
 """
 
 
-# psrr bench stand-in
-# 50 mV, 10 kHz on vdd. vout carries 0.3 mV of the tone and a linear drift over the last
-# two periods (200 us to 400 us), after a 50 mV step at 100 us that a fit over the whole
-# trace would take in. answer: 20*log10(50/0.3) = 44.437 dB.
+# kit junction stand-in, which the post scripts read as a kit device and skip
+LOOP_CELLS = """.subckt sky130_fd_pr__model__parasitic__diode_pw2dn a c
+r1 a c 1g
+.ends
+"""
 
-def psrr_deck():
-    drift = [(0, 4.05), (100e-6, 4.05), (150e-6, 4.0), (400e-6, 4.0005)]
+
+# psrr bench stand-in
+# 50 mV, 10 kHz on vdd from 100 us, run twice with the tone's sign reversed. vout carries
+# 0.3 mV of the tone, 90 degrees behind the supply, a linear drift, and 1 mV of
+# 12.5 kHz ripple that is the same in both runs, after a 50 mV step at 50 us that a fit
+# over the whole trace would take in. the fit window is 100 us to 300 us.
+# answer: 20*log10(50/0.3) = 44.437 dB from the difference of the two runs.
+
+def psrr_deck(ripple="1m"):
+    drift = [(0, 4.05), (50e-6, 4.05), (60e-6, 4.0), (300e-6, 4.0005)]
     return f"""psrr bench stand-in
-vsupply vdd 0 sin(1.8 50m 10k 0 0 30)
+.param tone_start=100u
+.param tone_sign=1
+.csparam tone_begin={{tone_start}}
+vsupply vdd 0 dc 1.8 sin(1.8 {{50m*tone_sign}} 10k {{tone_start}})
 vdrift base 0 pwl({pwl(drift)})
-vtone vout base sin(0 0.3m 10k 0 0 -60)
+vripple ripple base sin(0 {ripple} 12.5k 0 0 10)
+vtone vout ripple sin(0 {{0.3m*tone_sign}} 10k {{tone_start}} 0 -90)
 rdd vdd 0 1k
 rout vout 0 40meg
 .control
-tran 0.5u 400u
-write psrr_ok.ngraw v(vout) v(vdd)
+tran 0.5u 300u
+let start_mark = time*0 + tone_begin
+write psrr_plus_ok.ngraw v(vout) v(vdd) start_mark
+alterparam tone_sign=-1
+reset
+tran 0.5u 300u
+let start_mark = time*0 + tone_begin
+write psrr_minus_ok.ngraw v(vout) v(vdd) start_mark
 .endc
 .end
 """
@@ -154,8 +198,8 @@ write ac_binary.ngraw v(acin) v(xac.mid)
 
 
 DECKS = {
-    "loop.cir": (loop_deck, ["loop_ok.ngraw"]),
-    "psrr.cir": (psrr_deck, ["psrr_ok.ngraw"]),
+    "loop.cir": (loop_deck, ["loop_ok.ngraw", "loop.cir", "loop_cells.spice"]),
+    "psrr.cir": (psrr_deck, ["psrr_plus_ok.ngraw", "psrr_minus_ok.ngraw"]),
     "mismatch.cir": (mismatch_deck, ["mismatch_ok.ngraw"]),
     "reader.cir": (reader_deck, ["tran_binary.ngraw", "tran_ascii.ngraw", "ac_ascii.ngraw",
                                  "ac_binary.ngraw"]),
@@ -166,6 +210,7 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         run = Path(folder)
         (run / ".spiceinit").write_text(SPICEINIT)
+        (run / "loop_cells.spice").write_text(LOOP_CELLS)
         for deck_name, (make, outputs) in DECKS.items():
             (run / deck_name).write_text(make())
             result = subprocess.run(["ngspice", "-b", deck_name], cwd=run,
