@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test clean
+.PHONY: all sim test clean layout
 
 all: ctrl
 
@@ -12,8 +12,17 @@ all: ctrl
 sim: ctrl
 	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner tt
 
+# drawn pump core and its extraction with the well junctions
+layout: build/pump_chain.gds build/pump_chain_extracted.spice
+
+build/pump_chain.gds: layout/pump_chain.py
+	$(PYTHON) layout/pump_chain.py --out $@
+
+build/pump_chain_extracted.spice: build/pump_chain.gds layout/pump_chain.py layout/extract_pump_chain.py
+	$(PYTHON) layout/extract_pump_chain.py --gds $< --out $@
+
 # unit tests, then every configuration in signoff/, whole
-test: ctrl
+test: ctrl layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

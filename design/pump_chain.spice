@@ -17,8 +17,6 @@ xwa well cathode anode well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 xjw well dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=164
 xjd vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
 
-* wire estimate
-cwire well vss 5f
 .ends pump_diode
 
 .subckt pump_chain vdd clka clkb vpump vss
@@ -63,16 +61,4 @@ xjdhd vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
 xsg g2 clka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* wire estimates, top plates and switch nets
-cw1 n1 vss 50f
-cw2 n2 vss 50f
-cw3 n3 vss 50f
-cw4 n4 vss 50f
-cw5 n5 vss 50f
-cw6 n6 vss 60f
-cw7 n7 vss 60f
-cwb7 b7 vss 350f
-cwg2 g2 vss 10f
-cwa clka vss 1.2p
-cwb clkb vss 1p
 .ends pump_chain

@@ -1,0 +1,502 @@
+#!/usr/bin/env python3
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "hvi": (75, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, spacing and the metal below and above each cut
+CUTS = {
+    "licon": (0.17, 0.33, None, "li"), "mcon": (0.17, 0.19, "li", "met1"), "via1": (0.15, 0.17, "met1", "met2"),
+    "via2": (0.20, 0.20, "met2", "met3"), "via3": (0.20, 0.20, "met3", "met4"),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# mos geometry
+SOURCE_DRAIN = 0.45
+GATE_OVERHANG = 0.30
+CONTACT_PITCH = 0.50
+PAD = 0.8
+
+# isolated well rings, measured from the inner edge of the p-tap ring
+DEVICE_CLEARANCE = 0.6
+PTAP_WIDTH = 0.45
+PTAP_TO_NWELL = 0.4
+NWELL_RING = 2.0
+NWELL_OVER_DNWELL = 0.5
+NTAP_WIDTH = 0.5
+
+# capacitor arrays
+UNIT = 30.0
+UNIT_SPACE = 1.0
+COLUMNS, ROWS = 5, 6
+PLATE_MARGIN = 0.5
+ARRAY_PITCH = 158.0
+VIA3_PITCH = 3.0
+
+# floor plan heights
+VPUMP_RAIL = (0.0, 3.0)
+DEVICE_ROW = 4.5
+TRACKS = {1: (20.0, 21.0), 2: (22.0, 23.0), 3: (24.0, 25.0)}
+CLKB_RAIL = (26.5, 29.5)
+CLKA_RAIL = (30.5, 33.5)
+ARRAY_BOTTOM = 36.0
+TILE_PITCH = 20.0
+TRACK_OF = {"vdd": 1, "n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = (snap(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def grown(self, d):
+        return Box(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+    @property
+    def perimeter(self):
+        return 2 * (self.x1 - self.x0 + self.y1 - self.y0)
+
+
+class Canvas:
+    """Rectangles in one cell, with an origin that groups of shapes are drawn relative to."""
+
+    def __init__(self, cell):
+        self.cell, self.dx, self.dy, self.extent = cell, 0.0, 0.0, None
+
+    def rect(self, layer, x0, y0, x1, y1):
+        """Draws in the current frame and returns the box in that frame."""
+        box = Box(x0, y0, x1, y1)
+        number, kind = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(box.x0 + self.dx), snap(box.y0 + self.dy)), (snap(box.x1 + self.dx), snap(box.y1 + self.dy)),
+                                      layer=number, datatype=kind))
+        if layer not in ("hvi", "dnwell", "nwell"):
+            self.extent = box if self.extent is None else self.extent.union(box)
+        return box
+
+    def box(self, layer, box):
+        return self.rect(layer, box.x0, box.y0, box.x1, box.y1)
+
+    def label(self, layer, text, x, y):
+        number, kind = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x + self.dx), snap(y + self.dy)), layer=number, texttype=kind))
+
+    def at(self, dx, dy):
+        return Placed(self, dx, dy)
+
+    def cuts(self, layer, cx, cy, columns, rows):
+        size, space, _, _ = CUTS[layer]
+        pitch = size + space
+        for i in range(columns):
+            for j in range(rows):
+                x = cx + (i - (columns - 1) / 2) * pitch - size / 2
+                y = cy + (j - (rows - 1) / 2) * pitch - size / 2
+                self.rect(layer, x, y, x + size, y + size)
+
+    def stack(self, x, y, bottom, top, count=2, pad=PAD):
+        """Square pads on every metal from bottom to top, joined by count x count cuts."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in levels:
+            self.rect(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        for lower, upper in zip(levels, levels[1:]):
+            cut = next(name for name, (_, _, below, above) in CUTS.items() if below == lower and above == upper)
+            self.cuts(cut, x, y, count, count)
+
+
+class Placed:
+    def __init__(self, canvas, dx, dy):
+        self.canvas, self.dx, self.dy = canvas, dx, dy
+
+    def __enter__(self):
+        self.saved = (self.canvas.dx, self.canvas.dy, self.canvas.extent)
+        self.canvas.dx += self.dx
+        self.canvas.dy += self.dy
+        self.canvas.extent = None
+        return self.canvas
+
+    def __exit__(self, *_):
+        inner = self.canvas.extent
+        self.canvas.dx, self.canvas.dy, outer = self.saved
+        inner = inner and inner.moved(self.dx, self.dy)
+        self.canvas.extent = outer if inner is None else inner if outer is None else outer.union(inner)
+
+
+def contact_rows(length):
+    count = max(1, math.floor((length - 0.24 - 0.17) / CONTACT_PITCH) + 1)
+    return [length / 2 + (k - (count - 1) / 2) * CONTACT_PITCH for k in range(count)]
+
+
+def nfet(c, x0, y0, width, length, fingers, gates="top"):
+    """A thick-oxide nfet with vertical fingers. gates: "top" joins every gate above the diffusion,
+    "split" contacts the first gate above and the second below. Returns metal 1 boxes of the
+    source/drain strips (left to right) and of the gate contacts."""
+    finger = width / fingers
+    right = x0 + (fingers + 1) * SOURCE_DRAIN + fingers * length
+    top = y0 + finger
+    diff = c.rect("diff", x0, y0, right, top)
+    c.box("nsdm", diff.grown(0.125))
+    rows = [y0 + y for y in contact_rows(finger)]
+
+    strips = []
+    for i in range(fingers + 1):
+        x = x0 + SOURCE_DRAIN / 2 + i * (SOURCE_DRAIN + length)
+        for y in rows:
+            c.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.rect("li", x - 0.125, rows[0] - 0.165, x + 0.125, rows[-1] + 0.165)
+        strips.append(c.rect("met1", x - 0.145, rows[0] - 0.175, x + 0.145, rows[-1] + 0.175))
+
+    centres = [x0 + SOURCE_DRAIN + j * (SOURCE_DRAIN + length) + length / 2 for j in range(fingers)]
+    sides = [1] * fingers if gates == "top" else [1, -1]
+    for x, side in zip(centres, sides):
+        edge = top if side > 0 else y0
+        far = edge + side * 0.75
+        c.rect("poly", x - length / 2, y0 - GATE_OVERHANG if side > 0 else far, x + length / 2, far if side > 0 else top + GATE_OVERHANG)
+    contacts = []
+    for side in sorted(set(sides), reverse=True):
+        xs = [x for x, s in zip(centres, sides) if s == side]
+        edge = top if side > 0 else y0
+        y = edge + side * 0.525
+        if len(xs) > 1:
+            c.rect("poly", xs[0], edge + side * 0.3, xs[-1], edge + side * 0.75)
+        for x in xs:
+            c.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.rect("npc", xs[0] - 0.185, y - 0.185, xs[-1] + 0.185, y + 0.185)
+        c.rect("li", xs[0] - 0.125, y - 0.165, xs[-1] + 0.125, y + 0.165)
+        contacts.append(c.rect("met1", xs[0] - 0.145, y - 0.145, xs[-1] + 0.145, y + 0.145))
+    return strips, contacts
+
+
+def source_bar(c, strips, right):
+    """Joins the outer source strips of a two-finger device below the diffusion, out to right."""
+    c.rect("met1", strips[0].x0, -0.6, right, -0.3)
+    for strip in (strips[0], strips[-1]):
+        c.rect("met1", strip.x0, -0.6, strip.x1, strip.y1)
+
+
+def tap_ring(c, inner, width, implant, contact_pitch=1.0):
+    """A contacted tap ring with li on top; returns the li centre line."""
+    outer = inner.grown(width)
+    for a, b in ((Box(outer.x0, outer.y0, outer.x1, inner.y0), None), (Box(outer.x0, inner.y1, outer.x1, outer.y1), None),
+                 (Box(outer.x0, inner.y0, inner.x0, inner.y1), None), (Box(inner.x1, inner.y0, outer.x1, inner.y1), None)):
+        c.box("tap", a)
+    ring(c, implant, inner.grown(-0.125), outer.grown(0.125))
+    line = inner.grown(width / 2)
+    ring(c, "li", line.grown(-0.165), line.grown(0.165))
+    for x0, y0, x1, y1 in ((line.x0, line.y0, line.x1, line.y0), (line.x0, line.y1, line.x1, line.y1),
+                           (line.x0, line.y0, line.x0, line.y1), (line.x1, line.y0, line.x1, line.y1)):
+        length = max(x1 - x0, y1 - y0)
+        count = max(2, int((length - 1.0) / contact_pitch) + 1)
+        for k in range(count):
+            t = 0.5 + k * (length - 1.0) / (count - 1)
+            x, y = (x0 + t, y0) if y1 == y0 else (x0, y0 + t)
+            c.box("licon", Box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    return line
+
+
+def ring(c, layer, inner, outer):
+    c.box(layer, Box(outer.x0, outer.y0, outer.x1, inner.y0))
+    c.box(layer, Box(outer.x0, inner.y1, outer.x1, outer.y1))
+    c.box(layer, Box(outer.x0, inner.y0, inner.x0, inner.y1))
+    c.box(layer, Box(inner.x1, inner.y0, outer.x1, inner.y1))
+
+
+def isolated_well(c, content):
+    """p-tap ring, n-well ring with its n-taps, and deep n-well around the content box.
+    Returns the p-tap and n-tap centre lines, the p-well and the deep n-well boxes."""
+    inner = content.grown(DEVICE_CLEARANCE)
+    ptap = tap_ring(c, inner, PTAP_WIDTH, "psdm")
+    well = inner.grown(PTAP_WIDTH + PTAP_TO_NWELL)
+    ring(c, "nwell", well, well.grown(NWELL_RING))
+    ntap = tap_ring(c, well.grown((NWELL_RING - NTAP_WIDTH) / 2), NTAP_WIDTH, "nsdm")
+    deep = well.grown(NWELL_RING - NWELL_OVER_DNWELL)
+    c.box("dnwell", deep)
+    return ptap, ntap, well, deep
+
+
+def substrate_ring(c, content):
+    inner = content.grown(DEVICE_CLEARANCE)
+    return tap_ring(c, inner, PTAP_WIDTH, "psdm")
+
+
+def riser(c, x, y, track, bottom="met1"):
+    """From a metal 1 (or li) pad up to metal 3, then a metal 3 line to a metal 2 track."""
+    c.stack(x, y, bottom, "met3")
+    low, high = TRACKS[track] if isinstance(track, int) else track
+    middle = (low + high) / 2 - c.dy
+    c.rect("met3", x - 0.3, min(y, middle), x + 0.3, max(y, middle))
+    c.stack(x, middle, "met2", "met3")
+    return x + c.dx
+
+
+class Cell:
+    """What a placed device group offers to the level above: the x of each riser by net, and its
+    isolated wells as (net, p-well box, deep n-well box) in the top cell's frame."""
+
+    def __init__(self):
+        self.risers, self.wells = {}, []
+
+    def add(self, net, x):
+        self.risers.setdefault(net, []).append(x)
+
+    def well(self, c, net, ptap, well, deep):
+        c.label("li", net, ptap.x0, ptap.cy)
+        self.wells.append((net, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
+
+
+def diode_stage(c, name, anode, cathode):
+    """Diode-connected 20/0.5 nfet and its two cross-gated well switches in their own isolated well.
+    anode and cathode are (net, track); a cathode of None is tied to vpump inside the well."""
+    found = Cell()
+    strips, (gate,) = nfet(c, 0, 0, 20, 0.5, 2)
+    switches, (switch_anode, switch_cathode) = nfet(c, 3.0, 4.8, 0.84, 0.5, 2, gates="split")
+    drain = strips[1]
+    wc_source, well_drain, wa_source = switches
+
+    # cathode: both sources, the first switch's source and the second switch's gate
+    source_bar(c, strips, wc_source.x1)
+    c.rect("met1", wc_source.x0, -0.6, wc_source.x1, wc_source.y1)
+    c.rect("met1", wc_source.x0, switch_cathode.y0, switch_cathode.x1, switch_cathode.y1)
+
+    # anode: drain, gates, the first switch's gate and the second switch's source
+    c.rect("met1", drain.x0, drain.y0, drain.x1, gate.y1)
+    c.rect("met1", gate.x0, gate.y0, switch_anode.x1, gate.y1)
+    c.rect("met1", switch_anode.x0, switch_anode.y0, switch_anode.x1, gate.y1)
+    c.rect("met1", switch_anode.x0, 5.9, wa_source.x1, 6.2)
+    c.rect("met1", wa_source.x0, wa_source.y0, wa_source.x1, 6.2)
+
+    anode_x, anode_y = drain.cx, gate.cy + 0.1
+    c.rect("met1", anode_x - PAD / 2, anode_y - PAD / 2, anode_x + PAD / 2, anode_y + PAD / 2)
+    ptap, ntap, well, deep = isolated_well(c, c.extent)
+    found.well(c, f"{name}_well", ptap, well, deep)
+
+    # well: the switches' shared drain runs in li to the p-tap ring
+    c.rect("li", well_drain.cx - 0.125, ptap.y0, well_drain.cx + 0.125, well_drain.cy)
+
+    found.add(anode[0], riser(c, anode_x, anode_y, anode[1]))
+    if cathode is None:
+        ring_pad(c, drain.cx, ntap.y0)
+        c.rect("met1", drain.cx - 0.2, ntap.y0, drain.cx + 0.2, -0.3)
+    else:
+        found.add(cathode[0], riser(c, wc_source.cx, 2.0, cathode[1]))
+    vpump_pads(c, ntap)
+    return found
+
+
+def vpump_pads(c, ntap):
+    for x in (ntap.x0 + 3.0, ntap.x1 - 3.0):
+        c.stack(x, ntap.y0, "li", "met4")
+
+
+def ring_pad(c, x, y):
+    c.stack(x, y, "li", "met1")
+
+
+def last_stage(c, x0, devices):
+    """The switches of the modified last stage, one tile each from left to right. Each entry draws its
+    devices, wells and risers in its own frame and returns a Cell; the tracks follow the risers."""
+    found = Cell()
+    x = x0
+    for draw in devices:
+        with c.at(x, DEVICE_ROW) as inner:
+            part = draw(inner)
+        for net, places in part.risers.items():
+            for place in places:
+                found.add(net, place)
+        found.wells += part.wells
+        x += TILE_PITCH
+    return found
+
+
+def stack_switch(c):
+    """S2: stacks c7 on c6 while clka is low; its own well and source on b7."""
+    found = Cell()
+    strips, (gate,) = nfet(c, 0, 0, 10, 0.5, 2)
+    drain = strips[1]
+    source_bar(c, strips, 4.6)
+    c.rect("met1", gate.x0, gate.y0, 3.4, gate.y1)
+    c.rect("met1", drain.cx - PAD / 2, 2.1, drain.cx + PAD / 2, 2.9)
+    c.rect("met1", 2.6, gate.cy - PAD / 2 + 0.1, 3.4, gate.cy + PAD / 2 + 0.1)
+    c.rect("met1", 3.8, -0.85, 4.6, -0.05)
+    ptap, ntap, well, deep = isolated_well(c, c.extent)
+    found.well(c, "b7", ptap, well, deep)
+    ring_pad(c, drain.cx, ptap.y0)
+    c.rect("met1", drain.cx - 0.2, ptap.y0, drain.cx + 0.2, -0.3)
+    found.add("n6", riser(c, drain.cx, 2.5, 3))
+    found.add("g2", riser(c, 3.0, gate.cy + 0.1, 1))
+    found.add("b7", riser(c, 4.2, -0.45, 3))
+    vpump_pads(c, ntap)
+    return found
+
+
+def gate_charger(c):
+    """DH: charges the gate of s2 from n5; long channel, its own well on g2."""
+    found = Cell()
+    (drain, source), (gate,) = nfet(c, 0, 0, 0.42, 4, 1)
+    c.rect("met1", drain.x0, drain.y0, drain.x1, gate.y1)
+    c.rect("met1", drain.x0, gate.y0, gate.x1, gate.y1)
+    c.rect("met1", 0.8, gate.y0, 1.6, 2.0)
+    c.rect("met1", source.x0, source.y0, source.x1, 2.0)
+    c.rect("met1", 4.275, 1.2, 5.075, 2.0)
+    ptap, ntap, well, deep = isolated_well(c, c.extent)
+    found.well(c, "g2", ptap, well, deep)
+    c.rect("li", source.cx - 0.125, ptap.y0, source.cx + 0.125, source.cy)
+    found.add("n5", riser(c, 1.2, 1.6, 2))
+    found.add("g2", riser(c, 4.675, 1.6, 1))
+    vpump_pads(c, ntap)
+    return found
+
+
+def ground_switches(c):
+    """S1 grounds the bottom plate of c7 and SG the gate of s2, both while clka is high, in the substrate."""
+    found = Cell()
+    strips, (gate,) = nfet(c, 0, 0, 10, 0.5, 2)
+    drain = strips[1]
+    (sg_source, sg_drain), (sg_gate,) = nfet(c, 3.5, 2.0, 0.42, 0.5, 1)
+    source_bar(c, strips, sg_source.x1)
+    c.rect("met1", sg_source.x0, -0.6, sg_source.x1, sg_source.y1)
+    c.rect("met1", gate.x0, gate.y0, sg_gate.x1, gate.y1)
+    c.rect("met1", sg_gate.x0, sg_gate.y0, sg_gate.x1, gate.y1)
+    c.rect("met1", 2.8, gate.cy - PAD / 2 + 0.1, 3.6, gate.cy + PAD / 2 + 0.1)
+    c.rect("met1", drain.cx - PAD / 2, 2.1, drain.cx + PAD / 2, 2.9)
+    c.rect("met1", sg_drain.x0, sg_drain.y0, 5.8, sg_drain.y1)
+    c.rect("met1", 5.0, 1.8, 5.8, 2.6)
+    line = substrate_ring(c, c.extent)
+    ring_pad(c, drain.cx, line.y0)
+    c.rect("met1", drain.cx - 0.2, line.y0, drain.cx + 0.2, -0.3)
+    c.label("met1", "vss", drain.cx, line.y0)
+    found.add("b7", riser(c, drain.cx, 2.5, 3))
+    found.add("g2", riser(c, 5.4, 2.2, 1))
+    found.add("clka", riser(c, 3.2, gate.cy + 0.1, CLKA_RAIL))
+    return found
+
+
+def mim_array(c, x0, y0):
+    """Thirty 30 x 30 um MIM units on one metal 3 plate, their top plates joined on metal 4."""
+    width = COLUMNS * UNIT + (COLUMNS - 1) * UNIT_SPACE
+    height = ROWS * UNIT + (ROWS - 1) * UNIT_SPACE
+    plate = c.rect("met3", x0, y0, x0 + width + 2 * PLATE_MARGIN, y0 + height + 2 * PLATE_MARGIN)
+    left, bottom = x0 + PLATE_MARGIN, y0 + PLATE_MARGIN
+    for i in range(COLUMNS):
+        for j in range(ROWS):
+            ux, uy = left + i * (UNIT + UNIT_SPACE), bottom + j * (UNIT + UNIT_SPACE)
+            c.rect("capm", ux, uy, ux + UNIT, uy + UNIT)
+            count = int(UNIT / VIA3_PITCH)
+            for a in range(count):
+                for b in range(count):
+                    vx, vy = ux + (a + 0.5) * VIA3_PITCH, uy + (b + 0.5) * VIA3_PITCH
+                    c.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    top = c.rect("met4", left, bottom, left + width, bottom + height)
+    return plate, top
+
+
+def bottom_plate_drop(c, plate, x, low, high, width=20.0):
+    """A metal 3 strip from a bottom plate down to a metal 2 rail, with via2 over the rail."""
+    c.rect("met3", x, low, x + width, plate.y0 + 0.1)
+    columns, rows = int(width / 0.5) - 1, max(1, int((high - low - 0.3) / 0.5))
+    for i in range(columns):
+        for j in range(rows):
+            vx, vy = x + 0.5 + i * 0.5, (low + high) / 2 + (j - (rows - 1) / 2) * 0.5
+            c.rect("via2", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+
+
+def top_plate_strap(c, top, x, track):
+    low, high = TRACKS[track]
+    c.rect("met4", x - 1.0, (low + high) / 2, x + 1.0, top.y0 + 0.1)
+    c.stack(x, (low + high) / 2, "met2", "met4")
+
+
+def build():
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("pump_chain")
+    c = Canvas(cell)
+    found = Cell()
+
+    def collect(part):
+        for net, places in part.risers.items():
+            for place in places:
+                found.add(net, place)
+        found.wells += part.wells
+
+    # diodes, one isolated well each, below their pumping capacitors
+    nets = ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "n7"]
+    arrays = [2.0 + k * ARRAY_PITCH for k in range(7)]
+    for k in range(7):
+        with c.at(arrays[k] + 8.0, DEVICE_ROW) as inner:
+            collect(diode_stage(inner, f"xd{k + 1}", (nets[k], TRACK_OF[nets[k]]), (nets[k + 1], TRACK_OF[nets[k + 1]])))
+    with c.at(arrays[6] + 8.0 + TILE_PITCH, DEVICE_ROW) as inner:
+        collect(diode_stage(inner, "xdout", ("n7", TRACK_OF["n7"]), None))
+    collect(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, [stack_switch, gate_charger, ground_switches]))
+    right = max(found.risers["clka"]) + 10.0
+    right = max(right, arrays[6] + ARRAY_PITCH - 2.0)
+
+    # pumping capacitors: bottom plates on the clocks, the last one on b7
+    for k, x in enumerate(arrays):
+        plate, top = mim_array(c, x, ARRAY_BOTTOM)
+        strap = x + (20.0 if k == 6 else 60.0)
+        top_plate_strap(c, top, strap, TRACK_OF[nets[k + 1]])
+        found.add(nets[k + 1], strap)
+        if k < 6:
+            rail = CLKB_RAIL if k % 2 == 0 else CLKA_RAIL
+            bottom_plate_drop(c, plate, x + 100.0, *rail)
+    b7 = sorted(found.risers["b7"])
+    drop = snap((b7[0] + b7[-1]) / 2 - 5.0)
+    bottom_plate_drop(c, plate, drop, *TRACKS[3], width=10.0)
+
+    # tracks, rails and ports
+    found.add("vdd", 0.4)
+    for net, places in found.risers.items():
+        if net in TRACK_OF:
+            low, high = TRACKS[TRACK_OF[net]]
+            c.rect("met2", min(places) - PAD / 2, low, max(places) + PAD / 2, high)
+    c.label("met2", "vdd", 0.4, sum(TRACKS[1]) / 2)
+    for name, (low, high) in (("clka", CLKA_RAIL), ("clkb", CLKB_RAIL)):
+        c.rect("met2", 0.0, low, right, high)
+        c.label("met2", name, 1.0, (low + high) / 2)
+    c.rect("met4", 0.0, VPUMP_RAIL[0], right, VPUMP_RAIL[1])
+    c.label("met4", "vpump", 1.0, sum(VPUMP_RAIL) / 2)
+    c.rect("hvi", 0.0, VPUMP_RAIL[0], right, TRACKS[1][0] - 0.5)
+    return library, found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/pump_chain.gds")
+    args = parser.parse_args()
+    library, _ = build()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+
+
+if __name__ == "__main__":
+    main()
