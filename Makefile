@@ -21,6 +21,10 @@ build/pump_chain.gds: layout/pump_chain.py
 build/pump_chain_extracted.spice: build/pump_chain.gds layout/pump_chain.py layout/extract_pump_chain.py
 	$(PYTHON) layout/extract_pump_chain.py --gds $< --out $@
 
+# the picture in doc/ needs the klayout module, which the kit's Python has
+doc/pump_chain_layout.png: build/pump_chain.gds layout/plot_pump_chain.py
+	$(PYTHON_EXE) layout/plot_pump_chain.py $< $@
+
 # unit tests, then every configuration in signoff/, whole
 test: ctrl layout
 	$(PYTHON) -m pytest -q tests
