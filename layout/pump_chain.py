@@ -15,7 +15,7 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met
 
 # cut size, spacing and the metal below and above each cut
 CUTS = {
-    "licon": (0.17, 0.33, None, "li"), "mcon": (0.17, 0.19, "li", "met1"), "via1": (0.15, 0.17, "met1", "met2"),
+    "mcon": (0.17, 0.19, "li", "met1"), "via1": (0.15, 0.17, "met1", "met2"),
     "via2": (0.20, 0.20, "met2", "met3"), "via3": (0.20, 0.20, "met3", "met4"),
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -207,9 +207,7 @@ def source_bar(c, strips, right):
 def tap_ring(c, inner, width, implant, contact_pitch=1.0):
     """A contacted tap ring with li on top; returns the li centre line."""
     outer = inner.grown(width)
-    for a, b in ((Box(outer.x0, outer.y0, outer.x1, inner.y0), None), (Box(outer.x0, inner.y1, outer.x1, outer.y1), None),
-                 (Box(outer.x0, inner.y0, inner.x0, inner.y1), None), (Box(inner.x1, inner.y0, outer.x1, inner.y1), None)):
-        c.box("tap", a)
+    ring(c, "tap", inner, outer)
     ring(c, implant, inner.grown(-0.125), outer.grown(0.125))
     line = inner.grown(width / 2)
     ring(c, "li", line.grown(-0.165), line.grown(0.165))
@@ -249,9 +247,9 @@ def substrate_ring(c, content):
     return tap_ring(c, inner, PTAP_WIDTH, "psdm")
 
 
-def riser(c, x, y, track, bottom="met1"):
-    """From a metal 1 (or li) pad up to metal 3, then a metal 3 line to a metal 2 track."""
-    c.stack(x, y, bottom, "met3")
+def riser(c, x, y, track):
+    """From a metal 1 pad up to metal 3, then a metal 3 line to a metal 2 track or rail."""
+    c.stack(x, y, "met1", "met3")
     low, high = TRACKS[track] if isinstance(track, int) else track
     middle = (low + high) / 2 - c.dy
     c.rect("met3", x - 0.3, min(y, middle), x + 0.3, max(y, middle))
