@@ -60,15 +60,23 @@ def body(text):
 
 
 def junctions(wells):
-    """A p-well to deep n-well and a deep n-well to substrate junction for every isolated well.
-    The p-well's bottom area goes into the sidewall term, as in the schematic (see the design notes)."""
-    lines = []
-    for n, (net, well, deep) in enumerate(wells):
-        lines.append(f"Xjw{n} {net} vpump sky130_fd_pr__model__parasitic__diode_pw2dn area=0 "
-                     f"perim={well.perimeter + 0.98 * well.area:.4g}")
-        lines.append(f"Xjd{n} vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area={deep.area:.4g} "
-                     f"perim={deep.perimeter:.4g}")
-    return lines
+    """A p-well to deep n-well and a deep n-well to substrate junction for every isolated well, named as in
+    the schematic so that benches find them. The p-well's bottom area goes into the sidewall term, as in
+    the schematic (see the design notes). Returns the lines of the top level and the subcircuits."""
+    top, parts = [], []
+    for net, (wall, deep_name), well, deep in wells:
+        pair = [f"{wall.split('.')[-1]} well dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=0 "
+                f"perim={well.perimeter + 0.98 * well.area:.4g}",
+                f"{deep_name.split('.')[-1]} vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area={deep.area:.4g} "
+                f"perim={deep.perimeter:.4g}"]
+        if "." in wall:
+            instance = wall.split(".")[0]
+            name = f"pump_chain_{instance}_junctions"
+            top.append(f"{instance} {net} vpump vss {name}")
+            parts += [f".subckt {name} well dnw vss", *pair, f".ends {name}", ""]
+        else:
+            top += [line.replace(" well dnw ", f" {net} vpump ").replace(" vss dnw ", " vss vpump ") for line in pair]
+    return top, parts
 
 
 def main():
@@ -82,9 +90,9 @@ def main():
     if missing := [port for port in PORTS if port not in nets]:
         sys.exit(f"Magic's netlist has no net for the ports {' '.join(missing)}")
     _, found = pump_chain.build()
-    text = ["* pump_chain, extracted by Magic, with the isolated wells' junctions from the drawing",
-            f".subckt pump_chain {' '.join(PORTS)}", *elements, "", "* well junctions", *junctions(found.wells),
-            ".ends pump_chain", ""]
+    top, parts = junctions(found.wells)
+    text = ["* pump_chain, extracted by Magic, with the isolated wells' junctions from the drawing", "", *parts,
+            f".subckt pump_chain {' '.join(PORTS)}", *elements, "", "* well junctions", *top, ".ends pump_chain", ""]
     out.write_text("\n".join(text))
     print(f"{out}: {sum(1 for line in elements if line[0] in 'Xx')} devices, "
           f"{sum(1 for line in elements if line[0] in 'Cc')} capacitors, {2 * len(found.wells)} junctions")

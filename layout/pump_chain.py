@@ -259,7 +259,8 @@ def riser(c, x, y, track):
 
 class Cell:
     """What a placed device group offers to the level above: the x of each riser by net, and its
-    isolated wells as (net, p-well box, deep n-well box) in the top cell's frame."""
+    isolated wells as (net, junction names, p-well box, deep n-well box) in the top cell's frame.
+    The junctions are named as in the schematic, where a dot stands for the subcircuit's level."""
 
     def __init__(self):
         self.risers, self.wells = {}, []
@@ -267,9 +268,9 @@ class Cell:
     def add(self, net, x):
         self.risers.setdefault(net, []).append(x)
 
-    def well(self, c, net, ptap, well, deep):
+    def well(self, c, net, names, ptap, well, deep):
         c.label("li", net, ptap.x0, ptap.cy)
-        self.wells.append((net, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
+        self.wells.append((net, names, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
 
 
 def diode_stage(c, name, anode, cathode):
@@ -296,7 +297,7 @@ def diode_stage(c, name, anode, cathode):
     anode_x, anode_y = drain.cx, gate.cy + 0.1
     c.rect("met1", anode_x - PAD / 2, anode_y - PAD / 2, anode_x + PAD / 2, anode_y + PAD / 2)
     ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, f"{name}_well", ptap, well, deep)
+    found.well(c, f"{name}_well", (f"{name}.xjw", f"{name}.xjd"), ptap, well, deep)
 
     # well: the switches' shared drain runs in li to the p-tap ring
     c.rect("li", well_drain.cx - 0.125, ptap.y0, well_drain.cx + 0.125, well_drain.cy)
@@ -347,7 +348,7 @@ def stack_switch(c):
     c.rect("met1", 2.6, gate.cy - PAD / 2 + 0.1, 3.4, gate.cy + PAD / 2 + 0.1)
     c.rect("met1", 3.8, -0.85, 4.6, -0.05)
     ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, "b7", ptap, well, deep)
+    found.well(c, "b7", ("xjs2w", "xjs2d"), ptap, well, deep)
     ring_pad(c, drain.cx, ptap.y0)
     c.rect("met1", drain.cx - 0.2, ptap.y0, drain.cx + 0.2, -0.3)
     found.add("n6", riser(c, drain.cx, 2.5, 3))
@@ -367,7 +368,7 @@ def gate_charger(c):
     c.rect("met1", source.x0, source.y0, source.x1, 2.0)
     c.rect("met1", 4.275, 1.2, 5.075, 2.0)
     ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, "g2", ptap, well, deep)
+    found.well(c, "g2", ("xjdhw", "xjdhd"), ptap, well, deep)
     c.rect("li", source.cx - 0.125, ptap.y0, source.cx + 0.125, source.cy)
     found.add("n5", riser(c, 1.2, 1.6, 2))
     found.add("g2", riser(c, 4.675, 1.6, 1))
@@ -476,7 +477,9 @@ def build():
     for net, places in found.risers.items():
         if net in TRACK_OF:
             low, high = TRACKS[TRACK_OF[net]]
-            c.rect("met2", min(places) - PAD / 2, low, max(places) + PAD / 2, high)
+            segment = c.rect("met2", min(places) - PAD / 2, low, max(places) + PAD / 2, high)
+            if net.startswith("n"):
+                c.label("met2", net, segment.cx, segment.cy)
     c.label("met2", "vdd", 0.4, sum(TRACKS[1]) / 2)
     for name, (low, high) in (("clka", CLKA_RAIL), ("clkb", CLKB_RAIL)):
         c.rect("met2", 0.0, low, right, high)
