@@ -33,6 +33,7 @@ PTAP_TO_NWELL = 0.4
 NWELL_RING = 2.0
 NWELL_OVER_DNWELL = 0.5
 NTAP_WIDTH = 0.5
+GUARD_GAP = 0.5
 
 # capacitor arrays
 UNIT = 30.0
@@ -43,12 +44,13 @@ ARRAY_PITCH = 158.0
 VIA3_PITCH = 3.0
 
 # floor plan heights
-VPUMP_RAIL = (0.0, 3.0)
-DEVICE_ROW = 4.5
-TRACKS = {1: (20.0, 21.0), 2: (22.0, 23.0), 3: (24.0, 25.0)}
-CLKB_RAIL = (26.5, 29.5)
-CLKA_RAIL = (30.5, 33.5)
-ARRAY_BOTTOM = 36.0
+VPUMP_RAIL = (0.5, 4.0)
+DEVICE_ROW = 6.0
+GUARD_BRIDGE = 9.0
+TRACKS = {1: (23.0, 24.0), 2: (25.0, 26.0), 3: (27.0, 28.0)}
+CLKB_RAIL = (29.5, 32.5)
+CLKA_RAIL = (33.5, 36.5)
+ARRAY_BOTTOM = 39.0
 TILE_PITCH = 20.0
 TRACK_OF = {"vdd": 1, "n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3}
 
@@ -230,8 +232,8 @@ def ring(c, layer, inner, outer):
 
 
 def isolated_well(c, content):
-    """p-tap ring, n-well ring with its n-taps, and deep n-well around the content box.
-    Returns the p-tap and n-tap centre lines, the p-well and the deep n-well boxes."""
+    """p-tap ring, n-well ring with its n-taps, deep n-well and a substrate guard ring around the content box.
+    Returns the p-tap, n-tap and guard centre lines, the p-well and the deep n-well boxes."""
     inner = content.grown(DEVICE_CLEARANCE)
     ptap = tap_ring(c, inner, PTAP_WIDTH, "psdm")
     well = inner.grown(PTAP_WIDTH + PTAP_TO_NWELL)
@@ -239,7 +241,8 @@ def isolated_well(c, content):
     ntap = tap_ring(c, well.grown((NWELL_RING - NTAP_WIDTH) / 2), NTAP_WIDTH, "nsdm")
     deep = well.grown(NWELL_RING - NWELL_OVER_DNWELL)
     c.box("dnwell", deep)
-    return ptap, ntap, well, deep
+    guard = tap_ring(c, well.grown(NWELL_RING + GUARD_GAP), PTAP_WIDTH, "psdm")
+    return ptap, ntap, guard, well, deep
 
 
 def substrate_ring(c, content):
@@ -263,14 +266,15 @@ class Cell:
     The junctions are named as in the schematic, where a dot stands for the subcircuit's level."""
 
     def __init__(self):
-        self.risers, self.wells = {}, []
+        self.risers, self.wells, self.guards = {}, [], []
 
     def add(self, net, x):
         self.risers.setdefault(net, []).append(x)
 
-    def well(self, c, net, names, ptap, well, deep):
+    def well(self, c, net, names, ptap, guard, well, deep):
         c.label("li", net, ptap.x0, ptap.cy)
         self.wells.append((net, names, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
+        self.guards.append(guard.moved(c.dx, c.dy))
 
 
 def diode_stage(c, name, anode, cathode):
@@ -296,8 +300,8 @@ def diode_stage(c, name, anode, cathode):
 
     anode_x, anode_y = drain.cx, gate.cy + 0.1
     c.rect("met1", anode_x - PAD / 2, anode_y - PAD / 2, anode_x + PAD / 2, anode_y + PAD / 2)
-    ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, f"{name}_well", (f"{name}.xjw", f"{name}.xjd"), ptap, well, deep)
+    ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
+    found.well(c, f"{name}_well", (f"{name}.xjw", f"{name}.xjd"), ptap, guard, well, deep)
 
     # well: the switches' shared drain runs in li to the p-tap ring
     c.rect("li", well_drain.cx - 0.125, ptap.y0, well_drain.cx + 0.125, well_drain.cy)
@@ -333,6 +337,7 @@ def last_stage(c, x0, devices):
             for place in places:
                 found.add(net, place)
         found.wells += part.wells
+        found.guards += part.guards
         x += TILE_PITCH
     return found
 
@@ -347,8 +352,8 @@ def stack_switch(c):
     c.rect("met1", drain.cx - PAD / 2, 2.1, drain.cx + PAD / 2, 2.9)
     c.rect("met1", 2.6, gate.cy - PAD / 2 + 0.1, 3.4, gate.cy + PAD / 2 + 0.1)
     c.rect("met1", 3.8, -0.85, 4.6, -0.05)
-    ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, "b7", ("xjs2w", "xjs2d"), ptap, well, deep)
+    ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
+    found.well(c, "b7", ("xjs2w", "xjs2d"), ptap, guard, well, deep)
     ring_pad(c, drain.cx, ptap.y0)
     c.rect("met1", drain.cx - 0.2, ptap.y0, drain.cx + 0.2, -0.3)
     found.add("n6", riser(c, drain.cx, 2.5, 3))
@@ -367,8 +372,8 @@ def gate_charger(c):
     c.rect("met1", 0.8, gate.y0, 1.6, 2.0)
     c.rect("met1", source.x0, source.y0, source.x1, 2.0)
     c.rect("met1", 4.275, 1.2, 5.075, 2.0)
-    ptap, ntap, well, deep = isolated_well(c, c.extent)
-    found.well(c, "g2", ("xjdhw", "xjdhd"), ptap, well, deep)
+    ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
+    found.well(c, "g2", ("xjdhw", "xjdhd"), ptap, guard, well, deep)
     c.rect("li", source.cx - 0.125, ptap.y0, source.cx + 0.125, source.cy)
     found.add("n5", riser(c, 1.2, 1.6, 2))
     found.add("g2", riser(c, 4.675, 1.6, 1))
@@ -391,6 +396,7 @@ def ground_switches(c):
     c.rect("met1", sg_drain.x0, sg_drain.y0, 5.8, sg_drain.y1)
     c.rect("met1", 5.0, 1.8, 5.8, 2.6)
     line = substrate_ring(c, c.extent)
+    found.guards.append(line.moved(c.dx, c.dy))
     ring_pad(c, drain.cx, line.y0)
     c.rect("met1", drain.cx - 0.2, line.y0, drain.cx + 0.2, -0.3)
     c.label("met1", "vss", drain.cx, line.y0)
@@ -446,6 +452,7 @@ def build():
             for place in places:
                 found.add(net, place)
         found.wells += part.wells
+        found.guards += part.guards
 
     # diodes, one isolated well each, below their pumping capacitors
     nets = ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "n7"]
@@ -472,6 +479,13 @@ def build():
     drop = snap((b7[0] + b7[-1]) / 2 - 5.0)
     bottom_plate_drop(c, plate, drop, *TRACKS[3], width=10.0)
 
+    # substrate guard rings joined on metal 1 to the one that carries vss
+    guards = sorted(found.guards, key=lambda line: line.x0)
+    for one, other in zip(guards, guards[1:]):
+        for x in (one.x1, other.x0):
+            c.stack(x, GUARD_BRIDGE, "li", "met1")
+        c.rect("met1", one.x1, GUARD_BRIDGE - 0.25, other.x0, GUARD_BRIDGE + 0.25)
+
     # tracks, rails and ports
     found.add("vdd", 0.4)
     for net, places in found.risers.items():
@@ -486,7 +500,7 @@ def build():
         c.label("met2", name, 1.0, (low + high) / 2)
     c.rect("met4", 0.0, VPUMP_RAIL[0], right, VPUMP_RAIL[1])
     c.label("met4", "vpump", 1.0, sum(VPUMP_RAIL) / 2)
-    c.rect("hvi", 0.0, VPUMP_RAIL[0], right, TRACKS[1][0] - 0.5)
+    c.rect("hvi", 0.0, 0.0, right, TRACKS[1][0] - 0.5)
     return library, found
 
 
