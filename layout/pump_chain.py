@@ -51,6 +51,7 @@ TRACKS = {1: (23.0, 24.0), 2: (25.0, 26.0), 3: (27.0, 28.0)}
 CLKB_RAIL = (29.5, 32.5)
 CLKA_RAIL = (33.5, 36.5)
 ARRAY_BOTTOM = 39.0
+RAILS = {"clka": CLKA_RAIL, "clkb": CLKB_RAIL}
 TILE_PITCH = 20.0
 TRACK_OF = {"vdd": 1, "n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3}
 
@@ -250,10 +251,10 @@ def substrate_ring(c, content):
     return tap_ring(c, inner, PTAP_WIDTH, "psdm")
 
 
-def riser(c, x, y, track):
-    """From a metal 1 pad up to metal 3, then a metal 3 line to a metal 2 track or rail."""
+def riser(c, x, y, net):
+    """From a metal 1 pad up to metal 3, then a metal 3 line to the net's metal 2 track or rail."""
     c.stack(x, y, "met1", "met3")
-    low, high = TRACKS[track] if isinstance(track, int) else track
+    low, high = TRACKS[TRACK_OF[net]] if net in TRACK_OF else RAILS[net]
     middle = (low + high) / 2 - c.dy
     c.rect("met3", x - 0.3, min(y, middle), x + 0.3, max(y, middle))
     c.stack(x, middle, "met2", "met3")
@@ -271,6 +272,16 @@ class Cell:
     def add(self, net, x):
         self.risers.setdefault(net, []).append(x)
 
+    def rise(self, c, net, x, y):
+        self.add(net, riser(c, x, y, net))
+
+    def merge(self, part):
+        for net, places in part.risers.items():
+            for place in places:
+                self.add(net, place)
+        self.wells += part.wells
+        self.guards += part.guards
+
     def well(self, c, net, names, ptap, guard, well, deep):
         c.label("li", net, ptap.x0, ptap.cy)
         self.wells.append((net, names, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
@@ -279,7 +290,7 @@ class Cell:
 
 def diode_stage(c, name, anode, cathode):
     """Diode-connected 20/0.5 nfet and its two cross-gated well switches in their own isolated well.
-    anode and cathode are (net, track); a cathode of None is tied to vpump inside the well."""
+    A cathode of None is tied to vpump inside the well."""
     found = Cell()
     strips, (gate,) = nfet(c, 0, 0, 20, 0.5, 2)
     switches, (switch_anode, switch_cathode) = nfet(c, 3.0, 4.8, 0.84, 0.5, 2, gates="split")
@@ -306,12 +317,12 @@ def diode_stage(c, name, anode, cathode):
     # well: the switches' shared drain runs in li to the p-tap ring
     c.rect("li", well_drain.cx - 0.125, ptap.y0, well_drain.cx + 0.125, well_drain.cy)
 
-    found.add(anode[0], riser(c, anode_x, anode_y, anode[1]))
+    found.rise(c, anode, anode_x, anode_y)
     if cathode is None:
         ring_pad(c, drain.cx, ntap.y0)
         c.rect("met1", drain.cx - 0.2, ntap.y0, drain.cx + 0.2, -0.3)
     else:
-        found.add(cathode[0], riser(c, wc_source.cx, 2.0, cathode[1]))
+        found.rise(c, cathode, wc_source.cx, 2.0)
     vpump_pads(c, ntap)
     return found
 
@@ -332,12 +343,7 @@ def last_stage(c, x0, devices):
     x = x0
     for draw in devices:
         with c.at(x, DEVICE_ROW) as inner:
-            part = draw(inner)
-        for net, places in part.risers.items():
-            for place in places:
-                found.add(net, place)
-        found.wells += part.wells
-        found.guards += part.guards
+            found.merge(draw(inner))
         x += TILE_PITCH
     return found
 
@@ -356,9 +362,9 @@ def stack_switch(c):
     found.well(c, "b7", ("xjs2w", "xjs2d"), ptap, guard, well, deep)
     ring_pad(c, drain.cx, ptap.y0)
     c.rect("met1", drain.cx - 0.2, ptap.y0, drain.cx + 0.2, -0.3)
-    found.add("n6", riser(c, drain.cx, 2.5, 3))
-    found.add("g2", riser(c, 3.0, gate.cy + 0.1, 1))
-    found.add("b7", riser(c, 4.2, -0.45, 3))
+    found.rise(c, "n6", drain.cx, 2.5)
+    found.rise(c, "g2", 3.0, gate.cy + 0.1)
+    found.rise(c, "b7", 4.2, -0.45)
     vpump_pads(c, ntap)
     return found
 
@@ -375,8 +381,8 @@ def gate_charger(c):
     ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
     found.well(c, "g2", ("xjdhw", "xjdhd"), ptap, guard, well, deep)
     c.rect("li", source.cx - 0.125, ptap.y0, source.cx + 0.125, source.cy)
-    found.add("n5", riser(c, 1.2, 1.6, 2))
-    found.add("g2", riser(c, 4.675, 1.6, 1))
+    found.rise(c, "n5", 1.2, 1.6)
+    found.rise(c, "g2", 4.675, 1.6)
     vpump_pads(c, ntap)
     return found
 
@@ -400,9 +406,9 @@ def ground_switches(c):
     ring_pad(c, drain.cx, line.y0)
     c.rect("met1", drain.cx - 0.2, line.y0, drain.cx + 0.2, -0.3)
     c.label("met1", "vss", drain.cx, line.y0)
-    found.add("b7", riser(c, drain.cx, 2.5, 3))
-    found.add("g2", riser(c, 5.4, 2.2, 1))
-    found.add("clka", riser(c, 3.2, gate.cy + 0.1, CLKA_RAIL))
+    found.rise(c, "b7", drain.cx, 2.5)
+    found.rise(c, "g2", 5.4, 2.2)
+    found.rise(c, "clka", 3.2, gate.cy + 0.1)
     return found
 
 
@@ -447,22 +453,15 @@ def build():
     c = Canvas(cell)
     found = Cell()
 
-    def collect(part):
-        for net, places in part.risers.items():
-            for place in places:
-                found.add(net, place)
-        found.wells += part.wells
-        found.guards += part.guards
-
     # diodes, one isolated well each, below their pumping capacitors
     nets = ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "n7"]
     arrays = [2.0 + k * ARRAY_PITCH for k in range(7)]
     for k in range(7):
         with c.at(arrays[k] + 8.0, DEVICE_ROW) as inner:
-            collect(diode_stage(inner, f"xd{k + 1}", (nets[k], TRACK_OF[nets[k]]), (nets[k + 1], TRACK_OF[nets[k + 1]])))
+            found.merge(diode_stage(inner, f"xd{k + 1}", nets[k], nets[k + 1]))
     with c.at(arrays[6] + 8.0 + TILE_PITCH, DEVICE_ROW) as inner:
-        collect(diode_stage(inner, "xdout", ("n7", TRACK_OF["n7"]), None))
-    collect(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, [stack_switch, gate_charger, ground_switches]))
+        found.merge(diode_stage(inner, "xdout", "n7", None))
+    found.merge(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, [stack_switch, gate_charger, ground_switches]))
     right = max(found.risers["clka"]) + 10.0
     right = max(right, arrays[6] + ARRAY_PITCH - 2.0)
 
@@ -495,7 +494,7 @@ def build():
             if net.startswith("n"):
                 c.label("met2", net, segment.cx, segment.cy)
     c.label("met2", "vdd", 0.4, sum(TRACKS[1]) / 2)
-    for name, (low, high) in (("clka", CLKA_RAIL), ("clkb", CLKB_RAIL)):
+    for name, (low, high) in RAILS.items():
         c.rect("met2", 0.0, low, right, high)
         c.label("met2", name, 1.0, (low + high) / 2)
     c.rect("met4", 0.0, VPUMP_RAIL[0], right, VPUMP_RAIL[1])
