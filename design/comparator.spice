@@ -10,23 +10,29 @@ Xbias_switch nbias en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 
 Xbias_clamp nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 as=1.74 ad=1.45 ps=15.48 pd=12.9
 
-* first stage
-Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=7 as=1.16 ad=1.16 ps=10.32 pd=10.32
-Xinput_p left inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-Xinput_n right inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+* preamplifier
+* resistor loads, because pmos loads leave the input pair in triode at ss_cold and refer their own mismatch almost unscaled
+* a gain of about 10 divides the latch's offset, hysteresis and supply sensitivity
+Xpre_tail pre_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16
+Xpre_input_p pre_left inp pre_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+Xpre_input_n pre_right inn pre_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+Xpre_load_left vdd pre_left vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
+Xpre_load_right vdd pre_right vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 
-* latch loads
-* lvt because a regular pfet_01v8 needs about 1.1 V at ss_cold and would push the input pair into triode
-* the cross pair is 7.5% wider than the diodes, which sets about 2 mV of hysteresis at tt
-Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xcross_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.075 l=8 nf=1 as=0.3118 ad=0.3118 ps=2.73 pd=2.73
-Xcross_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.075 l=8 nf=1 as=0.3118 ad=0.3118 ps=2.73 pd=2.73
+* latch
+* the cross pair is 1.5 times the diodes, which gives about 2 mV of hysteresis at the tap through the preamplifier
+Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+Xinput_p right pre_left tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xinput_n left pre_right tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xcross_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Xcross_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * second stage
 * second_p copies load_right so that its threshold follows the latch over the corners
-Xsecond_p second right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsecond_n second nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xsecond_p second right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsecond_n second nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsecond_hold second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output inverter
@@ -35,6 +41,9 @@ Xout_n out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 a
 
 * wire estimates
 Cwire_nbias nbias vss 2f
+Cwire_pre_tail pre_tail vss 2f
+Cwire_pre_left pre_left vss 2f
+Cwire_pre_right pre_right vss 2f
 Cwire_tail tail vss 2f
 Cwire_left left vss 2f
 Cwire_right right vss 2f

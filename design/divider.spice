@@ -34,6 +34,13 @@ xrn reg byp_b tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xrp reg byp tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + as=0.244 ad=0.244 ps=2.26 pd=2.26
 
+* compensation
+* cu over cl matches the lower over the upper resistance, so reg follows a vpump step at once and the
+* comparator sees a pump pulse within its own delay; cl swamps the comparator's input and the wiring, and cu
+* is trimmed for that load in the comparator bench
+xcu vpump reg sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcl reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * wire estimates
 cwstart start vss 5f
 cwreg reg vss 5f
