@@ -68,6 +68,7 @@ meas tran down_coarse find v(vpump) at=t_down_coarse > /dev/null
 let step = 1m/ratio
 
 * fine trip points, 0.1 mV/us at the tap
+* trips are read at the tap, which lags vpump on a ramp through the divider's own capacitance
 * every run starts below the falling trip, because inside the hysteresis the operating point may pick either state
 let low = down_coarse - 3*step
 let p1 = up_coarse - 3.5*step
@@ -78,35 +79,34 @@ alter @vpump[pwl] = [ 0 $&low 3u $&low 5u $&p1 45u $&p2 50u $&p3 90u $&p4 ]
 tran 10n 90u 0 50n
 meas tran t_up when v(out)=$&half rise=1 > /dev/null
 meas tran t_down when v(out)=$&half fall=1 > /dev/null
-meas tran up_trip find v(vpump) at=t_up > /dev/null
-meas tran down_trip find v(vpump) at=t_down > /dev/null
+meas tran up_trip find v(tap) at=t_up > /dev/null
+meas tran down_trip find v(tap) at=t_down > /dev/null
 
 * trip points at the tone's peaks, rising trip at 50 us and falling at 100 us
-let q1 = up_trip - step
-let q2 = up_trip + step
-let q3 = down_trip + step
-let q4 = down_trip - step
+let q1 = (up_trip - 1m)/ratio
+let q2 = (up_trip + 1m)/ratio
+let q3 = (down_trip + 1m)/ratio
+let q4 = (down_trip - 1m)/ratio
 alter @vpump[pwl] = [ 0 $&low 3u $&low 5u $&q1 40u $&q1 60u $&q2 65u $&q3 90u $&q3 110u $&q4 ]
 alter @vsupply[sin] = [ $&supply_dc 0.05 10k 0 0 90 ]
 tran 10n 110u 0 50n
 meas tran t_up_trough when v(out)=$&half rise=1 > /dev/null
 meas tran t_down_peak when v(out)=$&half fall=1 > /dev/null
-meas tran up_trough find v(vpump) at=t_up_trough > /dev/null
-meas tran down_peak find v(vpump) at=t_down_peak > /dev/null
+meas tran up_trough find v(tap) at=t_up_trough > /dev/null
+meas tran down_peak find v(tap) at=t_down_peak > /dev/null
 alter @vsupply[sin] = [ $&supply_dc -0.05 10k 0 0 90 ]
 tran 10n 110u 0 50n
 meas tran t_up_peak when v(out)=$&half rise=1 > /dev/null
 meas tran t_down_trough when v(out)=$&half fall=1 > /dev/null
-meas tran up_peak find v(vpump) at=t_up_peak > /dev/null
-meas tran down_trough find v(vpump) at=t_down_trough > /dev/null
+meas tran up_peak find v(tap) at=t_up_peak > /dev/null
+meas tran down_trough find v(tap) at=t_down_trough > /dev/null
 alter @vsupply[sin] = [ $&supply_dc 0 10k 0 0 90 ]
 
 * 5 mV steps past each trip point from 5 mV before it, 10 ns edges
-let overdrive = tap_step/ratio
-let s1 = up_trip - overdrive
-let s2 = up_trip + overdrive
-let s3 = down_trip + overdrive
-let s4 = down_trip - overdrive
+let s1 = (up_trip - tap_step)/ratio
+let s2 = (up_trip + tap_step)/ratio
+let s3 = (down_trip + tap_step)/ratio
+let s4 = (down_trip - tap_step)/ratio
 alter @vpump[pwl] = [ 0 $&low 2u $&low 3u $&s1 5u $&s1 5.01u $&s2 12u $&s2 13u $&s3 15u $&s3 15.01u $&s4 22u $&s4 ]
 tran 1n 22u 0 5n
 meas tran t_rise when v(out)=$&half rise=1 from=5u > /dev/null
@@ -114,15 +114,15 @@ meas tran t_fall when v(out)=$&half fall=1 from=15u > /dev/null
 
 * figures, each printed only when every measure behind it passed
 if ratio > 0 & up_trip > 0 & down_trip > 0
-  let hysteresis_mv = (up_trip - down_trip)*ratio*1000
-  let offset_mv = (nominal_ratio*(up_trip + down_trip)/2 - 1.2)*1000
+  let hysteresis_mv = (up_trip - down_trip)*1000
+  let offset_mv = (nominal_ratio/ratio*(up_trip + down_trip)/2 - 1.2)*1000
   print hysteresis_mv offset_mv
 else
   echo "error: trip points not found"
 end
 if up_trough > 0 & up_peak > 0 & down_trough > 0 & down_peak > 0
-  let up_shift = abs(up_peak - up_trough)*ratio*1000/2
-  let down_shift = abs(down_peak - down_trough)*ratio*1000/2
+  let up_shift = abs(up_peak - up_trough)*1000/2
+  let down_shift = abs(down_peak - down_trough)*1000/2
   let supply_shift_mv = up_shift
   if down_shift > up_shift
     let supply_shift_mv = down_shift

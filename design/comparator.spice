@@ -14,24 +14,24 @@ Xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 as=1.74 a
 * resistor loads, because pmos loads leave the input pair in triode at ss_cold and refer their own mismatch almost unscaled
 * a gain of about 10 divides the latch's offset, hysteresis and supply sensitivity
 Xpre_tail pre_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16
-Xpre_input_p pre_left inp pre_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-Xpre_input_n pre_right inn pre_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+Xpre_input_p pre_left inp pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32
+Xpre_input_n pre_right inn pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32
 Xpre_load_left vdd pre_left vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 Xpre_load_right vdd pre_right vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 
 * latch
 * the cross pair is 1.5 times the diodes, which gives about 2 mV of hysteresis at the tap through the preamplifier
 Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-Xinput_p right pre_left tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xinput_n left pre_right tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Xcross_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-Xcross_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Xinput_p right pre_left tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+Xinput_n left pre_right tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xcross_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xcross_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * second stage
 * second_p copies load_right so that its threshold follows the latch over the corners
-Xsecond_p second right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xsecond_p second right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsecond_n second nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsecond_hold second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

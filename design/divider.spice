@@ -2,20 +2,20 @@
 
 .subckt divider vdd vss vpump byp tap
 
-* 5.2 Mohm in all, 1.41 um wide for 0.1 % ratio sigma
+* 5.2 Mohm in all, 2.85 um wide for about 0.06 % ratio sigma
 * upper section, 3.59 Mohm
-xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
-xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
-xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
-xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=1.41 l=606.9
+xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
+xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
 
 * start tap step, 66 kohm, lifts the ratio from 0.2978 to 0.3105
 * the start mode overshoots its trip by about 0.15 V, so its tap sits that far below the final vout
-xrb start reg vss sky130_fd_pr__res_xhigh_po w=1.41 l=44.8
+xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=92.4
 
 * lower section, 1.55 Mohm
-xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=524.3
-xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=524.3
+xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1081.8
+xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=1081.8
 
 * byp selects the start tap, its complement made here
 xinvn byp_b byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -36,10 +36,10 @@ xrp reg byp tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * compensation
 * cu over cl matches the lower over the upper resistance, so reg follows a vpump step at once and the
-* comparator sees a pump pulse within its own delay; cl swamps the comparator's input and the wiring, and cu
-* is trimmed for that load in the comparator bench
-xcu vpump reg sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcl reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* comparator sees a pump pulse within its own delay. cl swamps the comparator's input and the wiring,
+* and cu is trimmed in the comparator bench for the first step of the tap.
+xcu vpump reg sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=2
+xcl reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * wire estimates
 cwstart start vss 5f
