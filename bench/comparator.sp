@@ -46,6 +46,10 @@ let up_peak = -1
 let down_trough = -1
 let up_trough = -1
 let down_peak = -1
+let t_up_trough = -1
+let t_down_peak = -1
+let t_up_peak = -1
+let t_down_trough = -1
 let t_rise = -1
 let t_fall = -1
 let step = -1
@@ -120,7 +124,8 @@ if ratio > 0 & up_trip > 0 & down_trip > 0
 else
   echo "error: trip points not found"
 end
-if up_trough > 0 & up_peak > 0 & down_trough > 0 & down_peak > 0
+* each crossing must lie within 3 us of its peak, where the tone stands above 98 % of its amplitude
+if up_trough > 0 & up_peak > 0 & down_trough > 0 & down_peak > 0 & abs(t_up_trough - 50u) < 3u & abs(t_up_peak - 50u) < 3u & abs(t_down_peak - 100u) < 3u & abs(t_down_trough - 100u) < 3u
   let up_shift = abs(up_peak - up_trough)*1000/2
   let down_shift = abs(down_peak - down_trough)*1000/2
   let supply_shift_mv = up_shift
