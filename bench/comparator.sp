@@ -55,6 +55,7 @@ let t_fall = -1
 let step = -1
 let supply_dc = -1
 let low = -1
+let before = -1
 
 * coarse trip points, 1 mV/us at the tap
 alter @vpump[pwl] = [ 0 3.979 5u 3.979 35u 4.080 65u 3.979 ]
@@ -72,7 +73,7 @@ meas tran down_coarse find v(vpump) at=t_down_coarse > /dev/null
 let step = 1m/ratio
 
 * fine trip points, 0.1 mV/us at the tap
-* trips are read at the tap, which lags vpump on a ramp through the divider's own capacitance
+* trips are read at the tap, 100 ns before each decision and so ahead of the latch's kick onto the tap
 * every run starts below the falling trip, because inside the hysteresis the operating point may pick either state
 let low = down_coarse - 3*step
 let p1 = up_coarse - 3.5*step
@@ -83,8 +84,10 @@ alter @vpump[pwl] = [ 0 $&low 3u $&low 5u $&p1 45u $&p2 50u $&p3 90u $&p4 ]
 tran 10n 90u 0 50n
 meas tran t_up when v(out)=$&half rise=1 > /dev/null
 meas tran t_down when v(out)=$&half fall=1 > /dev/null
-meas tran up_trip find v(tap) at=t_up > /dev/null
-meas tran down_trip find v(tap) at=t_down > /dev/null
+let before = t_up - 100n
+meas tran up_trip find v(tap) at=$&before > /dev/null
+let before = t_down - 100n
+meas tran down_trip find v(tap) at=$&before > /dev/null
 
 * trip points at the tone's peaks, rising trip at 50 us and falling at 100 us
 let q1 = (up_trip - 1m)/ratio
@@ -96,14 +99,18 @@ alter @vsupply[sin] = [ $&supply_dc 0.05 10k 0 0 90 ]
 tran 10n 110u 0 50n
 meas tran t_up_trough when v(out)=$&half rise=1 > /dev/null
 meas tran t_down_peak when v(out)=$&half fall=1 > /dev/null
-meas tran up_trough find v(tap) at=t_up_trough > /dev/null
-meas tran down_peak find v(tap) at=t_down_peak > /dev/null
+let before = t_up_trough - 100n
+meas tran up_trough find v(tap) at=$&before > /dev/null
+let before = t_down_peak - 100n
+meas tran down_peak find v(tap) at=$&before > /dev/null
 alter @vsupply[sin] = [ $&supply_dc -0.05 10k 0 0 90 ]
 tran 10n 110u 0 50n
 meas tran t_up_peak when v(out)=$&half rise=1 > /dev/null
 meas tran t_down_trough when v(out)=$&half fall=1 > /dev/null
-meas tran up_peak find v(tap) at=t_up_peak > /dev/null
-meas tran down_trough find v(tap) at=t_down_trough > /dev/null
+let before = t_up_peak - 100n
+meas tran up_peak find v(tap) at=$&before > /dev/null
+let before = t_down_trough - 100n
+meas tran down_trough find v(tap) at=$&before > /dev/null
 alter @vsupply[sin] = [ $&supply_dc 0 10k 0 0 90 ]
 
 * 5 mV steps past each trip point from 5 mV before it, 10 ns edges

@@ -13,6 +13,7 @@ Xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 as=1.74 a
 * preamplifier
 * resistor loads, because pmos loads leave the input pair in triode at ss_cold and refer their own mismatch almost unscaled
 * a gain of about 10 divides the latch's offset, hysteresis and supply sensitivity
+* the input pair's area holds the comparator's own offset sigma near 0.5 mV
 Xpre_tail pre_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16
 Xpre_input_p pre_left inp pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32
 Xpre_input_n pre_right inn pre_tail vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32
@@ -20,7 +21,7 @@ Xpre_load_left vdd pre_left vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 Xpre_load_right vdd pre_right vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 
 * latch
-* the cross pair is 1.5 times the diodes, which gives about 2 mV of hysteresis at the tap through the preamplifier
+* the cross pair is 1.5 times the diodes, which gives 1.3 to 3.1 mV of hysteresis at the tap over the corners
 Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
 Xinput_p right pre_left tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 Xinput_n left pre_right tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58

@@ -36,9 +36,10 @@ xrp reg byp tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * compensation
 * cu over cl matches the lower over the upper resistance, so reg follows a vpump step at once and the
-* comparator sees a pump pulse within its own delay. cl swamps the comparator's input and the wiring,
-* and cu is trimmed in the comparator bench for the first step of the tap.
-xcu vpump reg sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=2
+* comparator sees a pump pulse within its own delay. cl swamps the comparator's input and the wiring.
+* cu is trimmed so that no residual is left 4 us after a step. The tap overshoots a step by about 10 %
+* for the first microsecond, while the upper resistors' own capacitance settles.
+xcu vpump reg sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=2
 xcl reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * wire estimates
