@@ -2,7 +2,7 @@
 
 .subckt divider vdd vss vpump byp tap
 
-* 5.2 Mohm in all, 2.85 um wide for about 0.06 % ratio sigma
+* 5.2 Mohm in all, 2.85 um wide for about 0.05 % ratio sigma
 * upper section, 3.59 Mohm
 xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
 xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
