@@ -18,7 +18,8 @@ iload vpump 0 pwl(0 0 1u 1.2u)
 cload vpump 0 20p
 rbleed vpump 0 1g
 
-.save v(vpump) v(clka_a) v(xchaina.g2) v(xchaina.n6) v(xchaina.b7)
+.save v(vpump) v(vdd) v(clka_a) v(clkb_a) v(xchaina.g2) v(xchaina.n6) v(xchaina.b7)
+.save @m.xchaina.xdb.xd.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @d.xchaina.xd1.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xd2.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xd3.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
@@ -28,7 +29,7 @@ rbleed vpump 0 1g
 .save @d.xchaina.xd7.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xdout.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xjs2w.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
-.save @d.xchaina.xjdhw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+.save @d.xchaina.xdb.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xd1.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 .save @d.xchaina.xd2.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 .save @d.xchaina.xd3.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
@@ -38,7 +39,8 @@ rbleed vpump 0 1g
 .save @d.xchaina.xd7.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 .save @d.xchaina.xdout.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 .save @d.xchaina.xjs2d.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-.save @d.xchaina.xjdhd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+.save @d.xchaina.xdb.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+.save @d.xchaina.xjsbn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 .tran 10n 200u 0 100n
 
 .control
@@ -56,6 +58,21 @@ foreach cycle 1 2 3
   meas tran gate_early find v(xchaina.g2) at=$&early_time
   meas tran gate_late find v(xchaina.g2) at=$&late_time
   let shortfall_mv = max(shortfall_mv, (gate_late-gate_early)*1e3)
+end
+
+* charge that the gate drive of s2 takes from node 6 a period, over the last three periods
+meas tran gate_charge integ @m.xchaina.xdb.xd.msky130_fd_pr__nfet_g5v0d10v5[id] from=197u to=200u
+let dh_charge_pc = gate_charge/3*1e12
+
+* drop across s2 as clkb starts to fall, the end of each clka-low half
+meas tran supply_level avg v(vdd) from=197u to=200u
+let clkb_level = 0.9*supply_level
+let s2_drop_mv = -1e6
+foreach cycle 1 2 3
+  meas tran clkb_fall when v(clkb_a)=$&clkb_level fall=$cycle td=196.6u
+  meas tran node6 find v(xchaina.n6) at=$&clkb_fall
+  meas tran plate7 find v(xchaina.b7) at=$&clkb_fall
+  let s2_drop_mv = max(s2_drop_mv, (node6-plate7)*1e3)
 end
 
 * largest average current of any well junction of chain a
@@ -78,7 +95,7 @@ meas tran junction7 avg @d.xchaina.xdout.xjw.dsky130_fd_pr__model__parasitic__di
 let junction_max = max(junction_max, abs(junction7))
 meas tran junction8 avg @d.xchaina.xjs2w.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction8))
-meas tran junction9 avg @d.xchaina.xjdhw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] from=190u to=200u
+meas tran junction9 avg @d.xchaina.xdb.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction9))
 meas tran junction10 avg @d.xchaina.xd1.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction10))
@@ -98,9 +115,11 @@ meas tran junction17 avg @d.xchaina.xdout.xjd.dsky130_fd_pr__model__parasitic__d
 let junction_max = max(junction_max, abs(junction17))
 meas tran junction18 avg @d.xchaina.xjs2d.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction18))
-meas tran junction19 avg @d.xchaina.xjdhd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
+meas tran junction19 avg @d.xchaina.xdb.xjd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction19))
+meas tran junction20 avg @d.xchaina.xjsbn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
+let junction_max = max(junction_max, abs(junction20))
 let junction_ua = junction_max*1e6
-print vpump_drift_mv shortfall_mv junction_ua
+print vpump_drift_mv shortfall_mv junction_ua dh_charge_pc s2_drop_mv
 .endc
 .end

@@ -52,16 +52,36 @@ xs2 n6 g2 b7 b7 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 xjs2w b7 vpump sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=91
 xjs2d vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=52
 
-* dh charges the gate of s2 from node 5, high exactly while clka is low
-* long channel keeps its current small while sg holds the gate low
-xdh n5 n5 g2 g2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
-+ as=0.122 ad=0.122 ps=1.42 pd=1.42
-xjdhw g2 vpump sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=52
-xjdhd vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
+* boost node, charged from node 6 while clka is high and lifted while clka is low
+* db is the stage diode cell again, so the layout repeats one cell
+* cb is about eight times the load on g2, so sharing costs boost under 10%
+xdb n6 boost vpump vss pump_diode
+xcb boost clka_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 
-* sg grounds the gate of s2 while clka is high
-xsg g2 clka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+* The plate of cb follows clka through an inverter, not clkb, so it falls only
+* after node 6 has risen and db holds boost above the substrate.
+* sized to swing cb in a few ns at ss_cold
+xlowan clka_low clka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlowap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* sb passes boost to the gate of s2 while node 6 is low
+* Node 6 is its gate, so it is off while clka is high. It is narrow and long
+* because it charges only about 50 fF and fights sg from the fall of clkb until clka rises.
+xsb g2 n6 boost boost sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
+* n-well to substrate on the deep n-well card, the combined library having no n-well card
+xjsbn vss boost sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
+
+* sg grounds the gate of s2 from the fall of clkb, before s1 turns on
+* five times sb, so g2 stays under 0.1 V while both conduct
+xsg g2 clkb_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlowbn clkb_low clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlowbp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * wire estimates, top plates and switch nets
 cw1 n1 vss 50f
@@ -73,6 +93,9 @@ cw6 n6 vss 60f
 cw7 n7 vss 60f
 cwb7 b7 vss 350f
 cwg2 g2 vss 10f
+cwboost boost vss 15f
+cwlowb clkb_low vss 3f
+cwlowa clka_low vss 5f
 cwa clka vss 1.2p
 cwb clkb vss 1p
 .ends pump_chain
