@@ -75,6 +75,15 @@ foreach cycle 1 2 3
   let s2_drop_mv = max(s2_drop_mv, (node6-plate7)*1e3)
 end
 
+* gate of s2 as clka crosses mid-rail on its way up, where s1 starts to conduct
+let s1_level = 0.5*supply_level
+let gate_at_s1_mv = -1e6
+foreach cycle 1 2 3
+  meas tran clka_rise when v(clka_a)=$&s1_level rise=$cycle td=196.6u
+  meas tran gate_rise find v(xchaina.g2) at=$&clka_rise
+  let gate_at_s1_mv = max(gate_at_s1_mv, gate_rise*1e3)
+end
+
 * largest average current of any well junction of chain a
 let junction_max = 0
 meas tran junction0 avg @d.xchaina.xd1.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] from=190u to=200u
@@ -120,6 +129,6 @@ let junction_max = max(junction_max, abs(junction19))
 meas tran junction20 avg @d.xchaina.xjsbn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction20))
 let junction_ua = junction_max*1e6
-print vpump_drift_mv shortfall_mv junction_ua dh_charge_pc s2_drop_mv
+print vpump_drift_mv shortfall_mv junction_ua dh_charge_pc s2_drop_mv gate_at_s1_mv
 .endc
 .end

@@ -75,9 +75,11 @@ xsb g2 n6 boost boost sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 xjsbn vss boost sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
 
 * sg grounds the gate of s2 from the fall of clkb, before s1 turns on
-* five times sb, so g2 stays under 0.1 V while both conduct
+* strong against sb, so g2 stays near 0.1 V while both conduct
 xsg g2 clkb_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* clkb complement, minimum size for the gate of sg
 xlowbn clkb_low clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 xlowbp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
