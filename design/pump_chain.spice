@@ -68,7 +68,7 @@ xlowap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * sb passes boost to the gate of s2 while node 6 is low
 * Node 6 is its gate, so it is off while clka is high. It is narrow and long
-* because it charges only about 50 fF and fights sg from the fall of clkb until clka rises.
+* because it charges only about 50 fF and fights sg in both gaps between the phases.
 xsb g2 n6 boost boost sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 * n-well to substrate on the deep n-well card, the combined library having no n-well card
