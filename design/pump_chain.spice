@@ -83,19 +83,4 @@ xlowbn clkb_low clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xlowbp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + as=0.244 ad=0.244 ps=2.26 pd=2.26
 
-* wire estimates, top plates and switch nets
-cw1 n1 vss 50f
-cw2 n2 vss 50f
-cw3 n3 vss 50f
-cw4 n4 vss 50f
-cw5 n5 vss 50f
-cw6 n6 vss 60f
-cw7 n7 vss 60f
-cwb7 b7 vss 350f
-cwg2 g2 vss 10f
-cwboost boost vss 15f
-cwlowb clkb_low vss 3f
-cwlowa clka_low vss 5f
-cwa clka vss 1.2p
-cwb clkb vss 1p
 .ends pump_chain
