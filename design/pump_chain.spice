@@ -70,7 +70,7 @@ xlowap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xsb g2 n6 boost boost sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 * n-well to substrate on the deep n-well card, the combined library having no n-well card
-xjsbn vss boost sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
+xjsbn vss boost sky130_fd_pr__model__parasitic__diode_ps2dn area=38.08 perim=24.8
 
 * sg grounds the gate of s2 from the fall of clkb, before s1 turns on
 * strong against sb, so g2 stays near 0.1 V while both conduct

@@ -59,9 +59,10 @@ def body(text):
     return lines
 
 
-def junctions(wells):
-    """A p-well to deep n-well and a deep n-well to substrate junction for every isolated well, named as in
-    the schematic so that benches find them. The p-well's bottom area goes into the sidewall term, as in
+def junctions(wells, nwells):
+    """A p-well to deep n-well and a deep n-well to substrate junction for every isolated well, and an
+    n-well to substrate junction on the deep n-well card for every pfet's own n-well, named as in the
+    schematic so that benches find them. The p-well's bottom area goes into the sidewall term, as in
     the schematic (see the design notes). Returns the lines of the top level and the subcircuits."""
     top, parts = [], []
     for net, (wall, deep_name), well, deep in wells:
@@ -76,6 +77,9 @@ def junctions(wells):
             parts += [f".subckt {name} well dnw vss", *pair, f".ends {name}", ""]
         else:
             top += [line.replace(" well dnw ", f" {net} vpump ").replace(" vss dnw ", " vss vpump ") for line in pair]
+    for net, name, well in nwells:
+        top.append(f"{name} vss {net} sky130_fd_pr__model__parasitic__diode_ps2dn area={well.area:.4g} "
+                   f"perim={well.perimeter:.4g}")
     return top, parts
 
 
@@ -90,12 +94,12 @@ def main():
     if missing := [port for port in PORTS if port not in nets]:
         sys.exit(f"Magic's netlist has no net for the ports {' '.join(missing)}")
     _, found = pump_chain.build()
-    top, parts = junctions(found.wells)
+    top, parts = junctions(found.wells, found.nwells)
     text = ["* pump_chain, extracted by Magic, with the isolated wells' junctions from the drawing", "", *parts,
             f".subckt pump_chain {' '.join(PORTS)}", *elements, "", "* well junctions", *top, ".ends pump_chain", ""]
     out.write_text("\n".join(text))
     print(f"{out}: {sum(1 for line in elements if line[0] in 'Xx')} devices, "
-          f"{sum(1 for line in elements if line[0] in 'Cc')} capacitors, {2 * len(found.wells)} junctions")
+          f"{sum(1 for line in elements if line[0] in 'Cc')} capacitors, {2 * len(found.wells) + len(found.nwells)} junctions")
 
 
 if __name__ == "__main__":

@@ -48,12 +48,21 @@ VPUMP_RAIL = (0.5, 4.0)
 DEVICE_ROW = 6.0
 GUARD_BRIDGE = 9.0
 TRACKS = {1: (23.0, 24.0), 2: (25.0, 26.0), 3: (27.0, 28.0)}
-CLKB_RAIL = (29.5, 32.5)
-CLKA_RAIL = (33.5, 36.5)
-ARRAY_BOTTOM = 39.0
-RAILS = {"clka": CLKA_RAIL, "clkb": CLKB_RAIL}
+VDD_RAIL = (29.5, 31.0)
+CLKB_RAIL = (32.0, 35.0)
+CLKA_RAIL = (36.0, 39.0)
+ARRAY_BOTTOM = 41.5
+RAILS = {"vdd": VDD_RAIL, "clka": CLKA_RAIL, "clkb": CLKB_RAIL}
 TILE_PITCH = 20.0
-TRACK_OF = {"vdd": 1, "n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3}
+TRACK_OF = {"n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3,
+            "boost": 2, "clka_low": 1, "clkb_low": 3}
+
+# boost capacitor, one 14 x 14 um MIM unit
+BOOST_UNIT = 14.0
+
+# single n-wells of the pfets
+NTAP_CLEARANCE = 0.6
+NWELL_OVER_NTAP = 0.4
 
 
 def snap(value):
@@ -158,15 +167,15 @@ def contact_rows(length):
     return [length / 2 + (k - (count - 1) / 2) * CONTACT_PITCH for k in range(count)]
 
 
-def nfet(c, x0, y0, width, length, fingers, gates="top"):
-    """A thick-oxide nfet with vertical fingers. gates: "top" joins every gate above the diffusion,
-    "split" contacts the first gate above and the second below. Returns metal 1 boxes of the
-    source/drain strips (left to right) and of the gate contacts."""
+def mos(c, x0, y0, width, length, fingers, gates="top", implant="nsdm"):
+    """A mos device with vertical fingers, an nfet on nsdm and a pfet on psdm. gates: "top" joins every
+    gate above the diffusion, "bottom" below it, "split" contacts the first gate above and the second
+    below. Returns metal 1 boxes of the source/drain strips (left to right) and of the gate contacts."""
     finger = width / fingers
     right = x0 + (fingers + 1) * SOURCE_DRAIN + fingers * length
     top = y0 + finger
     diff = c.rect("diff", x0, y0, right, top)
-    c.box("nsdm", diff.grown(0.125))
+    c.box(implant, diff.grown(0.125))
     rows = [y0 + y for y in contact_rows(finger)]
 
     strips = []
@@ -179,7 +188,7 @@ def nfet(c, x0, y0, width, length, fingers, gates="top"):
         strips.append(c.rect("met1", x - 0.145, rows[0] - 0.175, x + 0.145, rows[-1] + 0.175))
 
     centres = [x0 + SOURCE_DRAIN + j * (SOURCE_DRAIN + length) + length / 2 for j in range(fingers)]
-    sides = [1] * fingers if gates == "top" else [1, -1]
+    sides = {"top": [1] * fingers, "bottom": [-1] * fingers, "split": [1, -1]}[gates]
     for x, side in zip(centres, sides):
         edge = top if side > 0 else y0
         far = edge + side * 0.75
@@ -192,6 +201,9 @@ def nfet(c, x0, y0, width, length, fingers, gates="top"):
         if len(xs) > 1:
             c.rect("poly", xs[0], edge + side * 0.3, xs[-1], edge + side * 0.75)
         for x in xs:
+            # a short gate is narrower than its contact, so the poly widens under it
+            if length < 0.33:
+                c.rect("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
             c.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
             c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         c.rect("npc", xs[0] - 0.185, y - 0.185, xs[-1] + 0.185, y + 0.185)
@@ -220,7 +232,7 @@ def tap_ring(c, inner, width, implant, contact_pitch=1.0):
         count = max(2, int((length - 1.0) / contact_pitch) + 1)
         for k in range(count):
             t = 0.5 + k * (length - 1.0) / (count - 1)
-            x, y = (x0 + t, y0) if y1 == y0 else (x0, y0 + t)
+            x, y = (snap(x0 + t), snap(y0)) if y1 == y0 else (snap(x0), snap(y0 + t))
             c.box("licon", Box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
     return line
 
@@ -262,12 +274,15 @@ def riser(c, x, y, net):
 
 
 class Cell:
-    """What a placed device group offers to the level above: the x of each riser by net, and its
-    isolated wells as (net, junction names, p-well box, deep n-well box) in the top cell's frame.
-    The junctions are named as in the schematic, where a dot stands for the subcircuit's level."""
+    """What a placed device group offers to the level above: the x of each riser by net, its
+    isolated wells as (net, junction names, p-well box, deep n-well box) and its pfet n-wells as
+    (net, junction name, n-well box), in the top cell's frame, and the box of its thin-oxide devices,
+    which the thick-oxide marker must leave out. The junctions are named as in the schematic, where a
+    dot stands for the subcircuit's level."""
 
     def __init__(self):
-        self.risers, self.wells, self.guards = {}, [], []
+        self.risers, self.wells, self.nwells, self.guards = {}, [], [], []
+        self.thin = None
 
     def add(self, net, x):
         self.risers.setdefault(net, []).append(x)
@@ -280,20 +295,25 @@ class Cell:
             for place in places:
                 self.add(net, place)
         self.wells += part.wells
+        self.nwells += part.nwells
         self.guards += part.guards
+        self.thin = self.thin or part.thin
 
     def well(self, c, net, names, ptap, guard, well, deep):
         c.label("li", net, ptap.x0, ptap.cy)
         self.wells.append((net, names, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
         self.guards.append(guard.moved(c.dx, c.dy))
 
+    def nwell(self, c, net, name, well):
+        self.nwells.append((net, name, well.moved(c.dx, c.dy)))
+
 
 def diode_stage(c, name, anode, cathode):
     """Diode-connected 20/0.5 nfet and its two cross-gated well switches in their own isolated well.
     A cathode of None is tied to vpump inside the well."""
     found = Cell()
-    strips, (gate,) = nfet(c, 0, 0, 20, 0.5, 2)
-    switches, (switch_anode, switch_cathode) = nfet(c, 3.0, 4.8, 0.84, 0.5, 2, gates="split")
+    strips, (gate,) = mos(c, 0, 0, 20, 0.5, 2)
+    switches, (switch_anode, switch_cathode) = mos(c, 3.0, 4.8, 0.84, 0.5, 2, gates="split")
     drain = strips[1]
     wc_source, well_drain, wa_source = switches
 
@@ -351,7 +371,7 @@ def last_stage(c, x0, devices):
 def stack_switch(c):
     """S2: stacks c7 on c6 while clka is low; its own well and source on b7."""
     found = Cell()
-    strips, (gate,) = nfet(c, 0, 0, 10, 0.5, 2)
+    strips, (gate,) = mos(c, 0, 0, 10, 0.5, 2)
     drain = strips[1]
     source_bar(c, strips, 4.6)
     c.rect("met1", gate.x0, gate.y0, 3.4, gate.y1)
@@ -369,46 +389,116 @@ def stack_switch(c):
     return found
 
 
-def gate_charger(c):
-    """DH: charges the gate of s2 from n5; long channel, its own well on g2."""
-    found = Cell()
-    (drain, source), (gate,) = nfet(c, 0, 0, 0.42, 4, 1)
-    c.rect("met1", drain.x0, drain.y0, drain.x1, gate.y1)
-    c.rect("met1", drain.x0, gate.y0, gate.x1, gate.y1)
-    c.rect("met1", 0.8, gate.y0, 1.6, 2.0)
-    c.rect("met1", source.x0, source.y0, source.x1, 2.0)
-    c.rect("met1", 4.275, 1.2, 5.075, 2.0)
-    ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
-    found.well(c, "g2", ("xjdhw", "xjdhd"), ptap, guard, well, deep)
-    c.rect("li", source.cx - 0.125, ptap.y0, source.cx + 0.125, source.cy)
-    found.rise(c, "n5", 1.2, 1.6)
-    found.rise(c, "g2", 4.675, 1.6)
-    vpump_pads(c, ntap)
-    return found
-
-
 def ground_switches(c):
-    """S1 grounds the bottom plate of c7 and SG the gate of s2, both while clka is high, in the substrate."""
+    """S1 grounds the bottom plate of c7 while clka is high and SG the gate of s2 while clkb is low,
+    both in the substrate."""
     found = Cell()
-    strips, (gate,) = nfet(c, 0, 0, 10, 0.5, 2)
+    strips, (gate,) = mos(c, 0, 0, 10, 0.5, 2)
     drain = strips[1]
-    (sg_source, sg_drain), (sg_gate,) = nfet(c, 3.5, 2.0, 0.42, 0.5, 1)
+    (sg_source, sg_drain), (sg_gate,) = mos(c, 3.5, 0, 2, 0.5, 1)
     source_bar(c, strips, sg_source.x1)
     c.rect("met1", sg_source.x0, -0.6, sg_source.x1, sg_source.y1)
-    c.rect("met1", gate.x0, gate.y0, sg_gate.x1, gate.y1)
-    c.rect("met1", sg_gate.x0, sg_gate.y0, sg_gate.x1, gate.y1)
+    c.rect("met1", gate.x0, gate.y0, 3.6, gate.y1)
     c.rect("met1", 2.8, gate.cy - PAD / 2 + 0.1, 3.6, gate.cy + PAD / 2 + 0.1)
     c.rect("met1", drain.cx - PAD / 2, 2.1, drain.cx + PAD / 2, 2.9)
-    c.rect("met1", sg_drain.x0, sg_drain.y0, 5.8, sg_drain.y1)
-    c.rect("met1", 5.0, 1.8, 5.8, 2.6)
+    c.rect("met1", sg_gate.x0, sg_gate.y0, sg_gate.x1, 3.8)
+    c.rect("met1", 3.9, 3.0, 4.7, 3.8)
+    c.rect("met1", sg_drain.x0, 0.5, 5.8, 0.8)
+    c.rect("met1", 5.0, 0.25, 5.8, 1.05)
     line = substrate_ring(c, c.extent)
     found.guards.append(line.moved(c.dx, c.dy))
     ring_pad(c, drain.cx, line.y0)
     c.rect("met1", drain.cx - 0.2, line.y0, drain.cx + 0.2, -0.3)
     c.label("met1", "vss", drain.cx, line.y0)
     found.rise(c, "b7", drain.cx, 2.5)
-    found.rise(c, "g2", 5.4, 2.2)
+    found.rise(c, "g2", 5.4, 0.65)
     found.rise(c, "clka", 3.2, gate.cy + 0.1)
+    found.rise(c, "clkb_low", 4.3, 3.4)
+    return found
+
+
+def boost_diode(c):
+    """DB charges the boost node from n6; the stage diode cell again."""
+    return diode_stage(c, "xdb", "n6", "boost")
+
+
+def pfet_well(c, content, net, implant_gap=NWELL_OVER_NTAP):
+    """An n-tap ring on net around the content box and the n-well over it. Returns the n-tap centre
+    line and the n-well box."""
+    inner = content.grown(NTAP_CLEARANCE)
+    line = tap_ring(c, inner, NTAP_WIDTH, "nsdm")
+    well = c.box("nwell", inner.grown(NTAP_WIDTH + implant_gap))
+    c.label("li", net, line.x0, line.cy)
+    return line, well
+
+
+def boost_switch(c):
+    """SB passes boost to the gate of s2; a thick-oxide pfet in its own n-well on boost."""
+    found = Cell()
+    (source, drain), (gate,) = mos(c, 0, 0, 0.42, 1, 1, implant="psdm")
+    c.rect("met1", -0.9, -0.19, -0.1, 0.61)
+    c.rect("met1", -0.1, 0.06, source.x1, 0.36)
+    c.rect("met1", 2.1, -0.19, 2.9, 0.61)
+    c.rect("met1", drain.x0, 0.06, 2.1, 0.36)
+    c.rect("met1", gate.cx - 0.145, gate.cy, gate.cx + 0.145, 1.5)
+    c.rect("met1", gate.cx - PAD / 2, 1.5, gate.cx + PAD / 2, 2.3)
+    ntap, well = pfet_well(c, c.extent, "boost")
+    found.nwell(c, "boost", "xjsbn", well)
+    ring_pad(c, source.cx, ntap.y0)
+    c.rect("met1", source.x0, ntap.y0, source.x1, source.y1)
+    guard = substrate_ring(c, well.grown(GUARD_GAP - DEVICE_CLEARANCE))
+    found.guards.append(guard.moved(c.dx, c.dy))
+    found.rise(c, "boost", -0.5, 0.21)
+    found.rise(c, "g2", 2.5, 0.21)
+    found.rise(c, "n6", gate.cx, 1.9)
+    return found
+
+
+def inverter(c, x0, n_width, p_width, p_bottom):
+    """A thin-oxide inverter, the pfet above the nfet, gates contacted between them. Returns the nfet's
+    and the pfet's source strips and the centres of the input and output pads."""
+    (n_source, n_drain), (n_gate,) = mos(c, x0, 0, n_width, 0.15, 1)
+    (p_source, p_drain), (p_gate,) = mos(c, x0, p_bottom, p_width, 0.15, 1, gates="bottom", implant="psdm")
+
+    # input pad left of the devices, joined to both gates
+    x_in, y_in = x0 - 0.9, n_gate.cy
+    c.rect("met1", x_in - PAD / 2, y_in - PAD / 2, x_in + PAD / 2, y_in + PAD / 2)
+    c.rect("met1", x_in, n_gate.y0, n_gate.x1, n_gate.y1)
+    c.rect("met1", n_gate.x0, n_gate.y0, n_gate.x1, p_gate.y1)
+
+    # output pad right of the nfet, both drains routed round the gate bar
+    x_out, y_out = x0 + 1.65, n_drain.cy
+    c.rect("met1", x_out - PAD / 2, y_out - PAD / 2, x_out + PAD / 2, y_out + PAD / 2)
+    c.rect("met1", n_drain.x0, y_out - 0.15, x_out, y_out + 0.15)
+    c.rect("met1", x_out - 0.15, y_out, x_out + 0.15, p_drain.cy + 0.15)
+    c.rect("met1", p_drain.x0, p_drain.cy - 0.15, x_out + 0.15, p_drain.cy + 0.15)
+    return n_source, p_source, (x_in, y_in), (x_out, y_out)
+
+
+def clock_inverters(c):
+    """The complements of clka (for the plate of cb) and of clkb (for the gate of sg), thin-oxide
+    devices in the substrate with their pfets in one n-well on vdd, outside the thick-oxide marker."""
+    found = Cell()
+    p_bottom = 3.9
+    sources_a = inverter(c, 0.0, 1.0, 2.0, p_bottom)
+    sources_b = inverter(c, 3.8, 0.42, 0.84, p_bottom)
+
+    # the n-tap ring closes round the pfets' gate contacts too
+    pfets = Box(0.0, p_bottom - 0.75, 4.85, p_bottom + 2.0)
+    ntap, well = pfet_well(c, pfets.grown(0.4 - NTAP_CLEARANCE), "vdd", implant_gap=0.25)
+    guard = substrate_ring(c, c.extent.union(well.grown(0.3)))
+    found.guards.append(guard.moved(c.dx, c.dy))
+    found.thin = c.extent.grown(PTAP_WIDTH).moved(c.dx, c.dy)
+    for n_source, p_source, _, _ in (sources_a, sources_b):
+        ring_pad(c, n_source.cx, guard.y0)
+        c.rect("met1", n_source.x0, guard.y0, n_source.x1, n_source.y1)
+        ring_pad(c, p_source.cx, ntap.y1)
+        c.rect("met1", p_source.x0, p_source.y0, p_source.x1, ntap.y1)
+    found.rise(c, "clka", *sources_a[2])
+    found.rise(c, "clka_low", *sources_a[3])
+    found.rise(c, "clkb", *sources_b[2])
+    found.rise(c, "clkb_low", *sources_b[3])
+    found.rise(c, "vdd", sources_b[1].cx, ntap.y1)
     return found
 
 
@@ -420,15 +510,21 @@ def mim_array(c, x0, y0):
     left, bottom = x0 + PLATE_MARGIN, y0 + PLATE_MARGIN
     for i in range(COLUMNS):
         for j in range(ROWS):
-            ux, uy = left + i * (UNIT + UNIT_SPACE), bottom + j * (UNIT + UNIT_SPACE)
-            c.rect("capm", ux, uy, ux + UNIT, uy + UNIT)
-            count = int(UNIT / VIA3_PITCH)
-            for a in range(count):
-                for b in range(count):
-                    vx, vy = ux + (a + 0.5) * VIA3_PITCH, uy + (b + 0.5) * VIA3_PITCH
-                    c.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+            mim_unit(c, left + i * (UNIT + UNIT_SPACE), bottom + j * (UNIT + UNIT_SPACE), UNIT)
     top = c.rect("met4", left, bottom, left + width, bottom + height)
     return plate, top
+
+
+def mim_unit(c, x0, y0, size):
+    """One square MIM unit with a centred grid of via3 up to its top plate; returns the capm box."""
+    unit = c.rect("capm", x0, y0, x0 + size, y0 + size)
+    count = int(size / VIA3_PITCH)
+    margin = (size - (count - 1) * VIA3_PITCH) / 2
+    for a in range(count):
+        for b in range(count):
+            vx, vy = x0 + margin + a * VIA3_PITCH, y0 + margin + b * VIA3_PITCH
+            c.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    return unit
 
 
 def bottom_plate_drop(c, plate, x, low, high, width=20.0):
@@ -461,9 +557,8 @@ def build():
             found.merge(diode_stage(inner, f"xd{k + 1}", nets[k], nets[k + 1]))
     with c.at(arrays[6] + 8.0 + TILE_PITCH, DEVICE_ROW) as inner:
         found.merge(diode_stage(inner, "xdout", "n7", None))
-    found.merge(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, [stack_switch, gate_charger, ground_switches]))
-    right = max(found.risers["clka"]) + 10.0
-    right = max(right, arrays[6] + ARRAY_PITCH - 2.0)
+    tiles = [boost_diode, boost_switch, stack_switch, ground_switches, clock_inverters]
+    found.merge(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, tiles))
 
     # pumping capacitors: bottom plates on the clocks, the last one on b7
     for k, x in enumerate(arrays):
@@ -478,6 +573,18 @@ def build():
     drop = snap((b7[0] + b7[-1]) / 2 - 5.0)
     bottom_plate_drop(c, plate, drop, *TRACKS[3], width=10.0)
 
+    # boost capacitor right of the last array, its plate on clka_low
+    x = arrays[6] + ARRAY_PITCH
+    side = BOOST_UNIT + 2 * PLATE_MARGIN
+    plate = c.rect("met3", x, ARRAY_BOTTOM, x + side, ARRAY_BOTTOM + side)
+    top = c.box("met4", mim_unit(c, x + PLATE_MARGIN, ARRAY_BOTTOM + PLATE_MARGIN, BOOST_UNIT))
+    bottom_plate_drop(c, plate, x, *TRACKS[TRACK_OF["clka_low"]], width=4.0)
+    found.add("clka_low", x + 0.4)
+    found.add("clka_low", x + 3.6)
+    top_plate_strap(c, top, x + 11.0, TRACK_OF["boost"])
+    found.add("boost", x + 11.0)
+    right = plate.x1 + 2.0
+
     # substrate guard rings joined on metal 1 to the one that carries vss
     guards = sorted(found.guards, key=lambda line: line.x0)
     for one, other in zip(guards, guards[1:]):
@@ -486,20 +593,18 @@ def build():
         c.rect("met1", one.x1, GUARD_BRIDGE - 0.25, other.x0, GUARD_BRIDGE + 0.25)
 
     # tracks, rails and ports
-    found.add("vdd", 0.4)
     for net, places in found.risers.items():
         if net in TRACK_OF:
             low, high = TRACKS[TRACK_OF[net]]
             segment = c.rect("met2", min(places) - PAD / 2, low, max(places) + PAD / 2, high)
-            if net.startswith("n"):
-                c.label("met2", net, segment.cx, segment.cy)
-    c.label("met2", "vdd", 0.4, sum(TRACKS[1]) / 2)
+            c.label("met2", net, segment.cx, segment.cy)
     for name, (low, high) in RAILS.items():
         c.rect("met2", 0.0, low, right, high)
         c.label("met2", name, 1.0, (low + high) / 2)
     c.rect("met4", 0.0, VPUMP_RAIL[0], right, VPUMP_RAIL[1])
     c.label("met4", "vpump", 1.0, sum(VPUMP_RAIL) / 2)
-    c.rect("hvi", 0.0, 0.0, right, TRACKS[1][0] - 0.5)
+    # the clock inverters are thin-oxide devices, so the thick-oxide marker stops short of them
+    c.rect("hvi", 0.0, 0.0, found.thin.x0 - 1.0, TRACKS[1][0] - 0.5)
     return library, found
 
 
