@@ -34,7 +34,7 @@ test: ctrl layout
 	done
 
 # block benches at the crossings of the ranges, once, outside CI
-CROSSING_BENCHES ?= stage chain unreg
+CROSSING_BENCHES ?= chain unreg comparator
 CROSSING_CORNERS ?= ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
 crossings: ctrl

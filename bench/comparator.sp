@@ -32,7 +32,7 @@ cwout out 0 10f
 .control
 set num_threads=1
 * intermediate measures are kept off the log, only the figures at the end are printed
-let nominal_ratio = 0.2978
+let nominal_ratio = 0.2963
 let tap_step = 5m
 
 * carried between runs, a failed measure leaves its negative start value

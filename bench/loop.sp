@@ -14,7 +14,7 @@ rsupply supply vdd 1
 .save v(xdut.xchaina.xd6.well) v(xdut.xchaina.xd7.well) v(xdut.xchaina.xdout.well) v(xdut.xchaina.b7) v(xdut.xchaina.xdb.well)
 .save v(xdut.xchainb.xd1.well) v(xdut.xchainb.xd2.well) v(xdut.xchainb.xd3.well) v(xdut.xchainb.xd4.well) v(xdut.xchainb.xd5.well)
 .save v(xdut.xchainb.xd6.well) v(xdut.xchainb.xd7.well) v(xdut.xchainb.xdout.well) v(xdut.xchainb.b7) v(xdut.xchainb.xdb.well)
-.tran 10n 400u 0 100n
+.tran 10n 450u 0 100n
 
 .control
 run

@@ -1,10 +1,11 @@
-* mismatch: regulation point of one mismatch sample, from one regulated event
+* mismatch: regulation point of one mismatch sample, from its last whole regulated cycle
 .include ../design/bias_pump.spice
 
-* vpump and vout start together above the regulation trip of every sample and below the
-* start-mode trip, so nothing pumps until the controller has entered regulation and vpump
-* has drooped to the sample's own trip
-.param vpump_start=4.075
+* vpump and vout start together above the start-mode trip and below the regulation trip of
+* every sample, so nothing pumps while the controller counts its start periods. regulation
+* then lifts vpump in single pulses, which brings the chains to their working state before
+* the regulated cycles that the figure is taken from.
+.param vpump_start=3.96
 
 * supply through its source impedance
 vsupply supply 0 {vdd}
@@ -14,7 +15,7 @@ rsupply supply vdd 1
 .ic v(vpump)={vpump_start} v(vout)={vpump_start}
 
 .save v(vout) v(vpump) v(xdut.clk_a) v(ready) @r.xdut.xfilter.xrf.rend1[i]
-.tran 10n 85u 0 100n
+.tran 10n 100u 0 100n
 
 .control
 run

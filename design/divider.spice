@@ -3,19 +3,20 @@
 .subckt divider vdd vss vpump byp tap
 
 * 5.2 Mohm in all, 2.85 um wide for about 0.05 % ratio sigma
-* upper section, 3.59 Mohm
-xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
-xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
-xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
-xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=2.85 l=1252.3
+* upper section, 3.60 Mohm
+xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
+xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
 
-* start tap step, 66 kohm, lifts the ratio from 0.2978 to 0.3105
-* the start mode overshoots its trip by about 0.15 V, so its tap sits that far below the final vout
-xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=92.4
+* start tap step, 61 kohm, lifts the ratio from 0.2963 to 0.3081
+* the start mode overshoots its trip by 0.1 to 0.25 V over the corners, so its tap sits below the final vout
+xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=85.7
 
-* lower section, 1.55 Mohm
-xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1081.8
-xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=1081.8
+* lower section, 1.54 Mohm
+* the regulation tap centres vout between ss_cold and ff_hot with single-pulse events
+xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1076.4
+xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=1076.4
 
 * byp selects the start tap, its complement made here
 xinvn byp_b byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -36,7 +36,35 @@ Comparator
 
 A regular pfet_01v8 latch load needs about 1.2 V of gate drive at ss_cold at 0.4 uA, which left both latch nodes at 0.43 V and the input pair in triode, so the loads and the bias mirror were changed to pfet_01v8_lvt. A short 0.42/1 second-stage pfet did not track the latch, and at ff_hot the hysteresis vanished and the offset reached 7.8 mV, so it was made a copy of the 1/8 load.
 
-The delay is not fixed. With 5 mV of overdrive behind 1.4 MOhm it is 1.39 us rising and 0.87 us falling at tt and 1.61 us and 1.07 us at ss_cold, against 300 ns in the architecture. The high latch node must fall about 0.7 V driven by roughly 0.1 uA of excess current into about 100 fF, and the input capacitance behind 1.4 MOhm adds 100 to 200 ns. Clamps between the latch nodes and a resistor across them were tried and did not help. With the load area set by the offset target, the delay scales roughly as the inverse of the offset squared times the current. These figures come from scratch decks of the comparator and its bias with a flip-flop load. The delay adds to the pump step in regulation and is listed in ``signoff/pending``.
+Cause of the slow decision: with 5 mV of overdrive behind the divider's tap the first comparator decided in 1.39 us rising and 0.87 us falling at tt, and 1.61 us and 1.07 us at ss_cold, against 300 ns in the architecture. The uncompensated tap had a time constant of about 1 us at ss_cold, from the divider's own capacitance and the comparator's input, and the single-stage latch regenerated weakly (its cross pair only 7.5% over the diodes, on nodes of about 230 fF). Its offset sigma was 2.13 mV, because the latch's pfet mismatch reached the input almost unscaled and the 1.41 um divider alone gave about 1.0 mV.
+
+Fix: a preamplifier (nfet pair 32/4 um with res_xhigh_po loads, gain about 10) now sits ahead of a smaller latch (pair 8/2 um, lvt diodes 4/2 um, cross pair 1.5 times the diodes). The divider is 2.85 um wide, and its regulation tap is compensated by MIM capacitors (about 3.9 pF from ``vpump``, 7.3 pF to ground), so the tap follows a step of ``vpump`` at once, overshoots it by about 10% for the first microsecond while the upper resistors' own capacitance settles, and keeps under 1% after 4 us. The ``comparator`` bench (the real divider driven from a ``vpump`` source, the sample flip-flop on the output) gave these figures, ``signoff sim`` on a scratch configuration, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rise delay, 5 mV overdrive
+     - 63.6 ns (was 1743)
+     - 72.7 ns (was 2119)
+     - 58.2 ns (was 1451)
+   * - fall delay, 5 mV overdrive
+     - 69.1 ns (was 1298)
+     - 78.9 ns (was 1647)
+     - 63.0 ns (was 981)
+   * - hysteresis at the tap
+     - 2.44 mV
+     - 1.31 mV
+     - 3.14 mV
+   * - offset sigma, 30 samples, comparator and divider
+     - 0.795 mV
+     - 0.777 mV
+     - 0.819 mV
+
+The comparator and its bias now draw 13.0 uA at tt against 3.9 uA before. A resistor load was chosen for the preamplifier because pfet loads left the input pair only about 0.12 V above its tail at ss_cold. The hysteresis follows temperature (1.5 mV at -40 C and 3.2 mV at 85 C at tt), and was not re-centred on 2 mV.
 
 Start tap hand-over
 -------------------
@@ -48,7 +76,7 @@ Fix: the step was raised to 66 kOhm (ratio 0.3105), which sets the start-mode tr
 Ripple and pulses per event
 ---------------------------
 
-In regulation each event is three passed periods, two periods apart, because ``cmp`` rises 1.4 us after ``vpump`` crosses its trip and the sample at the end of the next blocked period still reads low. In the first tt run the three pulses lifted ``vpump`` by about 6, 40 and 42 mV. The 450 us tt loop run (``signoff sim``) gave 8.0 mV peak-to-peak at ``vout`` and the 400 us run in CI (``.ci/run`` of commit 28e20ff) 8.8 mV, against the specification's 5 mV. A faster comparator is the fix and is open, so the ripple row is listed in ``signoff/pending``.
+In regulation each event is three passed periods, two periods apart, because ``cmp`` rises 1.4 us after ``vpump`` crosses its trip and the sample at the end of the next blocked period still reads low. In the first tt run the three pulses lifted ``vpump`` by about 6, 40 and 42 mV. The 450 us tt loop run (``signoff sim``) gave 8.0 mV peak-to-peak at ``vout`` and the 400 us run in CI (``.ci/run`` of commit 28e20ff) 8.8 mV, against the specification's 5 mV. A faster comparator was the fix (see Comparator), and each event is now one pulse.
 
 Mismatch bench
 --------------
@@ -61,3 +89,78 @@ Bench lengths
 -------------
 
 At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench now starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``, and starts the tone at 120 us. The controller regulates from 20 us. At tt, ``vout`` stayed within 3.99 to 4.01 V from 20 us to the end of the run. It gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The loop bench runs 400 us and averages from 300 us, and the mismatch bench runs 85 us from 4.075 V.
+
+Supply rejection from two runs
+------------------------------
+
+Cause: the psrr fit took in regulation ripple and the drift of ``vout`` from its ``.ic`` start as well as the supply path. Events came about 80 us apart at tt, close to the 100 us period of the tone, and ``vout`` still rose by about 10 mV across the fit window. The single fit gave 26.2 to 38.9 dB over the corners.
+
+Fix: each psrr run now simulates the same start twice, the second time with the tone's sign reversed (``alterparam`` and ``reset``, which keep a mismatch sample). Both runs are identical up to the tone's start, which the post script checks on ``vdd`` before fitting. The post script fits both runs over the same two periods from the tone's start, which the deck writes into the raw files, and takes the rejection from half the difference of the two complex fits, so that ripple and drift which do not follow the tone cancel. The single-run figure is printed beside it as ``rejection_single_db``. A first trial at tt on the earlier circuit, with the tone from 5 us and fitted over two periods of 10 kHz, gave 43.5 dB from the difference and 35.5 dB from one run (a scratch copy of the bench through ``signoff sim``, schematic). The tone now starts at 30 us, ten microseconds after the controller enters regulation, and each run of the pair took about 1.6 CPU seconds a microsecond at tt.
+
+Simulator settings
+------------------
+
+The whole circuit takes about 800 time points a microsecond while both chains pump, at about 8 ms a point with ngspice's default sparse solver. Copies of the first 12 us of the tt loop run gave 75 CPU seconds at trtol 0.1, 73 s with a ten times larger print step, and 67 s with reltol 3e-3, so the step is set by the circuit's edges rather than by the truncation tolerance. The KLU solver stopped at the operating point with a singular matrix at the internal node of the p-well junction card, and with the junction card without series resistance (``diode_pw2dn_noresistor``) at node 7 of the chain and then at the body nodes of the g5v0d10v5 devices, so the sparse solver stays.
+
+Deep n-well at start-up
+-----------------------
+
+Cause: the deep n-wells are at ``vpump``, which starts at 0 V, while the p-well of the first stage sits near ``vdd`` and the inner stages' p-wells climb ahead of ``vpump``. The p-well of D1 stood 1613 mV above its deep n-well 5 us after enable in a 30 us copy of the tt loop bench, and 1434 mV in a 40 us copy of the unreg bench (``signoff sim``, schematic, figures from the loop post script's ``well_forward_mv`` code).
+
+Tried: three selectors that hold one chain's deep n-wells at the higher of ``vdd`` and ``vpump``, each in the 40 us unreg copy at tt. Two cross-coupled pfet_g5v0d10v5 (``vdd`` to the deep n-well gated by ``vpump``, ``vpump`` to it gated by ``vdd``) left a dead zone of one threshold either side of ``vdd`` in which the deep n-well lagged ``vpump`` on the body diodes, so the p-well of Dout stood 666 mV above it at 6.1 us. Gating the ``vpump`` side from a diode-connected pfet 0.95 V below ``vdd`` closed the dead zone, and the deep n-well then followed ``vpump`` within 20 mV, but the p-well of D7 still stood 567 mV above it at 1.5 us, because the inner stages' p-wells climb above both ``vdd`` and ``vpump`` in the first microseconds. In the loop the 400 pF reservoir holds ``vpump`` back further. A selector of ``vdd`` and ``vpump`` alone cannot meet the 300 mV row, so none was kept, and ``well_forward`` stays listed in ``signoff/pending``. A deep n-well that is never below its own p-well would need each well's deep n-well on a node above it (such as the stage's anode), which departs from the specification's deep n-well at the output.
+
+Gate drive of the series switch
+-------------------------------
+
+Cause: the first last stage charged the gate of S2 through a long diode-connected nfet (DH) from node 5. The high level of node 5 is the low level of node 6 plus one diode drop, so the gate reached only about node 6 and S2 worked as a source follower, leaving the bottom plate of C7 about 0.8 V below node 6 at ss_cold. While ``clka`` was high, SG held the gate near 0.1 V and DH carried about 10 uA into it, and SG and S1 switched on the same edge, so S2 was still on when S1 grounded C7.
+
+Fix: DH is replaced by a boost node. A copy of the stage diode (DB) charges it from node 6 while ``clka`` is high, and a 14 by 14 um MIM capacitor on an inverted copy of ``clka`` lifts it by about one supply while ``clka`` is low, to about 5.9 V at ss_cold against 4.05 V on node 6. A pfet_g5v0d10v5 (SB, 0.42/1 um), whose gate is node 6, passes that level to the gate of S2. It is off while ``clka`` is high, because node 6 then stands above the boost node. SG (2/0.5 um) is driven from an inverted copy of ``clkb``, so the gate is grounded from the fall of ``clkb``, inside the driver's gap and before S1 turns on. The capacitor's plate follows ``clka`` through an inverter rather than ``clkb``, because a first version on ``clkb`` pulled the boost node below ground in the first gap and stopped the transient at 0.504 us at ss_cold.
+
+The unreg bench, ``signoff sim`` at each corner, schematic, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vpump_v``, both chains
+     - 9.589 to 12.392 V
+     - 6.411 to 8.311 V
+     - 11.885 to 16.197 V
+   * - ``dh_charge_pc``, charge a period into the gate drive
+     - 14.52 to 0.447 pC
+     - 8.243 to 0.315 pC
+     - 19.21 to 0.719 pC
+   * - ``s2_drop_mv``, node 6 less C7's plate at the end of ``clka`` low
+     - 638.7 to 0.36 mV
+     - 792.5 to -5.0 mV
+     - 475.0 to 1.22 mV
+
+One chain's unregulated output at ss_cold (``chain`` bench) went from 6.168 V to 8.010 V on the schematic. With a full series stack the unregulated output at ff_hot is 16.2 V after 200 us and still rising about 0.4 mV a microsecond, close to the kit's p-well to deep n-well breakdown of 16.38 V and its deep n-well to substrate breakdown of 16.95 V. This happens only with the clock never gated. No breakdown current showed in that run (``junction_ua`` 1.1e-4 uA).
+
+Regulation point with single-pulse events
+-----------------------------------------
+
+With the fast comparator and the full stack each regulated event is one pulse, which lifts ``vpump`` by about 37 mV at tt, 17 mV at ss_cold and 57 mV at ff_hot (``event_step_mv``), against up to about 100 mV before. The mean of the sawtooth fell with it, and the loop bench gave ``vout_v`` of 3.980 V at tt, 3.953 V at ss_cold and 4.004 V at ff_hot (``signoff sim`` of the loop bench at each corner, schematic, with the divider at ratio 0.2978). The start-mode overshoot also shrank, and the hand-over step became -5.7 mV at tt, -20.5 mV at ss_cold and +35.0 mV at ff_hot, so the ss_cold window still rose by 4.3 mV and read 5.48 mV of ripple.
+
+Fix: the regulation tap was moved from 0.2978 to 0.2963, which raises ``vout`` by about 20 mV and centres it between ss_cold and ff_hot, and the start tap from 0.3105 to 0.3081, which raises the start-mode level by about 30 mV and brings the hand-over step nearer zero at ss_cold. The loop bench now runs 450 us and takes its window from 350 us.
+
+Mismatch bench from a warm chain
+--------------------------------
+
+Cause: started at 4.075 V from the operating point with the clocks at rest, the chains are in a state that regulation never reaches. The operating point leaves them as if idle for ever. At ff_hot the chain's reverse leakage had charged it toward ``vpump``, and the first pulse lifted ``vpump`` by 190 mV against 57 mV in the loop, so no second event came within the run. At ss_cold the first pulse lifted it by 11 mV. The estimate from the middle of the first event's trip and top was also 2.8 mV low at tt, because ``vpump`` goes on rising for about 3 us after the pulse.
+
+Fix: each sample now starts ``vpump`` and ``vout`` at 3.96 V, above the start-mode trip and below every sample's regulation trip. After the controller enters regulation, single pulses two periods apart lift ``vpump`` to its trip, which brings the running chain to its working state, and the figure is the mean of ``vpump`` over the last whole cycle (between the last two events) less the sensor current through R_f. Runs of 100 us give two regulated events after the climb at every corner. Tried first, and dropped: starting below the start-mode trip (the start mode's pulses of both chains overshot by up to 0.3 V at ff_hot and delayed the first regulated cycle beyond 60 us), and starting every node from 0 V with ``uic`` (the comparator's bias started late and both chains pumped ``vpump`` to 4.77 V).
+
+Drawn pump core
+---------------
+
+One chain is drawn by ``layout/pump_chain.py`` (gdstk) into ``build/pump_chain.gds``, 1125.0 by 227.5 um. The seven capacitors are identical 5 by 6 arrays of 30 by 30 um cap_mim_m3_1 units, and D1 to D7, Dout and DB are one stage tile each, in its own isolated p-well over deep n-well with a p-tap ring, an n-well ring on ``vpump`` and a substrate guard ring. The last stage's switches, the boost capacitor and the two clock inverters stand to the right of C7. Magic and KLayout report no DRC error (``signoff run signoff/pump_chain.toml --only drc``).
+
+Magic's sky130 extraction has no well-junction device, and netgen's setup lists none, so the 21 junction diodes that the schematic carries have no counterpart in the layout. ``layout/extract_pump_chain.py`` runs Magic on the GDS and adds the junctions with their drawn areas and perimeters to its netlist, which ``signoff/pump_chain.toml`` names as the extracted netlist. signoff's pex check matches it against the whole schematic, junctions included. Its LVS check fails on the junctions alone, which is listed in ``signoff/pending`` as a tool limit, and LVS against a copy of the schematic without the 21 junction lines passes (a scratch configuration). The extracted wiring is 20.95 pF, most of it metal 3 to metal 4 overlap at the capacitor arrays, which Magic adds to each pump capacitor (about 4.4%).
+
+One chain's unregulated output on the extracted netlist is 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gave 8.24 V at ss_cold against 8.75 V on the schematic (a scratch copy of ``signoff/bias_pump.toml``).
+
+The whole-circuit benches still simulate the chain's schematic. The unreg bench measures the boost diode's charge through a device inside the stage cell (``xdb.xd``), and the flat extraction renames that device, so the bench gives no figure on the extracted core. The drawn block's schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors, so until the extracted core is in the loop the whole-circuit benches run the chain without wiring capacitance. Both are listed in ``signoff/pending``.

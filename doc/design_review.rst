@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and each fault below was fixed in the architecture. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
+The plan was reviewed against the specification before design work (rows 1 to 8), and the first whole circuit was run, read and reviewed again (rows 9 to 16). The changed design (the last stage's gate drive, the comparator's preamplifier and the compensated divider) was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own (rows 17 to 20). Each fault below was fixed in the architecture or the circuit, or is listed as open. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,63 @@ The plan was reviewed against the specification before design work, and each fau
      - erodes accuracy margin
      - Regulation tap centred between the corners, the coefficient carried in the error budget.
      - ``mismatch`` bench at every corner; the error budget is open (``error_budget`` in ``signoff/pending``)
+   * - 9
+     - The comparator decides in 1.4 to 1.6 us behind the divider's tap, so each regulated event is two to five pulses and lifts ``vpump`` by about 100 mV, and ripple is 5.9 to 8.8 mV.
+     - blocks ripple, psrr_10k
+     - A preamplifier ahead of a faster latch, and the regulation tap compensated by MIM capacitors so that it follows the steps of ``vpump``.
+     - ``comparator`` bench (``rise_delay_ns``, ``fall_delay_ns``, ``hysteresis_mv``, ``supply_shift_mv``) at every corner; ``loop`` bench ``pulses_per_event`` and ``event_step_mv`` (row ``event_step``) at every corner
+   * - 10
+     - Events 57 to 80 us apart fall inside the two-period fit at 10 kHz, and at tt ``vout`` still drifts by 10 mV across it, so the fit holds ripple and drift as well as the supply path.
+     - false fail or pass on psrr_10k
+     - Two runs from the same state with the tone's sign reversed; the rejection comes from half the difference of the two fits.
+     - ``psrr`` bench, ``rejection_db`` beside ``rejection_single_db`` at every corner; pytest case with ripple that does not follow the tone
+   * - 11
+     - The loop window at tt holds the filter's settling tail (peaks 4.0286, 4.0218, 4.0178 V), so ``ripple_mv`` and ``vout_v`` read high.
+     - false fail on ripple
+     - Every window figure from one ``--window-start`` in the post script, with the drift across the window printed.
+     - ``loop`` bench ``window_drift_mv`` at every corner; pytest case of an exponential plus a sawtooth
+   * - 12
+     - DH carries about 10 uA into SG through every ``clka``-high half (4.7 uA on average a chain at ss_cold), and SG and S1 switch together, so S2 is still on when S1 grounds C7.
+     - erodes output and supply current
+     - The gate of S2 is driven from a boost node through a pfet that is off while node 6 is high, and SG is driven from the fall of ``clkb``, ahead of S1.
+     - ``unreg`` bench ``dh_charge_pc`` at every corner
+   * - 13
+     - The gate of S2 reaches only node 6, so the bottom plate of C7 stops a threshold below it (2.1 V against 2.9 V at ss_cold).
+     - erodes the modified stage's gain
+     - A boost capacitor, charged from node 6 while ``clka`` is high and lifted while it is low, gives the gate of S2 a level above node 6.
+     - ``unreg`` bench ``s2_drop_mv`` at every corner; ``chain`` bench ``vpump_v``
+   * - 14
+     - The deep n-wells at ``vpump`` start below the first p-wells and the inner p-wells climb ahead of ``vpump``, forward-biasing their junctions after each enable, which the runs do not show because the junctions have no area.
+     - start-up substrate current, latch-up hazard
+     - None kept. Selectors that hold the deep n-well at the higher of ``vdd`` and ``vpump`` were tried and left 567 to 666 mV (design notes).
+     - ``loop`` and ``stress`` benches ``well_forward_mv`` (rows ``well_forward``, ``well_forward_stress``); open in ``signoff/pending``
+   * - 15
+     - The mismatch estimator's centre is about 30 mV below the loop's ``vout_v`` at tt and ff_hot, because it missed the rise of ``vpump`` after the event's last pulse and took the first event after a start from the operating point.
+     - false pass or fail on accuracy
+     - Each sample starts below its regulation trip, climbs to it in single pulses, which brings the chain to its working state, and takes the mean of ``vpump`` over its last whole cycle.
+     - ``mismatch`` bench with ``--samples 0`` against the loop bench's ``vout_v`` at every corner (design notes); the 1.5 ms comparison is ``make mismatch-long``
+   * - 16
+     - The 90 mismatch samples take 450 of 587 CPU minutes, and CI 83 of its 120 minutes before the drawn core is added.
+     - blocks every later landing
+     - Shorter psrr runs from near the regulated state, the comparator bench short. The mismatch sample stays at 100 us, because a warm chain needs two regulated events after its climb.
+     - CI wall time and each bench's CPU time in the README's results
+   * - 17
+     - One pulse of the regulation chain lifts ``vpump`` by 34 mV at tt and 52 mV at ff_hot, and the review took the droop that follows as 1.3 mV a millisecond, a limit cycle of 15 to 25 ms that the 160 us filter cannot smooth.
+     - none (the case does not hold)
+     - None. The load of 0.88 uA on 670 pF droops at 1.3 mV a microsecond, so the cycle is about 20 us, well inside the filter's time constant.
+     - ``loop`` bench ``ripple_mv`` and ``event_step_mv`` at every corner
+   * - 18
+     - At ff, 1.98 V, 85 C the boost node peaks at 5.35 V to the substrate with ``vpump`` at 4.1 V and 5.44 V with ``vpump`` at 4.3 V, and SB sees about 5.2 V from source to drain in the gap after ``clka`` falls.
+     - erodes the stress margin
+     - None yet. A clamp from the boost node to ``vpump`` or a smaller swing of the boost capacitor is the remedy if the stress figure comes near its limit.
+     - ``stress`` bench ``max_pair_v`` at ff_hot, over start-up and regulation
+   * - 19
+     - The inverter that drives the boost capacitor's plate is pulled past both rails by node 6's edges through the capacitor: its output falls to -0.55 to -0.60 V on every ``clka`` fall at every corner and rises to 2.47 V at ff_hot, so its pfet_01v8 and nfet_01v8 see 2.56 V and 2.47 V while conducting.
+     - hazard (1.8 V devices above their rating)
+     - Open. Delaying the inverter's input by two small inverters, so that it switches after node 6's edge, and widening it, are the suggested fix.
+     - listed in ``signoff/pending`` (``thin_oxide_overstress``); the stress bench checks only the 5.5 V row
+   * - 20
+     - S1 turns off while node 6 is still falling, so the bottom plate of C7 and the gate of S2 are dragged to -0.67 to -0.71 V and -0.36 to -0.49 V on every ``clka`` fall, clamped by the drain junctions of S1 and SG to the substrate (1 to 4 fC a cycle).
+     - hazard (substrate injection beside the deep n-wells and the logic)
+     - Open. Turning S1 off after node 6's edge (its gate from a delayed ``clka``) is the suggested fix.
+     - listed in ``signoff/pending`` (``substrate_injection``)

@@ -305,6 +305,19 @@ def pulse_bursts(t, clock, period, threshold, gap=1.5):
     return [int(count) for count in np.diff(bounds)]
 
 
+def burst_starts(t, clock, start, period, threshold, gap=2.5):
+    """First clock rise of each burst after start, bursts being pulses under gap periods apart."""
+    t, clock = _trace(t, clock)
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"fewer than two samples after {start:g} s")
+    _, edges, _ = _crossings(t[after], clock[after], threshold, rising=True)
+    if edges.size == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(edges) >= gap * period)
+    return [float(edges[0])] + [float(edges[index + 1]) for index in breaks]
+
+
 def event_span(t, y, clock, start, period, threshold, gap=2.5):
     """Value of y at the first clock rise after start, and its peak after that event.
 

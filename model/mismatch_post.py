@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from measure import (PostParser, logic_threshold, event_span, need_vectors, raw_path,
+from measure import (PostParser, burst_starts, logic_threshold, event_span, need_vectors, raw_path,
                      read_raw, run_post, window_mean)
 
 
@@ -27,7 +27,16 @@ def measure(args):
         raise ValueError("vector ifilter is not in the raw file")
 
     regulating = rise_time(time, ready, threshold)
-    trip, top = event_span(time, vpump, clock, regulating, args.period, threshold)
+    # the reservoir's mean over the last whole cycle, between the last two events, holds the
+    # shape of the rise and the droop; the first event after regulation starts is the climb
+    # from the start level, so at least three events are needed
+    bursts = burst_starts(time, clock, regulating, args.period, threshold)
+    if len(bursts) < 3:
+        raise ValueError(f"{len(bursts)} events after regulation starts, so no whole cycle "
+                         f"after the climb")
+    trip, top = event_span(time, vpump, clock, (bursts[-3] + bursts[-2]) / 2, args.period,
+                           threshold)
+    cycle = window_mean(time, vpump, bursts[-2], bursts[-1])
 
     end = time[-1]
     start = end - args.filter_window
@@ -39,10 +48,8 @@ def measure(args):
         raise ValueError("no current through R_f")
     filter_ohms = abs(drop / flow)
 
-    # the reservoir droops almost linearly between events, so it averages half-way from trip to top
-    point = (trip + top) / 2
     return [("trip_v", trip), ("step_mv", (top - trip) * 1e3), ("filter_kohm", filter_ohms / 1e3),
-            ("vout_v", point / (1 + filter_ohms / args.sensor_ohms))]
+            ("vout_v", cycle / (1 + filter_ohms / args.sensor_ohms))]
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (RawFileError, event_span, events_between, fit_tone, largest_step,
+from model.measure import (RawFileError, burst_starts, event_span, events_between, fit_tone, largest_step,
                            pulse_bursts, read_raw, ripple_pp, settle_time, value_at_fall,
                            vector_key)
 
@@ -573,6 +573,13 @@ def test_event_span_needs_a_whole_event(rises, stop):
         signal = np.zeros_like(time)
     with pytest.raises(ValueError):
         event_span(time, np.full_like(time, 4.0), signal, 20e-6, 1e-6, 0.9)
+
+
+def test_burst_starts():
+    time, signal = clock([rise * 1e-6 for rise in [5, 30, 32, 34, 60, 90, 91]], stop=100e-6)
+    starts = burst_starts(time, signal, 10e-6, 1e-6, 0.9)
+    assert starts == pytest.approx([30e-6, 60e-6, 90e-6], abs=1e-8)
+    assert burst_starts(time, signal, 95e-6, 1e-6, 0.9) == []
 
 
 def test_mismatch_post_figures():

@@ -135,21 +135,22 @@ write psrr_minus_ok.ngraw v(vout) v(vdd) start_mark
 
 # mismatch bench stand-in
 # ready rises at 20 us. a clk_a pulse at 10 us comes before it and must not count. vpump
-# droops from 4.09 V to its trip of 4.02 V at 40 us, where an event of three pulses two
-# periods apart lifts it to 4.10 V by 45 us, and droops again. vout sits 60 mV below vpump
-# over 600 kohm. answers: trip 4.02 V, step 80 mV, R_f 600 kohm,
-# vout_v = 4.06 / (1 + 600k / 40meg) = 4.0 V.
+# starts at 3.95 V, climbs in pulses at 22 and 24 us to 4.06 V, droops to its trip of
+# 4.02 V by the next event at 45 us, which lifts it to 4.10 V by 50 us, droops to 4.02 V
+# again by the last event at 70 us, and rises to 4.10 V by 75 us. vout sits 60 mV below
+# vpump over 600 kohm. answers: trip 4.02 V, step 80 mV, R_f 600 kohm, the mean from 45
+# to 70 us 4.06 V, vout_v = 4.06 / (1 + 600k / 40meg) = 4.0 V.
 
 def mismatch_deck():
-    vpump = [(0, 4.09), (10e-6, 4.08), (10.5e-6, 4.095), (40e-6, 4.02), (45e-6, 4.10),
-             (80e-6, 4.05)]
+    vpump = [(0, 3.95), (22e-6, 3.94), (26e-6, 4.06), (45e-6, 4.02), (50e-6, 4.10),
+             (70e-6, 4.02), (75e-6, 4.10), (80e-6, 4.09)]
     ready = [(0, 0), (19.995e-6, 0), (20.005e-6, 1.8)]
     return f"""mismatch bench stand-in
 vpump vpump 0 pwl({pwl(vpump)})
 vdrop vpump vout 60m
 rf vpump vout 600k
 vready ready 0 pwl({pwl(ready)})
-vclk clk 0 pwl({pwl(clock_pulses([10e-6, 40e-6, 42e-6, 44e-6]))})
+vclk clk 0 pwl({pwl(clock_pulses([10e-6, 22e-6, 24e-6, 45e-6, 70e-6]))})
 .subckt dut clk
 rclk clk_a 0 1meg
 vbuf clk_a clk 0

@@ -1,6 +1,6 @@
 # multistage-bias-pump
 
-A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that puts its two last capacitors in series on the clock-A-low phase, charge a 400 pF reservoir. A res_xhigh_po divider and a hysteretic comparator compare the reservoir with a 1.2 V reference, and a small controller passes or skips whole clock periods. An RC filter takes the reservoir to the sensor node. During start-up both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap. In regulation one chain runs and a passed period always blocks the next. The main figure is the rejection of supply ripple at the sensor node.
+A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that puts its two last capacitors in series on the clock-A-low phase, charge a 400 pF reservoir. The last stage's series switch is driven from a boost node, so the two capacitors stack fully. A res_xhigh_po divider, compensated by MIM capacitors at its regulation tap, and a hysteretic comparator with a preamplifier compare the reservoir with a 1.2 V reference, and a small controller passes or skips whole clock periods. An RC filter takes the reservoir to the sensor node. During start-up both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap. In regulation one chain runs and a passed period always blocks the next. The main figure is the rejection of supply ripple at the sensor node.
 
 ```
  clk ──►┌───────────┐ clk_a  ┌────────────────┐ clka,clkb ┌──────────────┐ vpump ┌───────────────┐ vout
@@ -41,12 +41,15 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
 
 ## Use
 
-    make sim     # the loop bench at tt, through signoff sim
-    make test    # pytest, then signoff run on every configuration in signoff/ with -j 8
+    make sim            # the loop bench at tt, through signoff sim
+    make layout         # the drawn pump core and its extracted netlist
+    make test           # pytest, then signoff run on every configuration in signoff/ with -j 8
+    make crossings      # block benches at the crossings of the ranges, outside CI
+    make mismatch-long  # one ss_cold mismatch sample run to 1.5 ms, outside CI
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
-The project needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice, Yosys and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice, Yosys, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The command's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout script's gdstk comes from PyPI.
 
 ## Layout of the repository
 
@@ -55,10 +58,11 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `design/` | one SPICE subcircuit a block, and the top level `bias_pump.spice` |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
-| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, and `stage` for the stage diode |
+| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `stage` for the stage diode, `chain` for one drawn chain, and `mismatch_long` for the 1.5 ms record |
 | `model/` | measurement code (raw-file reader, tone fit, ripple, settling) and the benches' post scripts |
-| `signoff/` | `bias_pump.toml`, the locked limits it includes, and `pending` |
+| `layout/` | the gdstk script of the drawn pump core, its extraction with the well junctions, and its picture |
+| `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI |
 | `tests/` | pytest tests of the measurement code, with their cases in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the picture of the drawn core |
 
 The measurement code reads ngspice raw files with its own small reader in `model/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.
