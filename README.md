@@ -18,24 +18,33 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
 
 ## Results
 
-All figures are schematic, from one `.ci/run` on a clean clone of commit 28e20ff (`make test`, which runs `signoff run signoff/bias_pump.toml -j 8`), read from its report `build/signoff/bias_pump/report.json` and the benches' logs. The loop bench runs 400 us and averages from 300 us; the mismatch bench runs 30 samples a corner, each from 4.075 V for 85 us; the psrr bench starts near the regulated state and fits the tone from 120 us.
+All figures are schematic, from `signoff sim signoff/bias_pump.toml loop psrr stress unreg comparator -j 6 --samples 0` and `signoff sim signoff/bias_pump.toml mismatch --corner tt,ss_cold,ff_hot --samples 0` on the sources of the commit that brought this table, one thread a run. The loop bench runs 450 us and averages from 350 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench runs 100 us from 3.96 V. The 30-sample mismatch and comparator offset figures come from CI's `signoff run`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.018 V | 3.973 V | 4.030 V | loop |
-| accuracy, mean less and plus 3 sigma | 3.92 to 4.08 V | 3.966 to 4.017 V | 3.951 to 3.983 V | 3.984 to 4.015 V | mismatch |
-| unregulated | at least 4.4 V at ss_cold | | 6.41 V | | unreg |
-| psrr_10k | at least 40 dB | 30.2 dB | 38.9 dB | 26.2 dB | psrr |
-| psrr_100k (stretch) | at least 60 dB | 59.1 dB | 69.3 dB | 53.1 dB | psrr |
-| ripple | at most 5 mV | 8.8 mV | 5.9 mV | 7.5 mV | loop |
-| settling | at most 300 us at ss_cold | 83.1 us | 122 us | 45.4 us | loop |
-| stress | at most 5.5 V at ff_hot | | | 4.90 V | stress |
-| supply_current | at most 60 uA at tt | 13.2 uA | 11.5 uA | 28.6 uA | loop |
-| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.93 uA | loop |
-| pulses per regulated event | | 3 | 5 | 2 | loop |
-| hand-over step at `vout` | | 40.4 mV | -13.9 mV | 5.3 mV | loop |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.004 V | 3.978 V | 4.024 V | loop |
+| accuracy, without mismatch | 3.92 to 4.08 V | 4.002 V | 3.984 V | 4.025 V | mismatch |
+| unregulated | at least 4.4 V at ss_cold | | 8.75 V | | unreg |
+| psrr_10k | at least 40 dB | 47.5 dB | 47.6 dB | 48.9 dB | psrr |
+| psrr_10k, one run alone | | 43.7 dB | 48.5 dB | 32.5 dB | psrr |
+| psrr_100k (stretch) | at least 60 dB | 73.4 dB | 68.9 dB | 94.4 dB | psrr |
+| ripple | at most 5 mV | 1.71 mV | 3.03 mV | 3.97 mV | loop |
+| ripple_1mv (stretch) | at most 1 mV | 1.71 mV | 3.03 mV | 3.97 mV | loop |
+| settling | at most 300 us at ss_cold | 61.1 us | 101 us | 73.5 us | loop |
+| stress | at most 5.5 V at ff_hot | | | 5.15 V | stress |
+| supply_current | at most 60 uA at tt | 22.3 uA | 20.4 uA | 34.9 uA | loop |
+| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop |
+| event_step (project) | at most 75 mV | 37.9 mV | 17.4 mV | 57.7 mV | loop |
+| comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator |
+| comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator |
+| well_forward (project) | at most 300 mV | 1650 mV | 1550 mV | 1775 mV | loop |
+| pulses per regulated event | | 1 | 1 | 1 | loop |
+| drift of `vout` across the window | | -0.61 mV | 2.39 mV | -1.42 mV | loop |
+| hand-over step at `vout` | | 10.1 mV | -16.1 mV | 46.6 mV | loop |
 
-The supply current is averaged over the last 100 us of the loop run, which holds one or two regulated events, so it moves with their count: earlier `signoff sim` runs of the loop bench at 450 us, averaged from 350 us, gave 22.3 uA at tt and 17.1 uA at ss_cold. The unregulated run also gives a largest shortfall of S2's gate of 41 mV over the `clka` falls and a deep n-well junction current of 1.6e-5 uA.
+The ripple at ss_cold and ff_hot still holds part of the filter's settling from the hand-over step, as the drift across the window shows. One drawn chain gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V).
+
+Each bench's run time at one corner, one thread: loop 23 min (tt), 33 min (ss_cold), 21 min (ff_hot); psrr 14 min at 10 kHz and 4.5 min at 100 kHz (tt); stress 18 min (ff_hot); unreg 4.6 min (ss_cold); mismatch 4.3 min a sample (tt), 5.2 min (ss_cold), 3.2 min (ff_hot); comparator 10 s; chain about 2.7 min.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
