@@ -88,7 +88,7 @@ Fix: each sample now starts ``vpump`` and ``vout`` together at 4.075 V, above th
 Bench lengths
 -------------
 
-At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench now starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``, and starts the tone at 120 us. The controller regulates from 20 us. At tt, ``vout`` stayed within 3.99 to 4.01 V from 20 us to the end of the run. It gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The loop bench runs 400 us and averages from 300 us, and the mismatch bench runs 85 us from 4.075 V.
+At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``. The controller regulates from 20 us. With the first circuit and the tone from 120 us it gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The benches now run as follows: the loop 450 us, averaged from 350 us; the psrr bench twice from the same start with the tone from 30 us (see Supply rejection from two runs); the mismatch bench 100 us from 3.96 V (see Mismatch bench from a warm chain). Their run times at each corner are in the README's results.
 
 Supply rejection from two runs
 ------------------------------
@@ -145,7 +145,9 @@ Regulation point with single-pulse events
 
 With the fast comparator and the full stack each regulated event is one pulse, which lifts ``vpump`` by about 37 mV at tt, 17 mV at ss_cold and 57 mV at ff_hot (``event_step_mv``), against up to about 100 mV before. The mean of the sawtooth fell with it, and the loop bench gave ``vout_v`` of 3.980 V at tt, 3.953 V at ss_cold and 4.004 V at ff_hot (``signoff sim`` of the loop bench at each corner, schematic, with the divider at ratio 0.2978). The start-mode overshoot also shrank, and the hand-over step became -5.7 mV at tt, -20.5 mV at ss_cold and +35.0 mV at ff_hot, so the ss_cold window still rose by 4.3 mV and read 5.48 mV of ripple.
 
-Fix: the regulation tap was moved from 0.2978 to 0.2963, which raises ``vout`` by about 20 mV and centres it between ss_cold and ff_hot, and the start tap from 0.3105 to 0.3081, which raises the start-mode level by about 30 mV and brings the hand-over step nearer zero at ss_cold. The loop bench now runs 450 us and takes its window from 350 us.
+Fix: the regulation tap was moved from 0.2978 to 0.2963, which raises ``vout`` by about 20 mV and centres it between ss_cold and ff_hot, and the start tap from 0.3105 to 0.3081, which raises the start-mode level by about 30 mV and brings the hand-over step nearer zero at ss_cold. The loop bench now runs 450 us and takes its window from 350 us. It then gave 4.004 V at tt, 3.978 V at ss_cold and 4.024 V at ff_hot, with hand-over steps of 10.1, -16.1 and 46.6 mV (``signoff sim`` at each corner, schematic, the runs of the README's results).
+
+The window is not wholly settled at ss_cold and ff_hot. ``vout`` still rises by 2.39 mV across it at ss_cold and falls by 1.42 mV at ff_hot (``window_drift_mv``, taken at the same phase of the first and last whole event), so part of their 3.03 mV and 3.97 mV of ripple is the filter's settling from the hand-over step. At tt the drift is -0.61 mV against 1.71 mV of ripple.
 
 Mismatch bench from a warm chain
 --------------------------------

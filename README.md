@@ -24,6 +24,8 @@ All figures are schematic, from `signoff sim signoff/bias_pump.toml loop psrr st
 |---|---|---|---|---|---|
 | regulation_tt, regulation | 3.92 to 4.08 V | 4.004 V | 3.978 V | 4.024 V | loop |
 | accuracy, without mismatch | 3.92 to 4.08 V | 4.002 V | 3.984 V | 4.025 V | mismatch |
+| accuracy, mean less and plus 3 sigma of 30 samples (CI) | 3.92 to 4.08 V | 3.978 to 4.032 V over the three corners | | | mismatch |
+| comparator offset sigma, 30 samples (CI, project) | at most 1.2 mV | 0.78 to 0.82 mV over the three corners | | | comparator |
 | unregulated | at least 4.4 V at ss_cold | | 8.75 V | | unreg |
 | psrr_10k | at least 40 dB | 47.5 dB | 47.6 dB | 48.9 dB | psrr |
 | psrr_10k, one run alone | | 43.7 dB | 48.5 dB | 32.5 dB | psrr |
@@ -45,6 +47,8 @@ All figures are schematic, from `signoff sim signoff/bias_pump.toml loop psrr st
 The ripple at ss_cold and ff_hot still holds part of the filter's settling from the hand-over step, as the drift across the window shows. One drawn chain gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V).
 
 Each bench's run time at one corner, one thread: loop 23 min (tt), 33 min (ss_cold), 21 min (ff_hot); psrr 14 min at 10 kHz and 4.5 min at 100 kHz (tt); stress 18 min (ff_hot); unreg 4.6 min (ss_cold); mismatch 4.3 min a sample (tt), 5.2 min (ss_cold), 3.2 min (ff_hot); comparator 10 s; chain about 2.7 min.
+
+The `.ci/run` of commit 3299e6d on a clean clone with an empty HOME took 96 minutes for `signoff run signoff/bias_pump.toml -j 8` (11:25 to 13:02), of which the 90 mismatch samples took about 380 CPU minutes, and failed on one row alone: the comparator's supply shift of 0.0015 mV was read as a figure printed without its unit's prefix. The bench now names it in `as_printed`, and a `signoff sim` of the comparator bench at the three corners met the row. `signoff run signoff/pump_chain.toml -j 2` on the same sources ended SIGNOFF OPEN, with LVS open on the tool limit. The whole `.ci/run` was not repeated after the fix.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
