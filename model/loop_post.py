@@ -3,18 +3,10 @@ import sys
 
 import numpy as np
 
-from measure import (PostParser, events_between, largest_step, logic_threshold, need_vectors,
-                     raw_path, read_raw, ripple_pp, rise_times, run_post, settle_time,
+from measure import (PostParser, events_between, largest_step, logic_threshold, need_current,
+                     need_vectors, raw_path, read_raw, ripple_pp, rise_times, run_post, settle_time,
                      value_at_fall, window_mean)
 from stress_post import read_devices, well_forward
-
-
-def current(vectors, name):
-    # ngspice names a let vector of a device current either way, by its run
-    found = vectors.get(name, vectors.get(f"i({name})"))
-    if found is None:
-        raise ValueError(f"vector {name} is not in the raw file")
-    return found
 
 
 def measure(args):
@@ -23,8 +15,8 @@ def measure(args):
     vectors = read_raw(raw_path(args.raw, "loop.raw"))
     time, vout, vpump, bypass, clock, compare = need_vectors(
         vectors, "time", "vout", "vpump", "xdut.byp", "xdut.clk_a", "xdut.cmp")
-    supply = current(vectors, "isupply")
-    divider = current(vectors, "idivider")
+    supply = need_current(vectors, "isupply")
+    divider = need_current(vectors, "idivider")
 
     # regulated window, from one start to the end of the run
     end = time[-1]

@@ -399,6 +399,14 @@ def need_vector(vectors, name):
     return vectors[name]
 
 
+def need_current(vectors, name):
+    # ngspice names a let vector of a device current either name or i(name), by its run
+    found = vectors.get(name, vectors.get(f"i({name})"))
+    if found is None:
+        raise ValueError(f"vector {name} is not in the raw file")
+    return found
+
+
 def need_vectors(vectors, *names):
     return tuple(need_vector(vectors, name) for name in names)
 

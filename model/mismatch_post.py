@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import sys
 
-from measure import (PostParser, burst_starts, logic_threshold, event_span, need_vectors, raw_path,
-                     read_raw, run_post, window_mean)
+from measure import (PostParser, burst_starts, logic_threshold, event_span, need_current,
+                     need_vectors, raw_path, read_raw, run_post, window_mean)
 
 
 def rise_time(time, signal, threshold):
@@ -21,10 +21,7 @@ def measure(args):
     vectors = read_raw(raw_path(args.raw, "mismatch.raw"))
     time, vpump, vout, clock, ready = need_vectors(vectors, "time", "vpump", "vout",
                                                    "xdut.clk_a", "ready")
-    # ngspice names a let vector of a device current i(ifilter) or ifilter, by its run
-    current = vectors.get("ifilter", vectors.get("i(ifilter)"))
-    if current is None:
-        raise ValueError("vector ifilter is not in the raw file")
+    current = need_current(vectors, "ifilter")
 
     regulating = rise_time(time, ready, threshold)
     # the reservoir's mean over the last whole cycle, between the last two events, holds the
