@@ -305,16 +305,23 @@ def pulse_bursts(t, clock, period, threshold, gap=1.5):
     return [int(count) for count in np.diff(bounds)]
 
 
-def burst_starts(t, clock, start, period, threshold, gap=2.5):
-    """First clock rise of each burst after start, bursts being pulses under gap periods apart."""
-    t, clock = _trace(t, clock)
+def _bursts_after(t, clock, start, period, threshold, gap):
+    """Clock rises after start, and the indices where a gap of gap periods ends a burst."""
+    if not period > 0:
+        raise ValueError(f"clock period {period} is not positive")
     after = t >= start
     if np.count_nonzero(after) < 2:
         raise ValueError(f"fewer than two samples after {start:g} s")
     _, edges, _ = _crossings(t[after], clock[after], threshold, rising=True)
+    return edges, np.flatnonzero(np.diff(edges) >= gap * period)
+
+
+def burst_starts(t, clock, start, period, threshold, gap=2.5):
+    """First clock rise of each burst after start, bursts being pulses under gap periods apart."""
+    t, clock = _trace(t, clock)
+    edges, breaks = _bursts_after(t, clock, start, period, threshold, gap)
     if edges.size == 0:
         return []
-    breaks = np.flatnonzero(np.diff(edges) >= gap * period)
     return [float(edges[0])] + [float(edges[index + 1]) for index in breaks]
 
 
@@ -327,15 +334,9 @@ def event_span(t, y, clock, start, period, threshold, gap=2.5):
     """
     t, y = _trace(t, y)
     _, clock = _trace(t, clock)
-    if not period > 0:
-        raise ValueError(f"clock period {period} is not positive")
-    after = t >= start
-    if np.count_nonzero(after) < 2:
-        raise ValueError(f"fewer than two samples after {start:g} s")
-    _, edges, _ = _crossings(t[after], clock[after], threshold, rising=True)
+    edges, breaks = _bursts_after(t, clock, start, period, threshold, gap)
     if edges.size == 0:
         raise ValueError(f"no clock pulse after {start:g} s")
-    breaks = np.flatnonzero(np.diff(edges) >= gap * period)
     last = edges[breaks[0]] if breaks.size else edges[-1]
     stop = edges[breaks[0] + 1] if breaks.size else t[-1]
     if last + gap * period > t[-1]:
