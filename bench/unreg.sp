@@ -19,7 +19,6 @@ cload vpump 0 20p
 rbleed vpump 0 1g
 
 .save v(vpump) v(vdd) v(clka_a) v(clkb_a) v(xchaina.g2) v(xchaina.n6) v(xchaina.b7)
-.save @m.xchaina.xdb.xd.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @d.xchaina.xd1.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xd2.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .save @d.xchaina.xd3.xjw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
@@ -59,10 +58,6 @@ foreach cycle 1 2 3
   meas tran gate_late find v(xchaina.g2) at=$&late_time
   let shortfall_mv = max(shortfall_mv, (gate_late-gate_early)*1e3)
 end
-
-* charge that the gate drive of s2 takes from node 6 a period, over the last three periods
-meas tran gate_charge integ @m.xchaina.xdb.xd.msky130_fd_pr__nfet_g5v0d10v5[id] from=197u to=200u
-let dh_charge_pc = gate_charge/3*1e12
 
 * drop across s2 as clkb starts to fall, the end of each clka-low half
 meas tran supply_level avg v(vdd) from=197u to=200u
@@ -129,6 +124,6 @@ let junction_max = max(junction_max, abs(junction19))
 meas tran junction20 avg @d.xchaina.xjsbn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] from=190u to=200u
 let junction_max = max(junction_max, abs(junction20))
 let junction_ua = junction_max*1e6
-print vpump_drift_mv shortfall_mv junction_ua dh_charge_pc s2_drop_mv gate_at_s1_mv
+print vpump_drift_mv shortfall_mv junction_ua s2_drop_mv gate_at_s1_mv
 .endc
 .end
