@@ -9,13 +9,13 @@ vwell dnw_source 0 5
 rwell dnw_source dnw 10k
 cwell dnw 0 10p
 
-xstage anode cathode dnw 0 pump_diode
+xstage anode cathode well dnw 0 pump_diode
 
 .tran 5n 10u 0 20n
 .control
 run
 let drop = v(anode)-v(cathode)
-let well_drop = v(xstage.well)-v(anode)
+let well_drop = v(well)-v(anode)
 meas tran vd_v avg drop from=9.1u to=9.45u
 meas tran id_avg avg i(vcathode) from=9.1u to=9.45u
 let id_ua = -id_avg*1e6

@@ -1,6 +1,6 @@
 * pump_chain: seven-stage dickson chain with the series-switched last stage
 
-.subckt pump_diode anode cathode dnw vss
+.subckt pump_diode anode cathode well dnw vss
 * diode-connected stage device, 20/0.5 for about 0.83 V at 20 uA peak (tt)
 xd anode anode cathode well sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
 + as=5.8 ad=2.9 ps=25.8 pd=12.9
@@ -22,14 +22,14 @@ xjd vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
 .subckt pump_chain vdd clka clkb vpump vss
 
 * diodes, one isolated well each
-xd1 vdd n1 vpump vss pump_diode
-xd2 n1 n2 vpump vss pump_diode
-xd3 n2 n3 vpump vss pump_diode
-xd4 n3 n4 vpump vss pump_diode
-xd5 n4 n5 vpump vss pump_diode
-xd6 n5 n6 vpump vss pump_diode
-xd7 n6 n7 vpump vss pump_diode
-xdout n7 vpump vpump vss pump_diode
+xd1 vdd n1 xd1_well vpump vss pump_diode
+xd2 n1 n2 xd2_well vpump vss pump_diode
+xd3 n2 n3 xd3_well vpump vss pump_diode
+xd4 n3 n4 xd4_well vpump vss pump_diode
+xd5 n4 n5 xd5_well vpump vss pump_diode
+xd6 n5 n6 xd6_well vpump vss pump_diode
+xd7 n6 n7 xd7_well vpump vss pump_diode
+xdout n7 vpump xdout_well vpump vss pump_diode
 
 * pumping capacitors, 30 x 1.82 pF = 54.5 pF, bottom plate (c1, metal 3) on the clock side
 xc1 n1 clkb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
@@ -53,7 +53,7 @@ xjs2d vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=52
 * boost node, charged from node 6 while clka is high and lifted while clka is low
 * db is the stage diode cell again, so the layout repeats one cell
 * cb is about eight times the load on g2, so sharing costs boost under 10%
-xdb n6 boost vpump vss pump_diode
+xdb n6 boost xdb_well vpump vss pump_diode
 xcb boost clka_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 
 * The plate of cb follows clka through an inverter, not clkb, so it falls only
