@@ -76,6 +76,6 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `layout/` | the gdstk script of the drawn pump core, its extraction with the well junctions, and its picture |
 | `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI |
 | `tests/` | pytest tests of the measurement code, with their cases in `tests/cases/` |
-| `doc/` | design review table, design notes and the picture of the drawn core |
+| `doc/` | design review table, design notes, the record of the crossings runs and the picture of the drawn core |
 
 The measurement code reads ngspice raw files with its own small reader in `model/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.
