@@ -109,6 +109,8 @@ Cause: the deep n-wells are at ``vpump``, which starts at 0 V, while the p-well 
 
 Tried: three selectors that hold one chain's deep n-wells at the higher of ``vdd`` and ``vpump``, each in the 40 us unreg copy at tt. Two cross-coupled pfet_g5v0d10v5 (``vdd`` to the deep n-well gated by ``vpump``, ``vpump`` to it gated by ``vdd``) left a dead zone of one threshold either side of ``vdd`` in which the deep n-well lagged ``vpump`` on the body diodes, so the p-well of Dout stood 666 mV above it at 6.1 us. Gating the ``vpump`` side from a diode-connected pfet 0.95 V below ``vdd`` closed the dead zone, and the deep n-well then followed ``vpump`` within 20 mV, but the p-well of D7 still stood 567 mV above it at 1.5 us, because the inner stages' p-wells climb above both ``vdd`` and ``vpump`` in the first microseconds. In the loop the 400 pF reservoir holds ``vpump`` back further. A selector of ``vdd`` and ``vpump`` alone cannot meet the 300 mV row, so none was kept, and ``well_forward`` stays listed in ``signoff/pending``. A deep n-well that is never below its own p-well would need each well's deep n-well on a node above it (such as the stage's anode), which departs from the specification's deep n-well at the output.
 
+Two more starts were tried on the drawn core, each in a 40 us copy of the tt loop bench (``signoff sim``, figures of every p-well against ``vpump`` from the saved well nodes). With ``vpump`` and ``vout`` started at ``vdd`` by ``.ic`` (an ideal precharge, extracted core), D1 to D6 stayed below their deep n-wells, but at the first ``clka`` edges, 4.5 us after the start, the p-well of DB stood 589 mV above ``vpump``, that of D7 250 mV and that of Dout 177 mV, because node 6, node 7 and the boost node jump a full clock swing above the precharged output. With a thick-oxide diode from ``vdd`` precharging ``vpump`` to 0.97 V and DB's deep n-well moved to the boost node (schematic), D1 stood 767 mV and D7 1071 mV above ``vpump``, so a diode's precharge is too low. A precharge to the full ``vdd`` would need a pfet whose gate is lifted to ``vpump`` once pumping starts, and together with DB's deep n-well on the boost node it leaves about 250 mV at tt in the ideal start, with no margin at the other corners. That change adds a device to the output and is not made.
+
 Gate drive of the series switch
 -------------------------------
 
