@@ -42,12 +42,12 @@ crossings: ctrl
 	$(SIGNOFF) sim signoff/records/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) \
 	  --corner $(CROSSING_CORNERS) 2>&1 | tee build/records/crossings.log
 
-# one ss_cold mismatch sample run to 1.5 ms, against the short mismatch bench's figure
+# two ss_cold mismatch samples run to 1.5 ms (signoff takes no single sample), against the short mismatch bench
 mismatch-long: ctrl
 	mkdir -p build/records
-	$(SIGNOFF) sim signoff/records/long.toml mismatch_long --corner ss_cold --samples 1 \
+	$(SIGNOFF) sim signoff/records/long.toml mismatch_long --corner ss_cold --samples 2 -j 2 \
 	  2>&1 | tee build/records/mismatch_long.log
-	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner ss_cold --samples 1 \
+	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner ss_cold --samples 2 -j 2 \
 	  2>&1 | tee build/records/mismatch_short.log
 
 clean:

@@ -4,14 +4,14 @@
 
 * 5.2 Mohm in all, 2.85 um wide for about 0.05 % ratio sigma
 * upper section, 3.60 Mohm
-xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
-xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
-xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
-xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=2.85 l=1256.7
+xra1 vpump ra1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1259.57
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1259.57
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1259.57
+xra4 ra3 start vss sky130_fd_pr__res_xhigh_po w=2.85 l=1259.57
 
-* start tap step, 61 kohm, lifts the ratio from 0.2963 to 0.3081
-* the start mode overshoots its trip by 0.1 to 0.25 V over the corners, so its tap sits below the final vout
-xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=85.7
+* start tap step, 53 kohm, lifts the ratio from 0.2963 to 0.3065
+* the start mode overshoots its trip by 0.05 to 0.13 V over the corners, so its tap sits below the final vout
+xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=74.2
 
 * lower section, 1.54 Mohm
 * the regulation tap centres vout between ss_cold and ff_hot with single-pulse events

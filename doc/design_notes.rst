@@ -167,4 +167,4 @@ Magic's sky130 extraction has no well-junction device, and netgen's setup lists 
 
 One chain's unregulated output on the extracted netlist is 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gave 8.24 V at ss_cold against 8.75 V on the schematic (a scratch copy of ``signoff/bias_pump.toml``).
 
-The whole-circuit benches still simulate the chain's schematic. The unreg bench measures the boost diode's charge through a device inside the stage cell (``xdb.xd``), and the flat extraction renames that device, so the bench gives no figure on the extracted core. The drawn block's schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors, so until the extracted core is in the loop the whole-circuit benches run the chain without wiring capacitance. Both are listed in ``signoff/pending``.
+Every whole-circuit bench now simulates both chains from this extracted netlist, so the drawn wiring (20.95 pF a chain) is in the loop, and the schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors. Each stage's p-well is a net of the chain (``xd1_well`` and so on) in the schematic as in the extraction, so the loop bench saves the same well nodes from both. The unreg bench no longer prints ``dh_charge_pc``: it read the boost diode's current through a device inside the stage cell, and Magic extracts that device as two fingers under numbered names, so the figure stands only as the schematic record above.

@@ -71,7 +71,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - DH carries about 10 uA into SG through every ``clka``-high half (4.7 uA on average a chain at ss_cold), and SG and S1 switch together, so S2 is still on when S1 grounds C7.
      - erodes output and supply current
      - The gate of S2 is driven from a boost node through a pfet that is off while node 6 is high, and SG is driven from the fall of ``clkb``, ahead of S1.
-     - ``unreg`` bench ``dh_charge_pc`` at every corner
+     - ``unreg`` bench ``dh_charge_pc`` at every corner on the schematic (design notes, before and after); on the extracted core ``gate_at_s1_mv`` and ``supply_current`` of the ``loop`` bench
    * - 13
      - The gate of S2 reaches only node 6, so the bottom plate of C7 stops a threshold below it (2.1 V against 2.9 V at ss_cold).
      - erodes the modified stage's gain
