@@ -1,39 +1,61 @@
 #!/usr/bin/env python3
 import sys
 
+import numpy as np
+
 from measure import (PostParser, burst_starts, logic_threshold, event_span, need_current,
                      need_vectors, raw_path, read_raw, run_post, window_mean)
 
 
-def rise_time(time, signal, threshold):
-    above = signal >= threshold
-    if above[0]:
-        raise ValueError("ready is high from the start")
-    hits = (~above[:-1] & above[1:]).nonzero()[0]
-    if hits.size == 0:
+def regulation_start(time, ready, threshold):
+    high = (ready >= threshold).nonzero()[0]
+    if high.size == 0:
         raise ValueError("ready never rises: the controller did not enter regulation")
-    return float(time[hits[0] + 1])
+    if not np.all(ready[high[0]:] >= threshold):
+        raise ValueError("ready falls again after the controller enters regulation")
+    return float(time[high[0]])
+
+
+def longest_high(time, signal, threshold):
+    high = np.concatenate(([False], signal >= threshold, [False]))
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    if edges.size == 0:
+        return 0.0
+    return float(np.max(time[edges[1::2] - 1] - time[edges[0::2]]))
+
+
+def last_cycle(time, clock, compare, start, period, threshold):
+    """Starts of the last two events after start, the first of them a trip from above.
+
+    The first event must follow a whole period of cmp high since start or the event before
+    it, so that the controller sampled vpump above its trip. Otherwise the event lifted
+    vpump from below the trip, or from a start that the comparator read low at once, and
+    the cycle after it is no regulated one.
+    """
+    bursts = burst_starts(time, clock, start, period, threshold)
+    if len(bursts) < 2:
+        raise ValueError(f"{len(bursts)} events after regulation starts, so no whole cycle")
+    opens = bursts[-3] if len(bursts) > 2 else start
+    before = (time >= opens) & (time <= bursts[-2])
+    if longest_high(time[before], compare[before], threshold) < period:
+        raise ValueError(f"cmp is not high for a whole period before the event at "
+                         f"{bursts[-2]:g} s, so the cycle after it starts below the trip")
+    return bursts[-2], bursts[-1]
 
 
 def measure(args):
     threshold = logic_threshold(args.vdd)
 
     vectors = read_raw(raw_path(args.raw, "mismatch.raw"))
-    time, vpump, vout, clock, ready = need_vectors(vectors, "time", "vpump", "vout",
-                                                   "xdut.clk_a", "ready")
+    time, vpump, vout, clock, compare, ready = need_vectors(
+        vectors, "time", "vpump", "vout", "xdut.clk_a", "xdut.cmp", "ready")
     current = need_current(vectors, "ifilter")
 
-    regulating = rise_time(time, ready, threshold)
-    # the reservoir's mean over the last whole cycle, between the last two events, holds the
-    # shape of the rise and the droop; the first event after regulation starts is the climb
-    # from the start level, so at least three events are needed
-    bursts = burst_starts(time, clock, regulating, args.period, threshold)
-    if len(bursts) < 3:
-        raise ValueError(f"{len(bursts)} events after regulation starts, so no whole cycle "
-                         f"after the climb")
-    trip, top = event_span(time, vpump, clock, (bursts[-3] + bursts[-2]) / 2, args.period,
-                           threshold)
-    cycle = window_mean(time, vpump, bursts[-2], bursts[-1])
+    # the reservoir's mean over the last whole cycle holds the shape of the rise and the droop
+    regulating = regulation_start(time, ready, threshold)
+    begin, end_cycle = last_cycle(time, clock, compare, regulating, args.period, threshold)
+    trip, top = event_span(time, vpump, clock, begin - args.period / 2, args.period, threshold)
+    cycle = window_mean(time, vpump, begin, end_cycle)
 
     end = time[-1]
     start = end - args.filter_window

@@ -593,6 +593,18 @@ def test_mismatch_post_figures():
     assert values["vout_v"] == pytest.approx(4.0, abs=2e-4)
 
 
+# regulating from the start, with and without a climb event to skip
+@pytest.mark.parametrize("case", ["mismatch_start_ok.ngraw", "mismatch_climb_ok.ngraw"])
+def test_mismatch_post_from_regulation(case):
+    result = run_script(MISMATCH_POST, ["--raw", str(CASES / case), "--vdd", "1.8"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["trip_v"] == pytest.approx(4.02, abs=2e-4)
+    assert values["step_mv"] == pytest.approx(80.0, abs=0.2)
+    assert values["filter_kohm"] == pytest.approx(600.0, rel=1e-4)
+    assert values["vout_v"] == pytest.approx(4.0, abs=2e-4)
+
+
 def test_mismatch_post_from_environment(tmp_path):
     shutil.copyfile(CASES / "mismatch_ok.ngraw", tmp_path / "mismatch.raw")
     result = run_script(MISMATCH_POST, [], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
@@ -606,6 +618,9 @@ def test_mismatch_post_from_environment(tmp_path):
     ["--raw", str(CASES / "loop_ok.ngraw"), "--vdd", "1.8"],
     ["--raw", str(CASES / "mismatch_ok.ngraw")],
     ["--raw", str(CASES / "mismatch_ok.ngraw"), "--vdd", "1.8", "--filter-window", "70e-6"],
-], ids=["missing", "truncated", "no_ready", "no_vdd", "window_before_regulation"])
+    ["--raw", str(CASES / "mismatch_low.ngraw"), "--vdd", "1.8"],
+    ["--raw", str(CASES / "mismatch_start_ok.ngraw"), "--vdd", "1.8", "--period", "12e-6"],
+], ids=["missing", "truncated", "no_ready", "no_vdd", "window_before_regulation",
+        "cycle_from_below", "one_event"])
 def test_mismatch_post_failures(tmp_path, arguments):
     assert_failed(run_with_bad_raw(MISMATCH_POST, CASES / "mismatch_ok.ngraw", tmp_path, arguments))

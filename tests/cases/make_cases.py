@@ -133,37 +133,64 @@ write psrr_minus_ok.ngraw v(vout) v(vdd) start_mark
 """
 
 
-# mismatch bench stand-in
+# mismatch bench stand-ins
 # ready rises at 20 us. a clk_a pulse at 10 us comes before it and must not count. vpump
 # starts at 3.95 V, climbs in pulses at 22 and 24 us to 4.06 V, droops to its trip of
 # 4.02 V by the next event at 45 us, which lifts it to 4.10 V by 50 us, droops to 4.02 V
-# again by the last event at 70 us, and rises to 4.10 V by 75 us. vout sits 60 mV below
-# vpump over 600 kohm. answers: trip 4.02 V, step 80 mV, R_f 600 kohm, the mean from 45
-# to 70 us 4.06 V, vout_v = 4.06 / (1 + 600k / 40meg) = 4.0 V.
+# again by the last event at 70 us, and rises to 4.10 V by 75 us. cmp rises at 26 us and
+# falls half a microsecond before each event. vout sits 60 mV below vpump over 600 kohm.
+# answers: trip 4.02 V, step 80 mV, R_f 600 kohm, the mean from 45 to 70 us 4.06 V,
+# vout_v = 4.06 / (1 + 600k / 40meg) = 4.0 V.
+
+def mismatch_stand_in(title, name, vpump, compare, ready, rises, stop):
+    return f"""{title}
+vpump vpump 0 pwl({pwl(vpump)})
+vcmp cmp 0 pwl({pwl(compare)})
+vdrop vpump vout 60m
+rf vpump vout 600k
+vready ready 0 pwl({pwl(ready)})
+vclk clk 0 pwl({pwl(clock_pulses(rises))})
+.subckt dut clk cmp_in
+rclk clk_a 0 1meg
+vbuf clk_a clk 0
+rcmp cmp_in cmp 1
+.ends
+xdut clk cmp dut
+.save v(vout) v(vpump) v(xdut.clk_a) v(xdut.cmp) v(ready) @rf[i]
+.control
+tran 0.1u {stop}
+let ifilter = @rf[i]
+write {name} v(vout) v(vpump) v(xdut.clk_a) v(xdut.cmp) v(ready) ifilter
+.endc
+.end
+"""
+
 
 def mismatch_deck():
     vpump = [(0, 3.95), (22e-6, 3.94), (26e-6, 4.06), (45e-6, 4.02), (50e-6, 4.10),
              (70e-6, 4.02), (75e-6, 4.10), (80e-6, 4.09)]
     ready = [(0, 0), (19.995e-6, 0), (20.005e-6, 1.8)]
-    return f"""mismatch bench stand-in
-vpump vpump 0 pwl({pwl(vpump)})
-vdrop vpump vout 60m
-rf vpump vout 600k
-vready ready 0 pwl({pwl(ready)})
-vclk clk 0 pwl({pwl(clock_pulses([10e-6, 22e-6, 24e-6, 45e-6, 70e-6]))})
-.subckt dut clk
-rclk clk_a 0 1meg
-vbuf clk_a clk 0
-.ends
-xdut clk dut
-.save v(vout) v(vpump) v(xdut.clk_a) v(ready) @rf[i]
-.control
-tran 0.1u 80u
-let ifilter = @rf[i]
-write mismatch_ok.ngraw v(vout) v(vpump) v(xdut.clk_a) v(ready) ifilter
-.endc
-.end
-"""
+    compare = [(0, 0), (26e-6, 0), (26.01e-6, 1.8), (44.5e-6, 1.8), (44.51e-6, 0), (47e-6, 0),
+               (47.01e-6, 1.8), (69.5e-6, 1.8), (69.51e-6, 0), (72e-6, 0), (72.01e-6, 1.8)]
+    return mismatch_stand_in("mismatch bench stand-in", "mismatch_ok.ngraw", vpump, compare,
+                             ready, [10e-6, 22e-6, 24e-6, 45e-6, 70e-6], "80u")
+
+
+# the controller regulates from the start. vpump droops from 4.05 V to its trip of 4.02 V at
+# the event at 15 us, rises to 4.10 V by 20 us, droops to 4.02 V by the event at 40 us and
+# the run stops at 42 us. cmp falls half a microsecond before each event and rises 2 us after
+# it. the answers are those of the stand-in above. the climb case adds a pulse at 1.5 us with
+# cmp high for the first 0.2 us only and low again until 3 us, which must be skipped. the low
+# case has that pulse in place of the one at 15 us, so its only cycle starts below the trip.
+
+def mismatch_start_deck(name, rises=(15e-6, 40e-6), compare_from=0.0):
+    vpump = [(0, 4.05), (15e-6, 4.02), (20e-6, 4.10), (40e-6, 4.02), (42e-6, 4.06)]
+    ready = [(0, 1.8), (42e-6, 1.8)]
+    compare = [(0, 1.8), (0.2e-6, 1.8), (0.21e-6, 0)] if compare_from else [(0, 0)]
+    compare += [(compare_from, 0), (compare_from + 0.01e-6, 1.8), (14.5e-6, 1.8),
+                (14.51e-6, 0), (17e-6, 0), (17.01e-6, 1.8), (39.5e-6, 1.8), (39.51e-6, 0)]
+    return mismatch_stand_in("mismatch bench stand-in, regulating from the start", name, vpump,
+                             compare, ready, rises, "42u")
 
 
 # reader cases
@@ -202,6 +229,14 @@ DECKS = {
     "loop.cir": (loop_deck, ["loop_ok.ngraw", "loop.cir", "loop_cells.spice"]),
     "psrr.cir": (psrr_deck, ["psrr_plus_ok.ngraw", "psrr_minus_ok.ngraw"]),
     "mismatch.cir": (mismatch_deck, ["mismatch_ok.ngraw"]),
+    "mismatch_start.cir": (lambda: mismatch_start_deck("mismatch_start_ok.ngraw"),
+                           ["mismatch_start_ok.ngraw"]),
+    "mismatch_climb.cir": (lambda: mismatch_start_deck("mismatch_climb_ok.ngraw",
+                                                       (1.5e-6, 15e-6, 40e-6), 3e-6),
+                           ["mismatch_climb_ok.ngraw"]),
+    "mismatch_low.cir": (lambda: mismatch_start_deck("mismatch_low.ngraw", (1.5e-6, 40e-6),
+                                                     3e-6),
+                         ["mismatch_low.ngraw"]),
     "reader.cir": (reader_deck, ["tran_binary.ngraw", "tran_ascii.ngraw", "ac_ascii.ngraw",
                                  "ac_binary.ngraw"]),
 }

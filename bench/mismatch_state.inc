@@ -1,0 +1,37 @@
+* regulated state of the whole circuit at the start of the mismatch bench
+
+* controller in regulation: sync and run set, count at 16 (ready high), sample high, passed low.
+* the nodes are the flops' storage nodes in build/pump_ctrl.spice, whose instance names can
+* change with a new synthesis; the post script then finds no regulated cycle and fails.
+.ic v(xdut.xctrl.x19.a_1108_47#)={vdd} v(xdut.xctrl.x20.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x12.a_543_47#)={vdd} v(xdut.xctrl.x12.a_1108_47#)=0
+.ic v(xdut.xctrl.x13.a_543_47#)={vdd} v(xdut.xctrl.x13.a_1108_47#)=0
+.ic v(xdut.xctrl.x14.a_543_47#)={vdd} v(xdut.xctrl.x14.a_1108_47#)=0
+.ic v(xdut.xctrl.x15.a_543_47#)={vdd} v(xdut.xctrl.x15.a_1108_47#)=0
+.ic v(xdut.xctrl.x16.a_543_47#)=0 v(xdut.xctrl.x16.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x17.a_543_47#)=0 v(xdut.xctrl.x17.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x18.a_543_47#)={vdd} v(xdut.xctrl.x18.a_1108_47#)=0
+
+* comparator latch in its high state. the start lies inside the hysteresis for some samples,
+* where the operating point could settle either way.
+.ic v(xdut.xcmp.left)={vdd-0.7} v(xdut.xcmp.right)={vdd-0.01}
+
+* chain a, the one that pumps in regulation, as it is where vpump passes vpump_start on the
+* droop of a settled cycle. the levels come from the last whole cycle of a 200 us scratch run
+* that started in regulation, nominal sample, one run a corner, and are picked by the corner's
+* vdd (1.62 V ss_cold, 1.8 V tt, 1.98 V ff_hot). the other wells, chain b and the drivers
+* take their levels from the operating point.
+.param chain_n1={vdd < 1.71 ? 1.828 : vdd < 1.89 ? 1.888 : 1.977}
+.param chain_n2={vdd < 1.71 ? 1.082 : vdd < 1.89 ? 1.353 : 1.619}
+.param chain_n3={vdd < 1.71 ? 2.437 : vdd < 1.89 ? 2.348 : 2.305}
+.param chain_n4={vdd < 1.71 ? 1.691 : vdd < 1.89 ? 1.813 : 1.947}
+.param chain_n5={vdd < 1.71 ? 3.061 : vdd < 1.89 ? 2.820 : 2.623}
+.param chain_n6={vdd < 1.71 ? 2.286 : vdd < 1.89 ? 2.245 : 2.217}
+.param chain_n7={vdd < 1.71 ? 4.832 : vdd < 1.89 ? 4.637 : 4.474}
+.param chain_boost={vdd < 1.71 ? 3.978 : vdd < 1.89 ? 4.171 : 4.267}
+.param chain_xd1_well={vdd < 1.71 ? 1.270 : vdd < 1.89 ? 1.615 : 1.931}
+.ic v(xdut.xchaina.n1)={chain_n1} v(xdut.xchaina.n2)={chain_n2} v(xdut.xchaina.n3)={chain_n3}
+.ic v(xdut.xchaina.n4)={chain_n4} v(xdut.xchaina.n5)={chain_n5} v(xdut.xchaina.n6)={chain_n6}
+.ic v(xdut.xchaina.n7)={chain_n7} v(xdut.xchaina.b7)={chain_n6} v(xdut.xchaina.xd7_well)={chain_n6}
+.ic v(xdut.xchaina.boost)={chain_boost} v(xdut.xchaina.g2)={chain_boost}
+.ic v(xdut.xchaina.xd1_well)={chain_xd1_well} v(xdut.xchaina.xdout_well)={vpump_start}
