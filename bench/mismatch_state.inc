@@ -12,8 +12,8 @@
 .ic v(xdut.xctrl.x17.a_543_47#)=0 v(xdut.xctrl.x17.a_1108_47#)={vdd}
 .ic v(xdut.xctrl.x18.a_543_47#)={vdd} v(xdut.xctrl.x18.a_1108_47#)=0
 
-* comparator latch in its high state. the start lies inside the hysteresis for some samples,
-* where the operating point could settle either way.
+* comparator latch in its high state. without it the operating point settled the latch low
+* at tt and ff_hot from 4.05 V, 10 mV above the nominal trip.
 .ic v(xdut.xcmp.left)={vdd-0.7} v(xdut.xcmp.right)={vdd-0.01}
 
 * chain a, the one that pumps in regulation, as it is where vpump passes vpump_start on the

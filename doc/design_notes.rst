@@ -88,7 +88,7 @@ Fix: each sample now starts ``vpump`` and ``vout`` together at 4.075 V, above th
 Bench lengths
 -------------
 
-At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``. The controller regulates from 20 us. With the first circuit and the tone from 120 us it gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The benches now run as follows: the loop 450 us, averaged from 350 us; the psrr bench twice from the same start with the tone from 30 us (see Supply rejection from two runs); the mismatch bench 100 us from 3.96 V (see Mismatch bench from a warm chain). Their run times at each corner are in the README's results.
+At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``. The controller regulates from 20 us. With the first circuit and the tone from 120 us it gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The benches now run as follows: the loop 450 us, averaged from 350 us; the psrr bench twice from the same start with the tone from 30 us (see Supply rejection from two runs); the mismatch bench from the regulated state to its second event (see Mismatch bench from the regulated state). Their run times at each corner are in the README's results.
 
 Supply rejection from two runs
 ------------------------------
@@ -166,3 +166,40 @@ Magic's sky130 extraction has no well-junction device, and netgen's setup lists 
 One chain's unregulated output on the extracted netlist is 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gave 8.24 V at ss_cold against 8.75 V on the schematic (a scratch copy of ``signoff/bias_pump.toml``).
 
 The whole-circuit benches still simulate the chain's schematic. The unreg bench measures the boost diode's charge through a device inside the stage cell (``xdb.xd``), and the flat extraction renames that device, so the bench gives no figure on the extracted core. The drawn block's schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors, so until the extracted core is in the loop the whole-circuit benches run the chain without wiring capacitance. Both are listed in ``signoff/pending``.
+
+Mismatch bench from the regulated state
+---------------------------------------
+
+Cause: a sample of the 100 us bench cost 4.3, 5.2 and 3.2 CPU minutes at tt, ss_cold and ff_hot on the schematic core, and about 380 of CI's CPU minutes for 90 samples. On the extracted core (``signoff sim signoff/bias_pump.toml mismatch --samples 0`` of commit 5ef2b7f) ngspice accepted 22,648, 30,698 and 19,620 time points. The controller's start count took the first 20 us (4,948 points at tt), and the climb from 3.96 V took 4 pulses at tt and 10 at ss_cold (13,500 points), of which the first 4 at ss_cold lifted ``vpump`` by nothing. Only the two regulated cycles after the climb carry the figure. Even these were not settled at ff_hot, where each cycle's mean fell by about 1 mV from the one before, because the operating point leaves the chain charged as if idle for ever.
+
+Fix: each sample now starts in the state of a settled regulated cycle at the moment ``vpump`` droops through 4.055 V, and the run stops in the pulse of the second event. The controller's flip-flops start in regulation with enable high from the start, the comparator's latch starts high, and chain a (the chain that pumps in regulation) starts at its levels from the last whole cycle of a 200 us scratch run at each corner. ``vout`` starts at 4.055 V less its drop across the nominal R_f. The post script takes the last whole cycle whose first event follows a whole period of ``cmp`` high, which rules out an event that lifted ``vpump`` from below its trip. The first cycle's mean of ``vpump`` (4.0625, 4.0526 and 4.0720 V at tt, ss_cold and ff_hot) lies within 0.1 mV of the range of the settled cycles in the 200 us scratch runs (4.0622 to 4.0630, 4.0526 to 4.0534 and 4.0721 to 4.0729 V). The nominal figures and run times are these (``signoff sim signoff/bias_pump.toml mismatch --samples 0``, extracted core, and a scratch copy with ``rusage`` for the times, on a machine loaded with about six other runs, and the 100 us bench's figures of commit 5ef2b7f in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vout_v``
+     - 4.0027 V (was 4.0014)
+     - 3.9841 V (was 3.9850)
+     - 4.0209 V (was 4.0245)
+   * - ``step_mv``
+     - 38.0 (was 37.2)
+     - 16.8 (was 16.4)
+     - 59.0 (was 67.9)
+   * - accepted time points
+     - 7,150
+     - 6,263
+     - 7,414
+   * - ngspice analysis time
+     - 91 s
+     - 69 s
+     - 109 s
+
+The loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``, commit 5ef2b7f) gave 4.0053 V at tt and 4.0200 V at ff_hot, so this bench reads 2.6 mV low at tt and 0.9 mV high at ff_hot. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29 at tt). In the loop's own raw file the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V and 4.0206 to 4.0216 V. The drop of ``vout`` below ``vpump`` at tt grows from 54.5 to 58.0 mV over the last six cycles, towards about 59.8 mV at the settled point.
+
+The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under the same load.
+
+Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
