@@ -200,6 +200,6 @@ Fix: each sample now starts in the state of a settled regulated cycle at the mom
 
 The loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``, commit 5ef2b7f) gave 4.0053 V at tt, 3.9732 V at ss_cold and 4.0200 V at ff_hot, so this bench reads 2.6 mV low at tt, 10.9 mV high at ss_cold and 0.9 mV high at ff_hot. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29 at tt and 4.48 at ss_cold, after a hand-over step of -30.1 mV at ss_cold). In the loop's own raw files the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V. The drop of ``vout`` below ``vpump`` at ss_cold falls from 89.1 to 78.1 mV over the last nine cycles, towards about 68.5 mV at the settled point.
 
-The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
+The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. Nine samples at ss_cold (``--samples 9``) spread ``vout_v`` with a sigma of 2.76 mV and ``trip_v`` with 2.57 mV, which is 0.76 mV at the tap through the divider's 0.2963. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
 
 Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
