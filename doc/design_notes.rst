@@ -172,7 +172,7 @@ Mismatch bench from the regulated state
 
 Cause: a sample of the 100 us bench cost 4.3, 5.2 and 3.2 CPU minutes at tt, ss_cold and ff_hot on the schematic core, and about 380 of CI's CPU minutes for 90 samples. On the extracted core (``signoff sim signoff/bias_pump.toml mismatch --samples 0`` of commit 5ef2b7f) ngspice accepted 22,648, 30,698 and 19,620 time points. The controller's start count took the first 20 us (4,948 points at tt), and the climb from 3.96 V took 4 pulses at tt and 10 at ss_cold (13,500 points), of which the first 4 at ss_cold lifted ``vpump`` by nothing. Only the two regulated cycles after the climb carry the figure. Even these were not settled at ff_hot, where each cycle's mean fell by about 1 mV from the one before, because the operating point leaves the chain charged as if idle for ever.
 
-Fix: each sample now starts in the state of a settled regulated cycle at the moment ``vpump`` droops through 4.055 V, and the run stops in the pulse of the second event. The controller's flip-flops start in regulation with enable high from the start, the comparator's latch starts high, and chain a (the chain that pumps in regulation) starts at its levels from the last whole cycle of a 200 us scratch run at each corner. ``vout`` starts at 4.055 V less its drop across the nominal R_f. The post script takes the last whole cycle whose first event follows a whole period of ``cmp`` high, which rules out an event that lifted ``vpump`` from below its trip. The first cycle's mean of ``vpump`` (4.0625, 4.0526 and 4.0720 V at tt, ss_cold and ff_hot) lies within 0.1 mV of the range of the settled cycles in the 200 us scratch runs (4.0622 to 4.0630, 4.0526 to 4.0534 and 4.0721 to 4.0729 V). The nominal figures and run times are these (``signoff sim signoff/bias_pump.toml mismatch --samples 0``, extracted core, and a scratch copy with ``rusage`` for the times, on a machine loaded with about six other runs, and the 100 us bench's figures of commit 5ef2b7f in parentheses):
+Fix: each sample now starts in the state of a settled regulated cycle at the moment ``vpump`` droops through 4.055 V, and the run stops in the pulse of the second event. The controller's flip-flops start in regulation with enable high from the start, the comparator's latch starts high, and chain a (the chain that pumps in regulation) starts at its levels from the last whole cycle of a 200 us scratch run at each corner. ``vout`` starts at 4.055 V less its drop across the nominal R_f. The post script takes the last whole cycle whose first event follows a whole period of ``cmp`` high, which rules out an event that lifted ``vpump`` from below its trip. The first cycle's mean of ``vpump`` (4.0625, 4.0526 and 4.0720 V at tt, ss_cold and ff_hot) lies within 0.1 mV of the range of the settled cycles in the 200 us scratch runs (4.0622 to 4.0630, 4.0526 to 4.0534 and 4.0721 to 4.0729 V). The nominal figures and run times are these (``signoff sim signoff/bias_pump.toml mismatch --samples 0``, extracted core, and a scratch copy with ``rusage`` for the times, on a machine loaded with about seven other runs, and the 100 us bench's figures of commit 5ef2b7f in parentheses):
 
 .. list-table::
    :header-rows: 1
@@ -190,16 +190,16 @@ Fix: each sample now starts in the state of a settled regulated cycle at the mom
      - 16.8 (was 16.4)
      - 59.0 (was 67.9)
    * - accepted time points
-     - 7,150
-     - 6,263
-     - 7,414
+     - 7,144 (was 22,648)
+     - 6,285 (was 30,698)
+     - 7,411 (was 19,620)
    * - ngspice analysis time
-     - 91 s
-     - 69 s
-     - 109 s
+     - 76 s
+     - 66 s
+     - 87 s
 
 The loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``, commit 5ef2b7f) gave 4.0053 V at tt, 3.9732 V at ss_cold and 4.0200 V at ff_hot, so this bench reads 2.6 mV low at tt, 10.9 mV high at ss_cold and 0.9 mV high at ff_hot. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29 at tt and 4.48 at ss_cold, after a hand-over step of -30.1 mV at ss_cold). In the loop's own raw files the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V. The drop of ``vout`` below ``vpump`` at ss_cold falls from 89.1 to 78.1 mV over the last nine cycles, towards about 68.5 mV at the settled point.
 
 The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. Nine samples at ss_cold (``--samples 9``) spread ``vout_v`` with a sigma of 2.76 mV and ``trip_v`` with 2.57 mV, which is 0.76 mV at the tap through the divider's 0.2963. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
 
-Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
+Starting ``vout`` at each corner's regulation point in place of 4.055 V less the nominal drop moved the figures by -0.1, +0.7 and +0.4 mV, within one clock period's droop of ``vpump``, so the simpler start stays. Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.

@@ -46,7 +46,7 @@ All figures are schematic, from `signoff sim signoff/bias_pump.toml loop psrr st
 
 The ripple at ss_cold and ff_hot still holds part of the filter's settling from the hand-over step, as the drift across the window shows. One drawn chain gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V).
 
-Each bench's run time at one corner, one thread: loop 23 min (tt), 33 min (ss_cold), 21 min (ff_hot); psrr 14 min at 10 kHz and 4.5 min at 100 kHz (tt); stress 18 min (ff_hot); unreg 4.6 min (ss_cold); mismatch 4.3 min a sample (tt), 5.2 min (ss_cold), 3.2 min (ff_hot) for the 100 us bench on the schematic core, and about 1.5 min (tt), 1.2 min (ss_cold) and 1.8 min (ff_hot) for the bench from the regulated state on the extracted core; comparator 10 s; chain about 2.7 min.
+Each bench's run time at one corner, one thread: loop 23 min (tt), 33 min (ss_cold), 21 min (ff_hot); psrr 14 min at 10 kHz and 4.5 min at 100 kHz (tt); stress 18 min (ff_hot); unreg 4.6 min (ss_cold); mismatch 4.3 min a sample (tt), 5.2 min (ss_cold), 3.2 min (ff_hot) for the 100 us bench on the schematic core, and about 1.3 min (tt), 1.1 min (ss_cold) and 1.4 min (ff_hot) for the bench from the regulated state on the extracted core; comparator 10 s; chain about 2.7 min.
 
 The `.ci/run` of commit 3299e6d on a clean clone with an empty HOME took 96 minutes for `signoff run signoff/bias_pump.toml -j 8` (11:25 to 13:02), of which the 90 mismatch samples took about 380 CPU minutes, and failed on one row alone: the comparator's supply shift of 0.0015 mV was read as a figure printed without its unit's prefix. The bench now names it in `as_printed`, and a `signoff sim` of the comparator bench at the three corners met the row. `signoff run signoff/pump_chain.toml -j 2` on the same sources ended SIGNOFF OPEN, with LVS open on the tool limit. The whole `.ci/run` was not repeated after the fix.
 
