@@ -169,6 +169,13 @@ One chain's unregulated output on the extracted netlist is 11.98 V at tt, 7.95 V
 
 Every whole-circuit bench now simulates both chains from this extracted netlist, so the drawn wiring (20.95 pF a chain) is in the loop, and the schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors. Each stage's p-well is a net of the chain (``xd1_well`` and so on) in the schematic as in the extraction, so the loop bench saves the same well nodes from both. The unreg bench no longer prints ``dh_charge_pc``: it read the boost diode's current through a device inside the stage cell, and Magic extracts that device as two fingers under numbered names, so the figure stands only as the schematic record above.
 
+Loop window on the extracted core
+---------------------------------
+
+Cause: with the drawn chains in the loop, ``vout`` at ss_cold was still rising by 4.48 mV across the 350 to 450 us window, so ``ripple_mv`` read 5.64 mV against the 5 mV row, of which about 1.2 mV is ripple (loop bench, ``signoff sim``, extracted core, before the fix). The filter settles with a time constant of roughly 110 us at ff_hot, 160 us at tt and 220 us at ss_cold after the bypass opens, so the gap between ``vout`` at the hand-over and its final level decays only by about a factor of four before the window. The start mode stops where the last pulse of both chains carries ``vpump`` past the start trip, so the level at the hand-over lies anywhere within one step of both chains above the trip, about 34 mV at ss_cold, 76 mV at tt and 118 mV at ff_hot. On the extracted core the start mode ended at 3.943 V at ss_cold, 42 mV below the final ``vout``.
+
+Fix: the start tap's step was cut from 61 to 53 kOhm (ratio 0.3081 to 0.3065, regulation ratio unchanged), which lifts the start trip by about 20 mV. At ss_cold the hand-over step fell from -30.1 to -9.2 mV and ``ripple_mv`` to 1.93 mV (drift 1.49 mV). At tt nothing moved (2.01 mV, hand-over 16.9 mV). At ff_hot the start mode now takes one more pulse of both chains, so the hand-over step rose from -14.7 to 61.8 mV and ``ripple_mv`` from 2.69 to 4.95 mV, of which 2.02 mV is drift. A step of 10 mV instead of 20 gave the same ff_hot result (a scratch copy of the divider), so no start tap keeps both ss_cold and ff_hot clear of the row with margin. The margin at ff_hot is thin, and the lasting fix is a hand-over whose level does not depend on where the last pulse of both chains falls (for example one chain for the last start periods, or the bypass held until ``vpump`` passes the final ``vout``), which changes the controller's modes.
+
 Mismatch bench from the regulated state
 ---------------------------------------
 
@@ -200,7 +207,7 @@ Fix: each sample now starts in the state of a settled regulated cycle at the mom
      - 66 s
      - 87 s
 
-The loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``, commit 5ef2b7f) gave 4.0053 V at tt, 3.9732 V at ss_cold and 4.0200 V at ff_hot, so this bench reads 2.6 mV low at tt, 10.9 mV high at ss_cold and 0.9 mV high at ff_hot. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29 at tt and 4.48 at ss_cold, after a hand-over step of -30.1 mV at ss_cold). In the loop's own raw files the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V. The drop of ``vout`` below ``vpump`` at ss_cold falls from 89.1 to 78.1 mV over the last nine cycles, towards about 68.5 mV at the settled point.
+With the start tap as it now stands, the loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``) gives 4.0053 V at tt, 3.9807 V at ss_cold and 4.0259 V at ff_hot, so this bench reads 2.6 mV low at tt, 3.4 mV high at ss_cold and 5.0 mV low at ff_hot, against the 2 mV that the two must agree within. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29, 1.49 and -2.02 mV). In the loop's own raw files, before the start tap moved, the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V, within 0.6 mV of this bench. The drop of ``vout`` below ``vpump`` at ss_cold fell from 89.1 to 78.1 mV over the last nine cycles of that run, towards about 68.5 mV at the settled point. The agreement row stays listed in ``signoff/pending``.
 
 The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. Nine samples at ss_cold (``--samples 9``) spread ``vout_v`` with a sigma of 2.76 mV and ``trip_v`` with 2.57 mV, which is 0.76 mV at the tap through the divider's 0.2963. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
 

@@ -18,37 +18,36 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/bias_pump.toml loop psrr stress unreg comparator -j 6 --samples 0` and `signoff sim signoff/bias_pump.toml mismatch --corner tt,ss_cold,ff_hot --samples 0` on the sources of the commit that brought this table, one thread a run. The loop bench runs 450 us and averages from 350 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench ran 100 us from 3.96 V for this table. The 30-sample mismatch and comparator offset figures come from CI's `signoff run`.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. The figures come from `signoff sim signoff/bias_pump.toml BENCH --corner tt,ss_cold,ff_hot` on the sources of the commit that brought this table, one thread a run. The psrr and unreg runs were made before the start tap last moved, which neither bench reaches (psrr starts at 4.02 V, unreg has no divider). The comparator bench, which holds the divider and the comparator alone, ran with 30 mismatch samples a corner for the offset. The loop bench runs 450 us and averages from 350 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event. The 30-sample accuracy figure is printed by CI's `signoff run`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.004 V | 3.978 V | 4.024 V | loop |
-| accuracy, without mismatch | 3.92 to 4.08 V | 4.002 V | 3.984 V | 4.025 V | mismatch |
-| accuracy, mean less and plus 3 sigma of 30 samples (CI) | 3.92 to 4.08 V | 3.978 to 4.032 V over the three corners | | | mismatch |
-| comparator offset sigma, 30 samples (CI, project) | at most 1.2 mV | 0.78 to 0.82 mV over the three corners | | | comparator |
-| unregulated | at least 4.4 V at ss_cold | | 8.75 V | | unreg |
-| psrr_10k | at least 40 dB | 47.5 dB | 47.6 dB | 48.9 dB | psrr |
-| psrr_10k, one run alone | | 43.7 dB | 48.5 dB | 32.5 dB | psrr |
-| psrr_100k (stretch) | at least 60 dB | 73.4 dB | 68.9 dB | 94.4 dB | psrr |
-| ripple | at most 5 mV | 1.71 mV | 3.03 mV | 3.97 mV | loop |
-| ripple_1mv (stretch) | at most 1 mV | 1.71 mV | 3.03 mV | 3.97 mV | loop |
-| settling | at most 300 us at ss_cold | 61.1 us | 101 us | 73.5 us | loop |
-| stress | at most 5.5 V at ff_hot | | | 5.15 V | stress |
-| supply_current | at most 60 uA at tt | 22.3 uA | 20.4 uA | 34.9 uA | loop |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.005 V | 3.981 V | 4.026 V | loop |
+| accuracy, without mismatch | 3.92 to 4.08 V | 4.003 V | 3.984 V | 4.021 V | mismatch |
+| comparator offset sigma, 30 samples (project) | at most 1.2 mV | 0.80 mV | 0.78 mV | 0.82 mV | comparator |
+| unregulated | at least 4.4 V at ss_cold | 12.30 V | 8.24 V | 16.09 V | unreg |
+| psrr_10k | at least 40 dB | 46.0 dB | 53.8 dB | 47.6 dB | psrr |
+| psrr_10k, one run alone | | 42.4 dB | 57.6 dB | 31.0 dB | psrr |
+| psrr_100k (stretch) | at least 60 dB | 77.6 dB | 63.5 dB | 95.2 dB | psrr |
+| ripple | at most 5 mV | 2.01 mV | 1.93 mV | 4.95 mV | loop |
+| ripple_1mv (stretch) | at most 1 mV | 2.01 mV | 1.93 mV | 4.95 mV | loop |
+| settling | at most 300 us at ss_cold | 60.1 us | 101.1 us | 108.7 us | loop |
+| stress | at most 5.5 V at ff_hot | | | 5.07 V | stress |
+| supply_current | at most 60 uA at tt | 26.4 uA | 21.0 uA | 35.6 uA | loop |
 | divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop |
-| event_step (project) | at most 75 mV | 37.9 mV | 17.4 mV | 57.7 mV | loop |
+| event_step (project) | at most 75 mV | 38.1 mV | 16.8 mV | 58.9 mV | loop |
 | comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator |
-| comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator |
-| well_forward (project) | at most 300 mV | 1650 mV | 1550 mV | 1775 mV | loop |
+| comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.001 mV | 0.0005 mV | comparator |
+| well_forward (project) | at most 300 mV | 1591 mV | 1513 mV | 1734 mV | loop |
 | pulses per regulated event | | 1 | 1 | 1 | loop |
-| drift of `vout` across the window | | -0.61 mV | 2.39 mV | -1.42 mV | loop |
-| hand-over step at `vout` | | 10.1 mV | -16.1 mV | 46.6 mV | loop |
+| drift of `vout` across the window | | -1.29 mV | 1.49 mV | -2.02 mV | loop |
+| hand-over step at `vout` | | 16.9 mV | -9.2 mV | 61.8 mV | loop |
 
-The ripple at ss_cold and ff_hot still holds part of the filter's settling from the hand-over step, as the drift across the window shows. One drawn chain gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V).
+The ripple at ff_hot holds 2.02 mV of the filter's settling from the hand-over step, so its margin is thin (design notes, loop window on the extracted core). One drawn chain alone gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V). The drawn core is 1125.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`.
 
-Each bench's run time at one corner, one thread: loop 23 min (tt), 33 min (ss_cold), 21 min (ff_hot); psrr 14 min at 10 kHz and 4.5 min at 100 kHz (tt); stress 18 min (ff_hot); unreg 4.6 min (ss_cold); mismatch 4.3 min a sample (tt), 5.2 min (ss_cold), 3.2 min (ff_hot) for the 100 us bench on the schematic core, and about 1.3 min (tt), 1.1 min (ss_cold) and 1.4 min (ff_hot) for the bench from the regulated state on the extracted core; comparator 10 s; chain about 2.7 min.
+Each bench's run time at one corner, one thread, extracted core, on a machine running six to eight such runs: loop 25 min (tt), 30 to 35 min (ss_cold), 20 to 25 min (ff_hot); psrr 15 min at 10 kHz and 3.5 min at 100 kHz (tt), 18 and 5.3 min (ss_cold); stress 18 min (ff_hot); unreg 5 to 6 min; mismatch 1.3 min a sample (tt), 1.1 min (ss_cold), 1.4 min (ff_hot); comparator 10 s; chain about 2.5 min; the drawn core's drc, lvs, pex and planted fault about 6 min together.
 
-The `.ci/run` of commit 3299e6d on a clean clone with an empty HOME took 96 minutes for `signoff run signoff/bias_pump.toml -j 8` (11:25 to 13:02), of which the 90 mismatch samples took about 380 CPU minutes, and failed on one row alone: the comparator's supply shift of 0.0015 mV was read as a figure printed without its unit's prefix. The bench now names it in `as_printed`, and a `signoff sim` of the comparator bench at the three corners met the row. `signoff run signoff/pump_chain.toml -j 2` on the same sources ended SIGNOFF OPEN, with LVS open on the tool limit. The whole `.ci/run` was not repeated after the fix.
+The last whole `.ci/run` before this table, on a clean clone of commit a8d31ad with an empty HOME, passed in 4531 s (75 minutes), with the old 100 us mismatch bench, whose 90 samples took most of its CPU time.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -58,7 +57,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
     make layout         # the drawn pump core and its extracted netlist
     make test           # pytest, then signoff run on every configuration in signoff/ with -j 8
     make crossings      # block benches at the crossings of the ranges, outside CI
-    make mismatch-long  # one ss_cold mismatch sample run to 1.5 ms, outside CI
+    make mismatch-long  # two ss_cold mismatch samples run to 1.5 ms, outside CI
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
