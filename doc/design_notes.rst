@@ -158,6 +158,13 @@ Cause: started at 4.075 V from the operating point with the clocks at rest, the 
 
 Fix: each sample now starts ``vpump`` and ``vout`` at 3.96 V, above the start-mode trip and below every sample's regulation trip. After the controller enters regulation, single pulses two periods apart lift ``vpump`` to its trip, which brings the running chain to its working state, and the figure is the mean of ``vpump`` over the last whole cycle (between the last two events) less the sensor current through R_f. Runs of 100 us give two regulated events after the climb at every corner. Tried first, and dropped: starting below the start-mode trip (the start mode's pulses of both chains overshot by up to 0.3 V at ff_hot and delayed the first regulated cycle beyond 60 us), and starting every node from 0 V with ``uic`` (the comparator's bias started late and both chains pumped ``vpump`` to 4.77 V).
 
+Boost plate and series-switch gate below ground
+-----------------------------------------------
+
+Cause: the plate of the boost capacitor and the bottom plate of C7 leave the rails at the clock edges (design review, rows 19 and 20). In a 40 us copy of the unreg bench on the chain's schematic (``signoff sim``, last 10 us), the plate swings from -0.56 to 2.47 V at ff_hot and from -0.55 to 2.26 V at tt, its highest point 9 ns after ``clk`` rises, as node 6 lifts the boost node through DB before the inverter has pulled the plate down. The bottom plate of C7 reaches -0.70 V at ff_hot and -0.72 V at tt a few nanoseconds after ``clk`` falls, and the gate of S2 -0.67 and -0.61 V after ``clk`` rises.
+
+Tried: the plate's inverter four times wider (4/0.15 and 8/0.15 um) held the low excursion to -0.22 V at ff_hot and -0.29 V at tt, but the high one only fell to 2.22 and 2.08 V, and C7's plate and the gate of S2 did not move. The inverter was left as it was, and both rows stay listed in ``signoff/pending``. Delaying the inverter's input until node 6's edge has passed, and turning S1 off after it, need a delay cell in the drawn core and are the next step.
+
 Drawn pump core
 ---------------
 
@@ -210,5 +217,7 @@ Fix: each sample now starts in the state of a settled regulated cycle at the mom
 With the start tap as it now stands, the loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``) gives 4.0053 V at tt, 3.9807 V at ss_cold and 4.0259 V at ff_hot, so this bench reads 2.6 mV low at tt, 3.4 mV high at ss_cold and 5.0 mV low at ff_hot, against the 2 mV that the two must agree within. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29, 1.49 and -2.02 mV). In the loop's own raw files, before the start tap moved, the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V, within 0.6 mV of this bench. The drop of ``vout`` below ``vpump`` at ss_cold fell from 89.1 to 78.1 mV over the last nine cycles of that run, towards about 68.5 mV at the settled point. The agreement row stays listed in ``signoff/pending``.
 
 The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. Nine samples at ss_cold (``--samples 9``) spread ``vout_v`` with a sigma of 2.76 mV and ``trip_v`` with 2.57 mV, which is 0.76 mV at the tap through the divider's 0.2963. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
+
+The 1.5 ms record (``make mismatch-long``, two ss_cold samples from the rise of ``en``, ``vout`` averaged from 1.3 to 1.5 ms) gave 3.98439 V and 3.98627 V, drifting by -0.015 and -0.009 mV a 100 us, against 3.98438 V and 3.98693 V from this bench on the same two samples, so the short figure agrees within 0.01 and 0.66 mV, inside one clock period's droop. The record was run on the sources of the commit that brought this paragraph's bench, with the extracted core.
 
 Starting ``vout`` at each corner's regulation point in place of 4.055 V less the nominal drop moved the figures by -0.1, +0.7 and +0.4 mV, within one clock period's droop of ``vpump``, so the simpler start stays. Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.

@@ -85,12 +85,12 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
    * - 15
      - The mismatch estimator's centre is about 30 mV below the loop's ``vout_v`` at tt and ff_hot, because it missed the rise of ``vpump`` after the event's last pulse and took the first event after a start from the operating point.
      - false pass or fail on accuracy
-     - Each sample starts below its regulation trip, climbs to it in single pulses, which brings the chain to its working state, and takes the mean of ``vpump`` over its last whole cycle.
+     - Each sample starts in the state of a settled regulated cycle (controller, comparator latch and the regulation chain set from a nominal run) just above every sample's trip, and takes the mean of ``vpump`` over its first whole cycle.
      - ``mismatch`` bench with ``--samples 0`` against the loop bench's ``vout_v`` at every corner (design notes); the 1.5 ms comparison is ``make mismatch-long``
    * - 16
      - The 90 mismatch samples take 450 of 587 CPU minutes, and CI 83 of its 120 minutes before the drawn core is added.
      - blocks every later landing
-     - Shorter psrr runs from near the regulated state, the comparator bench short. The mismatch sample stays at 100 us, because a warm chain needs two regulated events after its climb.
+     - Shorter psrr runs from near the regulated state, the comparator bench short, and mismatch samples of about 1.3 CPU minutes from a settled regulated cycle.
      - CI wall time and each bench's CPU time in the README's results
    * - 17
      - One pulse of the regulation chain lifts ``vpump`` by 34 mV at tt and 52 mV at ff_hot, and the review took the droop that follows as 1.3 mV a millisecond, a limit cycle of 15 to 25 ms that the 160 us filter cannot smooth.

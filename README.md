@@ -43,7 +43,7 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | drift of `vout` across the window | | -1.29 mV | 1.49 mV | -2.02 mV | loop |
 | hand-over step at `vout` | | 16.9 mV | -9.2 mV | 61.8 mV | loop |
 
-The ripple at ff_hot holds 2.02 mV of the filter's settling from the hand-over step, so its margin is thin (design notes, loop window on the extracted core). One drawn chain alone gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V). The drawn core is 1125.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`.
+The ripple at ff_hot holds 2.02 mV of the filter's settling from the hand-over step, so its margin is thin (design notes, loop window on the extracted core). One drawn chain alone gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V). The drawn core is 1125.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) settle at 3.9844 and 3.9863 V, within 0.01 and 0.66 mV of the mismatch bench's figures for the same samples.
 
 Each bench's run time at one corner, one thread, extracted core, on a machine running six to eight such runs: loop 25 min (tt), 30 to 35 min (ss_cold), 20 to 25 min (ff_hot); psrr 15 min at 10 kHz and 3.5 min at 100 kHz (tt), 18 and 5.3 min (ss_cold); stress 18 min (ff_hot); unreg 5 to 6 min; mismatch 1.3 min a sample (tt), 1.1 min (ss_cold), 1.4 min (ff_hot); comparator 10 s; chain about 2.5 min; the drawn core's drc, lvs, pex and planted fault about 6 min together.
 
