@@ -4,6 +4,10 @@
 * supply through its source impedance
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+
+* enable from 2 us
+venable enable_source 0 pwl(0 0 2u 0 2.005u {vdd})
+renable enable_source en 1k
 .include stimulus.inc
 
 .save v(vout) v(vpump) v(xdut.byp) v(xdut.clk_a) v(xdut.cmp) i(vsupply)
@@ -14,7 +18,7 @@ rsupply supply vdd 1
 .save v(xdut.xchaina.xd6_well) v(xdut.xchaina.xd7_well) v(xdut.xchaina.xdout_well) v(xdut.xchaina.b7) v(xdut.xchaina.xdb_well)
 .save v(xdut.xchainb.xd1_well) v(xdut.xchainb.xd2_well) v(xdut.xchainb.xd3_well) v(xdut.xchainb.xd4_well) v(xdut.xchainb.xd5_well)
 .save v(xdut.xchainb.xd6_well) v(xdut.xchainb.xd7_well) v(xdut.xchainb.xdout_well) v(xdut.xchainb.b7) v(xdut.xchainb.xdb_well)
-.tran 10n 450u 0 100n
+.tran 10n 650u 0 100n
 
 .control
 run

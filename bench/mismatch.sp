@@ -11,19 +11,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* clock and reference as in stimulus.inc, enable high from the start
-vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclock clock_source clk 1k
+* enable high from the start
 venable enable_source 0 {vdd}
 renable enable_source en 1k
-vreference reference_source 0 1.2
-rreference reference_source vref 10k
-
-xdut vdd 0 clk en vref vout vpump ready bias_pump
-
-* sensor
-csensor vout 0 20p
-rsensor vout 0 40meg
+.include stimulus.inc
 
 * clk_a pulse count, one volt a pulse
 bpulses 0 pulses i={2u*v(xdut.clk_a)/vdd}

@@ -16,6 +16,10 @@
 * supply through its source impedance, with its tone from tone_start
 vsupply supply 0 dc {vdd} sin({vdd} {50m*tone_sign} {tone_hz} {tone_start})
 rsupply supply vdd 1
+
+* enable from 2 us
+venable enable_source 0 pwl(0 0 2u 0 2.005u {vdd})
+renable enable_source en 1k
 .include stimulus.inc
 
 .save v(vout) v(vdd)

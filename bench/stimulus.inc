@@ -1,8 +1,6 @@
-* clock, enable and reference through their source impedances, the ip and its sensor load
+* clock and reference through their source impedances, the ip and its sensor load
 vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
-venable enable_source 0 pwl(0 0 2u 0 2.005u {vdd})
-renable enable_source en 1k
 vreference reference_source 0 1.2
 rreference reference_source vref 10k
 

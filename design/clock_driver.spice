@@ -42,16 +42,24 @@ Xb4p clkb b3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 as=47.85 ad=46.4
 
 * feedback from the outputs
 * A phase may rise only once the other output is near ground. The sense
-* inverter trips low (strong n, 0.42/4 p) and the hold inverter releases
-* slowly (0.42/4 n), which keeps the gap at 10% of vdd above 3 ns at ff.
+* inverter trips low at once and rises through 116 kohm, and the hold inverter
+* releases through 116 kohm into 32 fF, which keeps the gap at 10% of vdd near
+* 5 ns at ff. Long-channel devices did the same before, but their channel
+* charge kicked the hold nodes to -0.68 V and the sense nodes to 2.25 V.
 Xsensebn clkb_low clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsensebp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xholdan hold_a clkb_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xsensebp clkb_low clkb sense_b_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xrsenseb vdd sense_b_top vss sky130_fd_pr__res_xhigh_po w=0.69 l=40
+Xholdan hold_a clkb_low hold_a_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xrholda hold_a_foot vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40
 Xholdap hold_a clkb_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xchold_a hold_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xsensean clka_low clka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsenseap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xholdbn hold_b clka_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xsenseap clka_low clka sense_a_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xrsensea vdd sense_a_top vss sky130_fd_pr__res_xhigh_po w=0.69 l=40
+Xholdbn hold_b clka_low hold_b_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xrholdb hold_b_foot vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40
 Xholdbp hold_b clka_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xchold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * wire estimates
 cw_clk_gated clk_gated vss 3f

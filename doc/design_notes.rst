@@ -31,6 +31,32 @@ Clock driver
 
 The first sizing (160 um output pfet) rose in 17 ns at tt and would have failed the 20 ns edge at ss_cold, so the output pfet was widened to 320 um at L = 0.18 um. Plain output feedback in the non-overlap generator let the phases overlap by 1.6 ns at the 10% points at tt, because a 10 to 20 ns edge takes several ns to fall from the NOR threshold to 10%. A low-threshold sense inverter (0.42/4 pfet) and a slow-releasing hold inverter (0.42/4 nfet) fixed it. With L = 0.15 um output devices the idle driver leaked 10.2 uA at ff_hot, and L = 0.18 um brought it to 3.8 uA. These figures come from scratch decks of the driver with a 4 x 55 pF plus 4 x 3 pF load per phase.
 
+Cause: the long-channel devices of the sense and hold inverters carry 14 fF of gate each, and their channel charge was pushed into nodes of a few femtofarads at every edge. The hold nodes fell to -0.68 V and the sense nodes rose to 2.25 V at ff_hot, so 1.8 V devices saw 2.64 V and the hold inverters' drains were forward-biased to the substrate. The stress bench found it (``thin_oxide_v`` 2.64 V and ``substrate_forward_mv`` 681 mV at ff_hot, before the fix).
+
+Fix: each weak device is a minimum-size one behind a 116 kOhm res_xhigh_po (0.69 by 40 um), and each hold node carries a 4 by 4 um MIM capacitor of about 32 fF, which sets the release delay. A 12 us copy of the ``chain`` bench with the driver's nodes saved (``signoff sim`` at each corner, extracted chain) gave these figures, the last 4 us of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hold node, lowest
+     - -0.69 to -0.045 V
+     - -0.70 to -0.028 V
+     - -0.68 to -0.063 V
+   * - sense node, lowest and highest
+     - -0.38 and 2.07 V to -0.038 and 1.88 V
+     - -0.31 and 1.88 V to -0.067 and 1.70 V
+     - -0.41 and 2.25 V to -0.018 and 2.05 V
+   * - gap between the phases at 0.19 V
+     - 7.6 to 7.5 ns
+     - 11.3 to 14.1 ns
+     - 6.2 to 5.0 ns
+
+Without the hold capacitors and with 174 kOhm, the hold nodes still fell to -0.33 V at ff_hot, pushed down through the NOR's pfet gate when its output fell, and the gap shrank to 2.5 ns.
+
 Comparator
 ----------
 

@@ -61,6 +61,7 @@ class Device(NamedTuple):
     terminals: tuple
     nodes: tuple
     model: str = ""
+    cells: tuple = ()
 
 
 class Netlist(NamedTuple):
@@ -293,10 +294,10 @@ def expand(netlist, instance, nodes, prefix, trail, devices):
         inner = tuple(resolve(node) for node in element.nodes)
         if element.letter != "x":
             devices.append(Device(f"{name}.{element.name}", PLAIN_TERMINALS[element.letter],
-                                  inner))
+                                  inner, "", trail + (cell.name,)))
         elif element.model.startswith(KIT_PREFIX):
             devices.append(Device(f"{name}.{element.name}", kit_terminals(element), inner,
-                                  element.model))
+                                  element.model, trail + (cell.name,)))
         else:
             expand(netlist, element, inner, name + ".", trail + (cell.name,), devices)
 
@@ -393,6 +394,70 @@ def well_forward(devices, vectors):
     return worst
 
 
+# thin oxide and the substrate
+
+THIN_OXIDE = re.compile(r"fet_01v8")
+
+
+def thin_oxide(stresses):
+    """Largest terminal-pair voltage of any 1.8 V device."""
+    thin = [stress for stress in stresses if THIN_OXIDE.search(stress.device.model)]
+    if not thin:
+        raise StressError("no 1.8 V device among the devices")
+    return max(thin, key=lambda stress: stress.volts)
+
+
+def substrate_regions(device):
+    """Terminals of a device that are n-type regions in the grounded p-substrate."""
+    model = device.model[len(KIT_PREFIX):]
+    terminals = dict(zip(device.terminals, device.nodes))
+    if re.match(r"nfet_", model) and terminals.get("b") == GROUND:
+        return ("d", "s")
+    if re.match(r"pfet_", model):
+        return ("b",)
+    if "diode" in model and terminals.get("a") == GROUND:
+        return ("c",)
+    return ()
+
+
+def substrate_forward(devices, vectors):
+    """Largest voltage of the substrate above any n-type region in it, and where."""
+    worst = None
+    time = vectors["time"]
+    for device in devices:
+        if not device.model:
+            continue
+        for terminal in substrate_regions(device):
+            node = device.nodes[device.terminals.index(terminal)]
+            if node == GROUND:
+                forward = np.zeros_like(time)
+            elif node not in vectors:
+                raise StressError(f"raw file has no vector for node {node} (terminal of "
+                                  f"{device.name})")
+            else:
+                forward = -vectors[node]
+            index = int(np.argmax(forward))
+            if worst is None or forward[index] > worst[0]:
+                worst = (float(forward[index]), device, terminal, index)
+    if worst is None:
+        raise StressError("no n-type region in the substrate among the devices")
+    return worst
+
+
+STANDARD_CELL = re.compile(r"sky130_fd_sc_")
+
+
+def in_standard_cell(device):
+    return any(STANDARD_CELL.match(cell) for cell in device.cells)
+
+
+def describe_substrate(worst, time):
+    volts, device, terminal, index = worst
+    node = device.nodes[device.terminals.index(terminal)]
+    return (f"{device.name} {terminal} ({node}) below the substrate by {volts:.4g} V "
+            f"at {time[index]:.6g} s")
+
+
 def describe_well(worst, time):
     volts, device, index = worst
     well, deep = device.nodes
@@ -426,6 +491,12 @@ def measure(args):
         raise StressError("raw file has no time vector")
     stresses = device_stresses(devices, vectors)
     well = well_forward(devices, vectors)
+    thin = thin_oxide(stresses)
+    # the stacks inside the kit's standard cells float between their inputs' edges and are
+    # kicked below ground by their own gates, so the figure holds the blocks designed here
+    own = [device for device in devices if not in_standard_cell(device)]
+    cells = [device for device in devices if in_standard_cell(device)]
+    substrate = substrate_forward(own, vectors)
 
     # a stable sort keeps the first of equal devices on top
     ranking = sorted(stresses, key=lambda stress: -stress.volts)[:5]
@@ -433,8 +504,14 @@ def measure(args):
 
     lines = [f"max_pair_v = {worst.volts:.6g}",
              f"well_forward_mv = {well[0] * 1e3:.6g}",
+             f"thin_oxide_v = {thin.volts:.6g}",
+             f"substrate_forward_mv = {substrate[0] * 1e3:.6g}",
              f"worst pair: {describe(worst, time)}",
              f"worst well: {describe_well(well, time)}",
+             f"worst thin oxide: {describe(thin, time)}",
+             f"worst substrate junction: {describe_substrate(substrate, time)}",
+             "worst substrate junction in a standard cell: " +
+             (describe_substrate(substrate_forward(cells, vectors), time) if cells else "none"),
              f"worst {len(ranking)} of {len(devices)} devices:"]
     lines += [f"  {rank}. {describe(stress, time)}" for rank, stress in
               enumerate(ranking, start=1)]

@@ -46,7 +46,8 @@ def figures(output):
         name, equals, value = line.partition(" = ")
         if equals:
             values[name] = float(value)
-    assert list(values) == ["max_pair_v", "well_forward_mv"], output
+    assert list(values) == ["max_pair_v", "well_forward_mv", "thin_oxide_v",
+                            "substrate_forward_mv"], output
     return values
 
 
@@ -134,11 +135,14 @@ def test_case_worst_pair():
     assert report[0] == ("worst pair: xdut.xp1.xb.xr1 r1 (out) above r0 (xdut.xp1.xb.mid) "
                          "by 8 V at 5.01e-06 s")
     assert report[1].startswith("worst well: ")
-    assert report[2] == "worst 5 of 12 devices:"
-    ranked = [line.split()[1] for line in report[3:]]
+    assert report[2].startswith("worst thin oxide: ")
+    assert report[3].startswith("worst substrate junction: ")
+    assert report[4].startswith("worst substrate junction in a standard cell: xdut.xbuf.")
+    assert report[5] == "worst 5 of 12 devices:"
+    ranked = [line.split()[1] for line in report[6:]]
     assert ranked[:2] == ["xdut.xp1.xb.xr1", "xdut.xp1.xb.xm1"]
     assert sorted(ranked[2:]) == ["xdut.cout", "xdut.xp1.xa.xm1", "xdut.xp1.xa.xr1"]
-    assert [float(line.split(" by ")[1].split()[0]) for line in report[3:]] == \
+    assert [float(line.split(" by ")[1].split()[0]) for line in report[6:]] == \
         pytest.approx([8.0, 7.5, 5.0, 5.0, 4.8], abs=1e-9)
 
 
@@ -315,3 +319,107 @@ def test_well_forward_needs_its_nodes():
         stress_post.well_forward([junction("xa", "well", "dnw")], {"time": time, "dnw": time})
     with pytest.raises(stress_post.StressError):
         stress_post.well_forward([], {"time": time})
+
+
+# thin oxide and the substrate
+
+def test_case_thin_oxide_and_substrate():
+    # xb.xm1 is an nfet_01v8 on the substrate whose source (xb.mid) falls to -3 V from 5.01 us
+    # while its drain stays at 4.5 V; the resistor's 8 V is not a 1.8 V device's
+    result = run_stress(case_arguments())
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["thin_oxide_v"] == pytest.approx(7.5, abs=1e-9)
+    assert values["substrate_forward_mv"] == pytest.approx(3000.0, abs=1e-6)
+    report = report_lines(result.stdout)
+    assert report[2] == ("worst thin oxide: xdut.xp1.xb.xm1 d (xdut.xp1.mid) above s "
+                         "(xdut.xp1.xb.mid) by 7.5 V at 5.01e-06 s")
+    assert report[3] == ("worst substrate junction: xdut.xp1.xb.xm1 s (xdut.xp1.xb.mid) "
+                         "below the substrate by 3 V at 5.01e-06 s")
+
+
+def fet(name, model, drain, source, body):
+    return stress_post.Device(name, ("d", "g", "s", "b"), (drain, "gate", source, body),
+                              "sky130_fd_pr__" + model)
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_substrate_forward_takes_the_worst_region(order):
+    time = np.linspace(0, 1e-6, 11)
+    step = np.where(time > 0.45e-6, 1.0, 0.0)
+    vectors = {"time": time, "gate": 0 * time,
+               "plate": -0.2 * step, "switch": -0.5 * (1 - step), "well": -0.4 * step,
+               "cathode": -0.3 * step, "isolated": -2.0 + 0 * time, "body": 0 * time}
+    devices = [fet("xsmall", "nfet_01v8", "plate", "0", "0"),
+               fet("xlarge", "nfet_g5v0d10v5", "0", "switch", "0"),
+               fet("xpmos", "pfet_01v8", "0", "0", "well"),
+               stress_post.Device("xjunction", ("a", "c"), ("0", "cathode"),
+                                  "sky130_fd_pr__model__parasitic__diode_ps2dn"),
+               fet("xinwell", "nfet_g5v0d10v5", "isolated", "isolated", "body")]
+    if order == "large_first":
+        devices = devices[::-1]
+    volts, device, terminal, index = stress_post.substrate_forward(devices, vectors)
+    assert volts == pytest.approx(0.5)
+    assert (device.name, terminal) == ("xlarge", "s")
+    assert time[index] < 0.45e-6
+
+
+def test_substrate_forward_skips_isolated_wells_and_anodes():
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "gate": 0 * time, "deep": -1.0 + 0 * time,
+               "low": -0.1 + 0 * time, "body": 0 * time}
+    devices = [fet("xinwell", "nfet_g5v0d10v5", "deep", "deep", "body"),
+               stress_post.Device("xwell", ("a", "c"), ("body", "deep"),
+                                  "sky130_fd_pr__model__parasitic__diode_pw2dn"),
+               fet("xon", "nfet_01v8", "low", "0", "0")]
+    volts, device, terminal, _ = stress_post.substrate_forward(devices, vectors)
+    assert volts == pytest.approx(0.1)
+    assert (device.name, terminal) == ("xon", "d")
+
+
+def test_substrate_forward_needs_its_nodes():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(stress_post.StressError):
+        stress_post.substrate_forward([fet("xa", "nfet_01v8", "missing", "0", "0")],
+                                      {"time": time, "gate": time})
+    with pytest.raises(stress_post.StressError):
+        stress_post.substrate_forward([fet("xa", "nfet_01v8", "n1", "n1", "well")],
+                                      {"time": time, "n1": time, "well": time})
+
+
+@pytest.mark.parametrize("order", ["thin_first", "thick_first"])
+def test_thin_oxide_ignores_thick_devices(order):
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "gate": 0 * time, "high": 4.0 + 0 * time,
+               "rail": 1.9 + 0.1 * time * 1e6}
+    devices = [fet("xthin", "pfet_01v8_hvt", "rail", "0", "rail"),
+               fet("xthick", "nfet_g5v0d10v5", "high", "0", "0")]
+    if order == "thick_first":
+        devices = devices[::-1]
+    stress = stress_post.thin_oxide(stress_post.device_stresses(devices, vectors))
+    assert stress.device.name == "xthin"
+    assert stress.volts == pytest.approx(2.0)
+    thick = [device for device in devices if device.name == "xthick"]
+    with pytest.raises(stress_post.StressError):
+        stress_post.thin_oxide(stress_post.device_stresses(thick, vectors))
+
+
+def test_standard_cells_are_marked():
+    marked = {device.name: stress_post.in_standard_cell(device) for device in case_devices()}
+    assert marked["xdut.xbuf.x0"] and marked["xdut.xbuf.x3"]
+    assert not marked["xdut.xp1.xb.xm1"] and not marked["xdut.cout"]
+    assert sum(marked.values()) == 4
+
+
+@pytest.mark.parametrize("order", ["cell_first", "own_first"])
+def test_substrate_forward_of_own_devices_leaves_standard_cells_out(order):
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "gate": 0 * time, "stack": -0.4 + 0 * time,
+               "plate": -0.1 + 0 * time}
+    cell = fet("xcell", "nfet_01v8", "stack", "0", "0")._replace(
+        cells=("bias_pump", "sky130_fd_sc_hd__a31o_1"))
+    own = fet("xown", "nfet_g5v0d10v5", "plate", "0", "0")._replace(cells=("pump_chain",))
+    devices = [cell, own] if order == "cell_first" else [own, cell]
+    mine = [device for device in devices if not stress_post.in_standard_cell(device)]
+    volts, device, _, _ = stress_post.substrate_forward(mine, vectors)
+    assert (device.name, volts) == ("xown", pytest.approx(0.1))
