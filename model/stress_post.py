@@ -491,11 +491,12 @@ def measure(args):
         raise StressError("raw file has no time vector")
     stresses = device_stresses(devices, vectors)
     well = well_forward(devices, vectors)
-    thin = thin_oxide(stresses)
     # the stacks inside the kit's standard cells float between their inputs' edges and are
-    # kicked below ground by their own gates, so the figure holds the blocks designed here
+    # kicked past the rails by their own gates, so these two figures hold the blocks designed
+    # here, and the cells' worst is reported beside them
     own = [device for device in devices if not in_standard_cell(device)]
     cells = [device for device in devices if in_standard_cell(device)]
+    thin = thin_oxide([stress for stress in stresses if not in_standard_cell(stress.device)])
     substrate = substrate_forward(own, vectors)
 
     # a stable sort keeps the first of equal devices on top
@@ -509,6 +510,10 @@ def measure(args):
              f"worst pair: {describe(worst, time)}",
              f"worst well: {describe_well(well, time)}",
              f"worst thin oxide: {describe(thin, time)}",
+             "worst thin oxide in a standard cell: " +
+             (describe(thin_oxide([stress for stress in stresses
+                                   if in_standard_cell(stress.device)]), time)
+              if cells else "none"),
              f"worst substrate junction: {describe_substrate(substrate, time)}",
              "worst substrate junction in a standard cell: " +
              (describe_substrate(substrate_forward(cells, vectors), time) if cells else "none"),

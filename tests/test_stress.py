@@ -136,13 +136,14 @@ def test_case_worst_pair():
                          "by 8 V at 5.01e-06 s")
     assert report[1].startswith("worst well: ")
     assert report[2].startswith("worst thin oxide: ")
-    assert report[3].startswith("worst substrate junction: ")
-    assert report[4].startswith("worst substrate junction in a standard cell: xdut.xbuf.")
-    assert report[5] == "worst 5 of 12 devices:"
-    ranked = [line.split()[1] for line in report[6:]]
+    assert report[3].startswith("worst thin oxide in a standard cell: xdut.xbuf.")
+    assert report[4].startswith("worst substrate junction: ")
+    assert report[5].startswith("worst substrate junction in a standard cell: xdut.xbuf.")
+    assert report[6] == "worst 5 of 12 devices:"
+    ranked = [line.split()[1] for line in report[7:]]
     assert ranked[:2] == ["xdut.xp1.xb.xr1", "xdut.xp1.xb.xm1"]
     assert sorted(ranked[2:]) == ["xdut.cout", "xdut.xp1.xa.xm1", "xdut.xp1.xa.xr1"]
-    assert [float(line.split(" by ")[1].split()[0]) for line in report[6:]] == \
+    assert [float(line.split(" by ")[1].split()[0]) for line in report[7:]] == \
         pytest.approx([8.0, 7.5, 5.0, 5.0, 4.8], abs=1e-9)
 
 
@@ -334,7 +335,9 @@ def test_case_thin_oxide_and_substrate():
     report = report_lines(result.stdout)
     assert report[2] == ("worst thin oxide: xdut.xp1.xb.xm1 d (xdut.xp1.mid) above s "
                          "(xdut.xp1.xb.mid) by 7.5 V at 5.01e-06 s")
-    assert report[3] == ("worst substrate junction: xdut.xp1.xb.xm1 s (xdut.xp1.xb.mid) "
+    assert report[3] == ("worst thin oxide in a standard cell: xdut.xbuf.x0 s (xdut.buf_out) "
+                         "above d (0) by 1.98 V at 0 s")
+    assert report[4] == ("worst substrate junction: xdut.xp1.xb.xm1 s (xdut.xp1.xb.mid) "
                          "below the substrate by 3 V at 5.01e-06 s")
 
 
