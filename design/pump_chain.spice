@@ -41,12 +41,12 @@ xc6 n6 clka sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
 xc7 n7 b7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
 
 * s1 grounds the bottom plate of c7 while clka is high
-xs1 b7 clka vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xs1 b7 clka_delayed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + as=2.9 ad=1.45 ps=15.8 pd=7.9
 
 * s2 stacks c7 on c6 while clka is low, its own well tied to b7
 xs2 n6 g2 b7 b7 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
-+ as=1.45 ad=2.9 ps=7.9 pd=15.8
++ as=2.9 ad=1.45 ps=15.8 pd=7.9
 xjs2w b7 vpump sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=91
 xjs2d vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=52
 
@@ -82,5 +82,22 @@ xlowbn clkb_low clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 xlowbp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* s1 gate from clka through two inverters, so that s1 turns off after node 6 has fallen
+* and before sg lets go of the gate of s2 (about 0.3 ns, against a gap of 6 ns at ff_hot)
+xdelayn clka_delayed_low clka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdelayp clka_delayed_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ as=0.244 ad=0.244 ps=2.26 pd=2.26
+* long, so that s1 also turns on slowly and c7's plate falls without dragging g2 below ground
+xgaten clka_delayed clka_delayed_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+xgatep clka_delayed clka_delayed_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* hold capacitor of the plate, the size of cb
+* Node 6's edges reach the plate through db and cb in well under a nanosecond, faster than any
+* inverter answers, so the plate is held by charge sharing instead.
+xcplate vdd clka_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 
 .ends pump_chain

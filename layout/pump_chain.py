@@ -47,7 +47,7 @@ VIA3_PITCH = 3.0
 VPUMP_RAIL = (0.5, 4.0)
 DEVICE_ROW = 6.0
 GUARD_BRIDGE = 9.0
-TRACKS = {1: (23.0, 24.0), 2: (25.0, 26.0), 3: (27.0, 28.0)}
+TRACKS = {1: (23.0, 24.0), 2: (25.0, 26.0), 3: (27.0, 28.0), 4: (21.2, 22.2)}
 VDD_RAIL = (29.5, 31.0)
 CLKB_RAIL = (32.0, 35.0)
 CLKA_RAIL = (36.0, 39.0)
@@ -55,7 +55,7 @@ ARRAY_BOTTOM = 41.5
 RAILS = {"vdd": VDD_RAIL, "clka": CLKA_RAIL, "clkb": CLKB_RAIL}
 TILE_PITCH = 20.0
 TRACK_OF = {"n1": 1, "n2": 1, "n3": 1, "n4": 1, "n5": 2, "n6": 3, "n7": 1, "g2": 1, "b7": 3,
-            "boost": 2, "clka_low": 1, "clkb_low": 3}
+            "boost": 2, "clka_low": 1, "clkb_low": 3, "clka_delayed": 4}
 
 # boost capacitor, one 14 x 14 um MIM unit
 BOOST_UNIT = 14.0
@@ -412,7 +412,7 @@ def ground_switches(c):
     c.label("met1", "vss", drain.cx, line.y0)
     found.rise(c, "b7", drain.cx, 2.5)
     found.rise(c, "g2", 5.4, 0.65)
-    found.rise(c, "clka", 3.2, gate.cy + 0.1)
+    found.rise(c, "clka_delayed", 3.2, gate.cy + 0.1)
     found.rise(c, "clkb_low", 4.3, 3.4)
     return found
 
@@ -454,11 +454,11 @@ def boost_switch(c):
     return found
 
 
-def inverter(c, x0, n_width, p_width, p_bottom):
+def inverter(c, x0, n_width, p_width, p_bottom, length=0.15):
     """A thin-oxide inverter, the pfet above the nfet, gates contacted between them. Returns the nfet's
     and the pfet's source strips and the centres of the input and output pads."""
-    (n_source, n_drain), (n_gate,) = mos(c, x0, 0, n_width, 0.15, 1)
-    (p_source, p_drain), (p_gate,) = mos(c, x0, p_bottom, p_width, 0.15, 1, gates="bottom", implant="psdm")
+    (n_source, n_drain), (n_gate,) = mos(c, x0, 0, n_width, length, 1)
+    (p_source, p_drain), (p_gate,) = mos(c, x0, p_bottom, p_width, length, 1, gates="bottom", implant="psdm")
 
     # input pad left of the devices, joined to both gates
     x_in, y_in = x0 - 0.9, n_gate.cy
@@ -467,7 +467,7 @@ def inverter(c, x0, n_width, p_width, p_bottom):
     c.rect("met1", n_gate.x0, n_gate.y0, n_gate.x1, p_gate.y1)
 
     # output pad right of the nfet, both drains routed round the gate bar
-    x_out, y_out = x0 + 1.65, n_drain.cy
+    x_out, y_out = n_drain.cx + 0.825, n_drain.cy
     c.rect("met1", x_out - PAD / 2, y_out - PAD / 2, x_out + PAD / 2, y_out + PAD / 2)
     c.rect("met1", n_drain.x0, y_out - 0.15, x_out, y_out + 0.15)
     c.rect("met1", x_out - 0.15, y_out, x_out + 0.15, p_drain.cy + 0.15)
@@ -476,20 +476,28 @@ def inverter(c, x0, n_width, p_width, p_bottom):
 
 
 def clock_inverters(c):
-    """The complements of clka (for the plate of cb) and of clkb (for the gate of sg), thin-oxide
-    devices in the substrate with their pfets in one n-well on vdd, outside the thick-oxide marker."""
+    """The complements of clka (for the plate of cb) and of clkb (for the gate of sg), and the two
+    inverters that delay clka for the gate of s1, thin-oxide devices in the substrate with their pfets
+    in one n-well on vdd, outside the thick-oxide marker."""
     found = Cell()
     p_bottom = 3.9
     sources_a = inverter(c, 0.0, 1.0, 2.0, p_bottom)
     sources_b = inverter(c, 3.8, 0.42, 0.84, p_bottom)
+    delay_first = inverter(c, 7.6, 0.42, 0.84, p_bottom)
+    delay_second = inverter(c, 11.4, 0.42, 0.42, p_bottom, length=0.5)
+
+    # first delay output to the second delay input
+    (first_x, first_y), (second_x, second_y) = delay_first[3], delay_second[2]
+    c.rect("met1", first_x, first_y, second_x, second_y)
+    c.label("met1", "clka_delayed_low", (first_x + second_x) / 2, (first_y + second_y) / 2)
 
     # the n-tap ring closes round the pfets' gate contacts too
-    pfets = Box(0.0, p_bottom - 0.75, 4.85, p_bottom + 2.0)
+    pfets = Box(0.0, p_bottom - 0.75, 12.8, p_bottom + 2.0)
     ntap, well = pfet_well(c, pfets.grown(0.4 - NTAP_CLEARANCE), "vdd", implant_gap=0.25)
     guard = substrate_ring(c, c.extent.union(well.grown(0.3)))
     found.guards.append(guard.moved(c.dx, c.dy))
     found.thin = c.extent.grown(PTAP_WIDTH).moved(c.dx, c.dy)
-    for n_source, p_source, _, _ in (sources_a, sources_b):
+    for n_source, p_source, _, _ in (sources_a, sources_b, delay_first, delay_second):
         ring_pad(c, n_source.cx, guard.y0)
         c.rect("met1", n_source.x0, guard.y0, n_source.x1, n_source.y1)
         ring_pad(c, p_source.cx, ntap.y1)
@@ -498,6 +506,8 @@ def clock_inverters(c):
     found.rise(c, "clka_low", *sources_a[3])
     found.rise(c, "clkb", *sources_b[2])
     found.rise(c, "clkb_low", *sources_b[3])
+    found.rise(c, "clka", *delay_first[2])
+    found.rise(c, "clka_delayed", *delay_second[3])
     found.rise(c, "vdd", sources_b[1].cx, ntap.y1)
     return found
 
@@ -537,8 +547,8 @@ def bottom_plate_drop(c, plate, x, low, high, width=20.0):
             c.rect("via2", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
 
 
-def top_plate_strap(c, top, x, track):
-    low, high = TRACKS[track]
+def top_plate_strap(c, top, x, band):
+    low, high = band
     c.rect("met4", x - 1.0, (low + high) / 2, x + 1.0, top.y0 + 0.1)
     c.stack(x, (low + high) / 2, "met2", "met4")
 
@@ -564,7 +574,7 @@ def build():
     for k, x in enumerate(arrays):
         plate, top = mim_array(c, x, ARRAY_BOTTOM)
         strap = x + (20.0 if k == 6 else 60.0)
-        top_plate_strap(c, top, strap, TRACK_OF[nets[k + 1]])
+        top_plate_strap(c, top, strap, TRACKS[TRACK_OF[nets[k + 1]]])
         found.add(nets[k + 1], strap)
         if k < 6:
             rail = CLKB_RAIL if k % 2 == 0 else CLKA_RAIL
@@ -573,16 +583,18 @@ def build():
     drop = snap((b7[0] + b7[-1]) / 2 - 5.0)
     bottom_plate_drop(c, plate, drop, *TRACKS[3], width=10.0)
 
-    # boost capacitor right of the last array, its plate on clka_low
+    # boost capacitor and the plate's hold capacitor right of the last array, on one plate on clka_low
     x = arrays[6] + ARRAY_PITCH
     side = BOOST_UNIT + 2 * PLATE_MARGIN
-    plate = c.rect("met3", x, ARRAY_BOTTOM, x + side, ARRAY_BOTTOM + side)
+    plate = c.rect("met3", x, ARRAY_BOTTOM, x + side + BOOST_UNIT + UNIT_SPACE, ARRAY_BOTTOM + side)
     top = c.box("met4", mim_unit(c, x + PLATE_MARGIN, ARRAY_BOTTOM + PLATE_MARGIN, BOOST_UNIT))
+    hold = c.box("met4", mim_unit(c, x + PLATE_MARGIN + BOOST_UNIT + UNIT_SPACE, ARRAY_BOTTOM + PLATE_MARGIN, BOOST_UNIT))
     bottom_plate_drop(c, plate, x, *TRACKS[TRACK_OF["clka_low"]], width=4.0)
     found.add("clka_low", x + 0.4)
     found.add("clka_low", x + 3.6)
-    top_plate_strap(c, top, x + 11.0, TRACK_OF["boost"])
+    top_plate_strap(c, top, x + 11.0, TRACKS[TRACK_OF["boost"]])
     found.add("boost", x + 11.0)
+    top_plate_strap(c, hold, hold.cx, VDD_RAIL)
     right = plate.x1 + 2.0
 
     # substrate guard rings joined on metal 1 to the one that carries vss
