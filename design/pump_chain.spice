@@ -58,7 +58,7 @@ xcb boost clka_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 
 * The plate of cb follows clka through an inverter, not clkb, so it falls only
 * after node 6 has risen and db holds boost above the substrate.
-* sized to swing cb in a few ns at ss_cold
+* sized to swing cb and its hold capacitor within about 5 ns at ss_cold
 xlowan clka_low clka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlowap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
