@@ -89,7 +89,7 @@ xdelayn clka_delayed_low clka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 xdelayp clka_delayed_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + as=0.244 ad=0.244 ps=2.26 pd=2.26
-* long, so that s1 also turns on slowly and c7's plate falls without dragging g2 below ground
+* long, so that s1 also turns on slowly and c7's plate falls without pulling g2 far below ground
 xgaten clka_delayed clka_delayed_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 xgatep clka_delayed clka_delayed_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
