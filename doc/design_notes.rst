@@ -187,20 +187,69 @@ Fix: each sample now starts ``vpump`` and ``vout`` at 3.96 V, above the start-mo
 Boost plate and series-switch gate below ground
 -----------------------------------------------
 
-Cause: the plate of the boost capacitor and the bottom plate of C7 leave the rails at the clock edges (design review, rows 19 and 20). In a 40 us copy of the unreg bench on the chain's schematic (``signoff sim``, last 10 us), the plate swings from -0.56 to 2.47 V at ff_hot and from -0.55 to 2.26 V at tt, its highest point 9 ns after ``clk`` rises, as node 6 lifts the boost node through DB before the inverter has pulled the plate down. The bottom plate of C7 reaches -0.70 V at ff_hot and -0.72 V at tt a few nanoseconds after ``clk`` falls, and the gate of S2 -0.67 and -0.61 V after ``clk`` rises.
+Cause: the plate of the boost capacitor and the bottom plate of C7 left the rails at the clock edges (design review, rows 19 and 20). On the chain's schematic ``clka`` and node 6 switch in about 50 ps, because the pump nodes float and the driver's output carries little else. Node 6's edge reaches the boost node through DB and the plate through CB, and the plate's inverter cannot swing CB within the edge, so the plate follows the boost node whatever state the inverter is in. S1 turned off with ``clka`` while node 6 was still falling, so node 6 dragged C7's bottom plate below ground through D7, C7 and S2, and at the next rise of ``clka`` S1 pulled that plate down from about 3.9 V in 0.1 ns, which dragged the gate of S2 below ground through S2's gate capacitance.
 
-Tried: the plate's inverter four times wider (4/0.15 and 8/0.15 um) held the low excursion to -0.22 V at ff_hot and -0.29 V at tt, but the high one only fell to 2.22 and 2.08 V, and C7's plate and the gate of S2 did not move. The inverter was left as it was, and both rows stay listed in ``signoff/pending``. Delaying the inverter's input until node 6's edge has passed, and turning S1 off after it, need a delay cell in the drawn core and are the next step.
+Tried first: the plate's inverter four times wider (4/0.15 and 8/0.15 um) held the low excursion to -0.22 V at ff_hot and -0.29 V at tt, but the high one only fell to 2.22 and 2.08 V, and C7's plate and the gate of S2 did not move. Tried next: the plate's inverter and S1 both driven from ``clka`` delayed by two inverters, with no other change. At tt the plate still swung from -0.38 to 2.19 V, because node 6's edge lifts the plate before the inverter can act in either order.
+
+Fix: a second 14 by 14 um MIM capacitor (CP, about the size of CB) from the plate to ``vdd`` holds the plate by charge sharing. S1's gate is driven from ``clka`` through two inverters (``clka_delayed``), the second 0.42/0.5 um, so S1 turns off 0.30 to 0.36 ns after ``clka`` falls, once node 6 has fallen and well before SG releases the gate of S2 (6.3 ns later at ff_hot, 7.6 ns at tt and 11.2 ns at ss_cold with the clock driver as it then stood, whose gap is now 5.0, 7.5 and 14.1 ns), and turns on 0.23 to 0.60 ns after ``clka`` rises. S2's source and drain areas in the schematic were swapped to match the drawing, which has node 6 on the middle strip.
+
+The figures below come from a 40 us copy of the unreg bench with both chains on the schematic, taken over the last 10 us (``signoff sim`` on a scratch copy of ``signoff/bias_pump.toml`` whose chain has no layout keys, before at commit 60b0918). The forward charge is the integral of the drain junction current of S1 and of SG in their forward direction, per clock cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - plate of CB, lowest and highest
+     - -0.055 and 1.800 V (was -0.548 and 2.265)
+     - -0.045 and 1.622 V (was -0.533 and 2.072)
+     - -0.064 and 1.980 V (was -0.559 and 2.466)
+   * - C7's bottom plate, lowest
+     - -0.254 V (was -0.721)
+     - -0.208 V (was -0.706)
+     - -0.284 V (was -0.701)
+   * - gate of S2, lowest
+     - -0.290 V (was -0.607)
+     - -0.224 V (was -0.430)
+     - -0.342 V (was -0.672)
+   * - largest voltage across a terminal pair of a 1.8 V device in the last stage
+     - 1.91 V (was 2.33)
+     - 1.78 V (was 2.14)
+     - 2.09 V (was 2.52)
+   * - forward charge of S1 and SG a cycle
+     - 0.000003 and 0.0000002 fC (was 0.96 and 0.011)
+     - not run
+     - 0.0003 and 0.0001 fC (was 4.71 and 4.54)
+   * - ``vpump`` at 40 us
+     - 10.354 V (was 10.348)
+     - 6.834 V (was 6.828)
+     - 13.795 V (was 13.789)
+
+The largest pair at ff_hot includes ``clka`` itself, which the driver carries to 2.056 V on the 1.98 V supply. The lowest points of C7's plate and of S2's gate now last about 50 ps, while node 6 falls and pulls node 7 and C7's plate with it before S1 can answer, and after S1 turns off C7's plate rests at about -0.18 V at tt until S2 turns on. On the extracted core the same copy of the bench gives the plate from -0.057 to 1.802 V at tt, -0.054 to 1.631 V at ss_cold and -0.059 to 1.980 V at ff_hot (was -0.299 to 2.052, -0.327 to 1.879 and -0.265 to 2.220 V), C7's plate down to -0.085, -0.077 and -0.092 V (was -0.144, -0.132 and -0.160 V) and the gate of S2 down to -0.168, -0.146 and -0.189 V (was -0.190, -0.168 and -0.210 V), because the drawn wiring slows the edges.
+
+Tried and not kept, each at tt: S1 twice as wide (20 um) left C7's plate at -0.27 V, and SG twice as wide (4 um) lifted the gate of S2 from -0.29 to -0.18 V but was not drawn, because it fights SB harder in the gaps. The second delay inverter at 0.42/0.15 um turned S1 on in 0.1 ns and let the gate of S2 fall to -0.41 V at ff_hot, and at 0.42/1 um its weak hold let S1's gate be kicked 0.18 V below ground.
+
+Thin oxide and substrate junctions over the whole run
+-----------------------------------------------------
+
+The stress bench's post script also prints the largest voltage across any terminal pair of a 1.8 V device (``thin_oxide_v``) and the largest voltage of the substrate above any n-type region in it (``substrate_forward_mv``: nfet drains and sources on the substrate, n-wells, diode cathodes), from enable to the end of the run. Both figures hold the blocks designed here. The kit's standard cells in the controller are reported beside them, because the inner nodes of their series stacks float between input edges and their own gates kick them past the rails: -0.39 V in an a31o cell at the hand-over and 2.35 V across a device of the clock-gate cell at 4 us, at ff_hot.
+
+On the circuit as it now stands (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, extracted core) ``substrate_forward_mv`` is 192 mV (the gate of S2, for a few tens of picoseconds) against 681 mV before the clock driver's repair. ``thin_oxide_v`` is 2.28 V against the 2.1 V row, set by start-up alone. At enable, the comparator's latch tail, which floats near 1.6 V while the comparator is disabled, is lifted to 2.28 V through the tail device's gate as ``nbias`` comes up. At the first ``clka`` edges the plate inverter of each chain sees 2.16 V, before the boost node has charged. In regulation the worst is the clock driver's hold inverter at 2.07 V.
+
+Tried, each in a 6 us copy of the stress bench (``signoff sim`` at ff_hot, about 30 CPU seconds): a minimum nfet that grounds the tail while the comparator is disabled held the tail at 0.59 V against the input pair, and at enable the tail's jump lifted the preamplifier's output to 2.50 V through the latch's input pair. A 5 by 5 um MIM capacitor on the tail and a 3 by 3 um one on the second stage's output brought the tail to 1.81 V, but the second stage still reached 2.07 V and the plate inverter's 2.16 V remained. Neither was kept, and the ``thin_oxide`` row is listed in ``signoff/pending``.
 
 Drawn pump core
 ---------------
 
-One chain is drawn by ``layout/pump_chain.py`` (gdstk) into ``build/pump_chain.gds``, 1125.0 by 227.5 um. The seven capacitors are identical 5 by 6 arrays of 30 by 30 um cap_mim_m3_1 units, and D1 to D7, Dout and DB are one stage tile each, in its own isolated p-well over deep n-well with a p-tap ring, an n-well ring on ``vpump`` and a substrate guard ring. The last stage's switches, the boost capacitor and the two clock inverters stand to the right of C7. Magic and KLayout report no DRC error (``signoff run signoff/pump_chain.toml --only drc``).
+One chain is drawn by ``layout/pump_chain.py`` (gdstk) into ``build/pump_chain.gds``, 1140.0 by 227.5 um. The seven capacitors are identical 5 by 6 arrays of 30 by 30 um cap_mim_m3_1 units, and D1 to D7, Dout and DB are one stage tile each, in its own isolated p-well over deep n-well with a p-tap ring, an n-well ring on ``vpump`` and a substrate guard ring. The last stage's switches and its four clock inverters stand to the right of C7, and the boost capacitor and the plate's hold capacitor share one metal 3 plate beside the last array. Magic and KLayout report no DRC error (``signoff run signoff/pump_chain.toml --only drc``).
 
-Magic's sky130 extraction has no well-junction device, and netgen's setup lists none, so the 21 junction diodes that the schematic carries have no counterpart in the layout. ``layout/extract_pump_chain.py`` runs Magic on the GDS and adds the junctions with their drawn areas and perimeters to its netlist, which ``signoff/pump_chain.toml`` names as the extracted netlist. signoff's pex check matches it against the whole schematic, junctions included. Its LVS check fails on the junctions alone, which is listed in ``signoff/pending`` as a tool limit, and LVS against a copy of the schematic without the 21 junction lines passes (a scratch configuration). The extracted wiring is 20.95 pF, most of it metal 3 to metal 4 overlap at the capacitor arrays, which Magic adds to each pump capacitor (about 4.4%).
+Magic's sky130 extraction has no well-junction device, and netgen's setup lists none, so the 21 junction diodes that the schematic carries have no counterpart in the layout. ``layout/extract_pump_chain.py`` runs Magic on the GDS and adds the junctions with their drawn areas and perimeters to its netlist, which ``signoff/pump_chain.toml`` names as the extracted netlist. signoff's pex check matches it against the whole schematic, junctions included. Its LVS check fails on the junctions alone, which is listed in ``signoff/pending`` as a tool limit, and LVS against a copy of the schematic without the 21 junction lines passes (a scratch configuration). The extracted wiring is 20.99 pF, most of it metal 3 to metal 4 overlap at the capacitor arrays, which Magic adds to each pump capacitor (about 4.4%).
 
-One chain's unregulated output on the extracted netlist is 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gave 8.24 V at ss_cold against 8.75 V on the schematic (a scratch copy of ``signoff/bias_pump.toml``).
+One chain's unregulated output on the extracted netlist is 12.00 V at tt, 7.97 V at ss_cold and 15.76 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gives 8.25 V at ss_cold (``signoff sim signoff/bias_pump.toml unreg``), against 8.75 V on the schematic before the last stage's edges were mended.
 
-Every whole-circuit bench now simulates both chains from this extracted netlist, so the drawn wiring (20.95 pF a chain) is in the loop, and the schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors. Each stage's p-well is a net of the chain (``xd1_well`` and so on) in the schematic as in the extraction, so the loop bench saves the same well nodes from both. The unreg bench no longer prints ``dh_charge_pc``: it read the boost diode's current through a device inside the stage cell, and Magic extracts that device as two fingers under numbered names, so the figure stands only as the schematic record above.
+Every whole-circuit bench now simulates both chains from this extracted netlist, so the drawn wiring (20.99 pF a chain) is in the loop, and the schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors. Each stage's p-well is a net of the chain (``xd1_well`` and so on) in the schematic as in the extraction, so the loop bench saves the same well nodes from both. The unreg bench no longer prints ``dh_charge_pc``: it read the boost diode's current through a device inside the stage cell, and Magic extracts that device as two fingers under numbered names, so the figure stands only as the schematic record above.
 
 Loop window on the extracted core
 ---------------------------------
@@ -208,6 +257,34 @@ Loop window on the extracted core
 Cause: with the drawn chains in the loop, ``vout`` at ss_cold was still rising by 4.48 mV across the 350 to 450 us window, so ``ripple_mv`` read 5.64 mV against the 5 mV row, of which about 1.2 mV is ripple (loop bench, ``signoff sim``, extracted core, before the fix). The filter settles with a time constant of roughly 110 us at ff_hot, 160 us at tt and 220 us at ss_cold after the bypass opens, so the gap between ``vout`` at the hand-over and its final level decays only by about a factor of four before the window. The start mode stops where the last pulse of both chains carries ``vpump`` past the start trip, so the level at the hand-over lies anywhere within one step of both chains above the trip, about 34 mV at ss_cold, 76 mV at tt and 118 mV at ff_hot. On the extracted core the start mode ended at 3.943 V at ss_cold, 42 mV below the final ``vout``.
 
 Fix: the start tap's step was cut from 61 to 53 kOhm (ratio 0.3081 to 0.3065, regulation ratio unchanged), which lifts the start trip by about 20 mV. At ss_cold the hand-over step fell from -30.1 to -9.2 mV and ``ripple_mv`` to 1.93 mV (drift 1.49 mV). At tt nothing moved (2.01 mV, hand-over 16.9 mV). At ff_hot the start mode now takes one more pulse of both chains, so the hand-over step rose from -14.7 to 61.8 mV and ``ripple_mv`` from 2.69 to 4.95 mV, of which 2.02 mV is drift. A step of 10 mV instead of 20 gave the same ff_hot result (a scratch copy of the divider), so no start tap keeps both ss_cold and ff_hot clear of the row with margin. The margin at ff_hot is thin, and the lasting fix is a hand-over whose level does not depend on where the last pulse of both chains falls (for example one chain for the last start periods, or the bypass held until ``vpump`` passes the final ``vout``), which changes the controller's modes.
+
+The loop bench now runs 650 us and averages from 550 us, two hundred microseconds later than before, so the filter's settling from the hand-over has decayed by a further factor of about 2.5 at ss_cold and 6 at ff_hot before the window opens. The controller's modes stay as they were. On the circuit as it now stands (clock driver with its hold capacitors, last stage with its delayed S1 and plate capacitor) the loop bench gives the figures below, with ``window_drift_mv`` taken at the same phase of the first and last whole event in the window (``signoff sim signoff/bias_pump.toml loop`` at each corner, extracted core). The same run of the earlier circuit with the 650 us window gave drifts of -0.38, 0.55 and -0.43 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vout_v``
+     - 4.0034 V
+     - 3.9833 V
+     - 4.0221 V
+   * - ``ripple_mv``
+     - 1.24 mV
+     - 0.71 mV
+     - 2.78 mV
+   * - ``window_drift_mv``
+     - -0.12 mV
+     - 0.42 mV
+     - -0.30 mV
+   * - ``handover_mv``
+     - 23.4 mV
+     - -9.5 mV
+     - 72.0 mV
+
+At tt and ff_hot the drift is a tenth of the ripple. At ss_cold, where each event lifts ``vpump`` by only 17 mV, the ripple is 0.71 mV and the drift 0.42 mV, so ``vout_v`` there still sits about 1 mV below its settled value (the remaining tail, from the drift and the 220 us time constant). The longer run costs about 3, 6 and 1.5 CPU minutes more at tt, ss_cold and ff_hot.
 
 Mismatch bench from the regulated state
 ---------------------------------------
@@ -240,7 +317,7 @@ Fix: each sample now starts in the state of a settled regulated cycle at the mom
      - 66 s
      - 87 s
 
-With the start tap as it now stands, the loop bench on the extracted core (``signoff sim signoff/bias_pump.toml loop``) gives 4.0053 V at tt, 3.9807 V at ss_cold and 4.0259 V at ff_hot, so this bench reads 2.6 mV low at tt, 3.4 mV high at ss_cold and 5.0 mV low at ff_hot, against the 2 mV that the two must agree within. The difference lies in the loop's ``vout``, which still relaxes from the hand-over step through its window (``window_drift_mv`` -1.29, 1.49 and -2.02 mV). In the loop's own raw files, before the start tap moved, the mean of ``vpump`` over each whole cycle from 260 us is 4.0623 to 4.0630 V at tt, 4.0526 to 4.0535 V at ss_cold and 4.0717 to 4.0727 V at ff_hot, and the same estimate from those cycles gives 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V, within 0.6 mV of this bench. The drop of ``vout`` below ``vpump`` at ss_cold fell from 89.1 to 78.1 mV over the last nine cycles of that run, towards about 68.5 mV at the settled point. The agreement row stays listed in ``signoff/pending``.
+With the loop bench's window from 550 us (see Loop window on the extracted core), the loop and this bench agree within 2 mV at every corner. On the circuit as it now stands, ``signoff sim signoff/bias_pump.toml mismatch --samples 0`` gives 4.0027 V at tt, 3.9841 V at ss_cold and 4.0210 V at ff_hot, and the loop bench 4.0034, 3.9833 and 4.0221 V, differences of -0.7, +0.8 and -1.1 mV (extracted core, both benches in the same worktree). Before the window moved, the loop read 4.0053, 3.9807 and 4.0259 V against this bench's 4.0027, 3.9841 and 4.0209 V, differences of -2.6, +3.4 and -5.0 mV, because its ``vout`` still relaxed from the hand-over step through the 350 to 450 us window (``window_drift_mv`` -1.29, 1.49 and -2.02 mV). In the loop's own raw files of that time, the mean of ``vpump`` over each whole cycle from 260 us gave 4.0024 to 4.0031 V, 3.9841 to 3.9850 V and 4.0206 to 4.0216 V by the same estimate, within 0.6 mV of this bench.
 
 The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.0050 and 4.0040 V, against 4.0018, 4.0043 and 4.0026 V from the 100 us bench on the same core (a scratch copy of it), so each sample's shift from the nominal figure agrees within 0.6 mV. Nine samples at ss_cold (``--samples 9``) spread ``vout_v`` with a sigma of 2.76 mV and ``trip_v`` with 2.57 mV, which is 0.76 mV at the tap through the divider's 0.2963. The 100 us bench took 4.9 CPU minutes a sample at tt in that run and this bench 1.4 minutes averaged over the tt and ss_cold samples, under a similar load.
 

@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - A 200 us mismatch run from a nominal start shows about 63% of each sample's offset.
      - false pass on accuracy, CI time
      - Two passes a sample, the second from the first one's regulation point, failing a sample that still drifts by more than 1 mV.
-     - ``mismatch`` bench, ``vout_v`` at every corner. It reads each sample's own trip from ``vpump``, which droops to it within the run, rather than ``vout`` relaxing through the filter, so it runs one pass instead of two. The 1.5 ms comparison run of one ss_cold sample is open (``mismatch_long`` in ``signoff/pending``)
+     - ``mismatch`` bench, ``vout_v`` at every corner. It reads each sample's own trip from ``vpump``, which droops to it within the run, rather than ``vout`` relaxing through the filter, so it runs one pass instead of two. Two ss_cold samples run to 1.5 ms (``make mismatch-long``) agree with it within 0.66 mV (design notes)
    * - 8
      - The budgets ignored the resistor corners and the temperature coefficient of res_xhigh_po, which ngspice drops.
      - erodes accuracy margin
@@ -86,7 +86,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - The mismatch estimator's centre is about 30 mV below the loop's ``vout_v`` at tt and ff_hot, because it missed the rise of ``vpump`` after the event's last pulse and took the first event after a start from the operating point.
      - false pass or fail on accuracy
      - Each sample starts in the state of a settled regulated cycle (controller, comparator latch and the regulation chain set from a nominal run) just above every sample's trip, and takes the mean of ``vpump`` over its first whole cycle.
-     - ``mismatch`` bench with ``--samples 0`` against the loop bench's ``vout_v`` at every corner (design notes); the 1.5 ms comparison is ``make mismatch-long``
+     - ``mismatch`` bench with ``--samples 0`` against the loop bench's ``vout_v`` at every corner, within 1.1 mV (design notes); the 1.5 ms comparison is ``make mismatch-long``
    * - 16
      - The 90 mismatch samples take 450 of 587 CPU minutes, and CI 83 of its 120 minutes before the drawn core is added.
      - blocks every later landing
@@ -105,10 +105,10 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
    * - 19
      - The inverter that drives the boost capacitor's plate is pulled past both rails by node 6's edges through the capacitor: its output falls to -0.55 to -0.60 V on every ``clka`` fall at every corner and rises to 2.47 V at ff_hot, so its pfet_01v8 and nfet_01v8 see 2.56 V and 2.47 V while conducting.
      - hazard (1.8 V devices above their rating)
-     - Open. Delaying the inverter's input by two small inverters, so that it switches after node 6's edge, and widening it, are the suggested fix.
-     - listed in ``signoff/pending`` (``thin_oxide_overstress``); the stress bench checks only the 5.5 V row
+     - Fixed. A 14 by 14 um MIM capacitor from the plate to ``vdd`` holds the plate by charge sharing, because node 6's edges reach it faster than any inverter answers. On the schematic the plate now stays between -0.064 V and the supply at every corner, and the last stage's 1.8 V devices see at most 1.91 V at tt and 2.09 V at ff_hot, where ``clka`` itself reaches 2.056 V on the 1.98 V supply. Delaying the inverter's input alone left the plate at -0.38 to 2.19 V at tt (design notes, Boost plate and series-switch gate below ground).
+     - ``stress`` bench ``thin_oxide_v`` at ff_hot; the 40 us block runs on the schematic and the extracted core in the design notes
    * - 20
      - S1 turns off while node 6 is still falling, so the bottom plate of C7 and the gate of S2 are dragged to -0.67 to -0.71 V and -0.36 to -0.49 V on every ``clka`` fall, clamped by the drain junctions of S1 and SG to the substrate (1 to 4 fC a cycle).
      - hazard (substrate injection beside the deep n-wells and the logic)
-     - Open. Turning S1 off after node 6's edge (its gate from a delayed ``clka``) is the suggested fix.
-     - listed in ``signoff/pending`` (``substrate_injection``)
+     - Fixed. S1's gate is driven from ``clka`` through two inverters, so S1 turns off 0.30 to 0.36 ns after ``clka`` falls, once node 6 has fallen and several nanoseconds before SG releases the gate of S2 (the clock driver's gap, 5.0 ns at ff_hot), and turns on 0.23 to 0.60 ns after ``clka`` rises. C7's plate and the gate of S2 now dip to -0.21 to -0.28 V and -0.22 to -0.34 V for about 50 ps on the schematic (-0.08 to -0.09 V and -0.15 to -0.19 V on the extracted core), and the forward charge of S1's and SG's drain junctions fell from 0.96 and 0.011 fC a cycle to under 0.001 fC at tt, and from 4.7 and 4.5 fC to under 0.001 fC at ff_hot.
+     - ``stress`` bench ``substrate_forward_mv``; the 40 us block runs on the schematic and the extracted core in the design notes
