@@ -114,7 +114,7 @@ Fix: each sample now starts ``vpump`` and ``vout`` together at 4.075 V, above th
 Bench lengths
 -------------
 
-At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``. The controller regulates from 20 us. With the first circuit and the tone from 120 us it gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The benches now run as follows: the loop 450 us, averaged from 350 us; the psrr bench twice from the same start with the tone from 30 us (see Supply rejection from two runs); the mismatch bench from the regulated state to its second event (see Mismatch bench from the regulated state). Their run times at each corner are in the README's results.
+At trtol 0.1 the whole circuit runs at about 3 CPU seconds a microsecond in regulation and 8 while both chains pump, so the benches were cut to keep ``make test`` within the CI time. The first whole ``signoff run`` (loop 450 us, psrr from a start at 0 V with the tone from 300 us, mismatch 90 us) was stopped after 60 minutes with the psrr runs still to come, which put the whole at about 115 minutes on 8 cores. The psrr bench starts ``vpump`` and ``vout`` at 4.02 V, which is above the start-mode trip and near the final ``vout``. The controller regulates from 20 us. With the first circuit and the tone from 120 us it gave 30.2 dB at tt and 38.9 dB at ss_cold, against 27.3 dB at tt from the start at 0 V. The benches now run as follows: the loop 650 us, averaged from 550 us (see Loop window on the extracted core); the psrr bench twice from the same start with the tone from 30 us (see Supply rejection from two runs); the mismatch bench from the regulated state to its second event (see Mismatch bench from the regulated state). Their run times at each corner are in the README's results.
 
 Supply rejection from two runs
 ------------------------------

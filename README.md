@@ -18,36 +18,38 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
 
 ## Results
 
-Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. The figures come from `signoff sim signoff/bias_pump.toml BENCH --corner tt,ss_cold,ff_hot` on the sources of the commit that brought this table, one thread a run. The psrr and unreg runs were made before the start tap last moved, which neither bench reaches (psrr starts at 4.02 V, unreg has no divider). The comparator bench, which holds the divider and the comparator alone, ran with 30 mismatch samples a corner for the offset. The loop bench runs 450 us and averages from 350 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event. The 30-sample accuracy figure is printed by CI's `signoff run`.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. The figures come from `signoff sim signoff/bias_pump.toml BENCH --corner tt,ss_cold,ff_hot`, one thread a run, on the circuit of the commit that brought this table (the loop, stress and mismatch runs in a worktree whose circuit, bench and configuration files differ from it only in one comment, the psrr, unreg and chain runs on the commit's own sources). The comparator bench, which holds the divider and the comparator alone and has not changed since, ran with 30 mismatch samples a corner for the offset. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event. The 30-sample accuracy figure is printed by CI's `signoff run`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.005 V | 3.981 V | 4.026 V | loop |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | 3.983 V | 4.022 V | loop |
 | accuracy, without mismatch | 3.92 to 4.08 V | 4.003 V | 3.984 V | 4.021 V | mismatch |
 | comparator offset sigma, 30 samples (project) | at most 1.2 mV | 0.80 mV | 0.78 mV | 0.82 mV | comparator |
-| unregulated | at least 4.4 V at ss_cold | 12.30 V | 8.24 V | 16.09 V | unreg |
-| psrr_10k | at least 40 dB | 46.0 dB | 53.8 dB | 47.6 dB | psrr |
-| psrr_10k, one run alone | | 42.4 dB | 57.6 dB | 31.0 dB | psrr |
+| unregulated | at least 4.4 V at ss_cold | 12.31 V | 8.24 V | 16.12 V | unreg |
+| psrr_10k | at least 40 dB | 46.1 dB | 54.0 dB | 49.9 dB | psrr |
+| psrr_10k, one run alone | | 41.7 dB | 57.6 dB | 31.0 dB | psrr |
 | psrr_100k (stretch) | at least 60 dB | 77.6 dB | 63.5 dB | 95.2 dB | psrr |
-| ripple | at most 5 mV | 2.01 mV | 1.93 mV | 4.95 mV | loop |
-| ripple_1mv (stretch) | at most 1 mV | 2.01 mV | 1.93 mV | 4.95 mV | loop |
-| settling | at most 300 us at ss_cold | 60.1 us | 101.1 us | 108.7 us | loop |
-| stress | at most 5.5 V at ff_hot | | | 5.07 V | stress |
-| supply_current | at most 60 uA at tt | 26.4 uA | 21.0 uA | 35.6 uA | loop |
+| ripple | at most 5 mV | 1.24 mV | 0.71 mV | 2.78 mV | loop |
+| ripple_1mv (stretch) | at most 1 mV | 1.24 mV | 0.71 mV | 2.78 mV | loop |
+| settling | at most 300 us at ss_cold | 60.1 us | 101.1 us | 127.0 us | loop |
+| stress | at most 5.5 V at ff_hot | | | 5.01 V | stress |
+| supply_current | at most 60 uA at tt | 22.9 uA | 21.1 uA | 35.7 uA | loop |
 | divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop |
-| event_step (project) | at most 75 mV | 38.1 mV | 16.8 mV | 58.9 mV | loop |
+| event_step (project) | at most 75 mV | 38.1 mV | 16.9 mV | 59.0 mV | loop |
 | comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator |
 | comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.001 mV | 0.0005 mV | comparator |
-| well_forward (project) | at most 300 mV | 1591 mV | 1513 mV | 1734 mV | loop |
+| well_forward (project) | at most 300 mV | 1591 mV | 1513 mV | 1738 mV | loop |
+| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.28 V | stress |
+| substrate_forward (project) | at most 300 mV at ff_hot | | | 192 mV | stress |
 | pulses per regulated event | | 1 | 1 | 1 | loop |
-| drift of `vout` across the window | | -1.29 mV | 1.49 mV | -2.02 mV | loop |
-| hand-over step at `vout` | | 16.9 mV | -9.2 mV | 61.8 mV | loop |
+| drift of `vout` across the window | | -0.12 mV | 0.42 mV | -0.30 mV | loop |
+| hand-over step at `vout` | | 23.4 mV | -9.5 mV | 72.0 mV | loop |
 
-The ripple at ff_hot holds 2.02 mV of the filter's settling from the hand-over step, so its margin is thin (design notes, loop window on the extracted core). One drawn chain alone gives 11.98 V at tt, 7.95 V at ss_cold and 15.75 V at ff_hot unregulated on its extracted netlist (`signoff run signoff/pump_chain.toml`, row chain_unregulated at least 4.4 V). The drawn core is 1125.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) settle at 3.9844 and 3.9863 V, within 0.01 and 0.66 mV of the mismatch bench's figures for the same samples.
+The loop bench and the mismatch bench without mismatch agree within 0.7, 0.8 and 1.1 mV at tt, ss_cold and ff_hot. The `thin_oxide` figure is set at start-up, by the comparator's latch tail at enable (design notes, thin oxide and substrate junctions over the whole run). One drawn chain alone gives 12.00 V at tt, 7.96 V at ss_cold and 15.78 V at ff_hot unregulated on its extracted netlist (`signoff sim signoff/pump_chain.toml chain`, row chain_unregulated at least 4.4 V). The drawn core is 1140.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`, from the circuit before the clock driver's and the last stage's repairs. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) settle at 3.9844 and 3.9863 V, within 0.01 and 0.66 mV of the mismatch bench's figures for the same samples, on the circuit before those repairs.
 
-Each bench's run time at one corner, one thread, extracted core, on a machine running six to eight such runs: loop 25 min (tt), 30 to 35 min (ss_cold), 20 to 25 min (ff_hot); psrr 15 min at 10 kHz and 3.5 min at 100 kHz (tt), 18 and 5.3 min (ss_cold); stress 18 min (ff_hot); unreg 5 to 6 min; mismatch 1.3 min a sample (tt), 1.1 min (ss_cold), 1.4 min (ff_hot); comparator 10 s; chain about 2.5 min; the drawn core's drc, lvs, pex and planted fault about 6 min together.
+Each bench's run time at one corner, one thread, extracted core, on a machine running six to eight such runs: loop 27 min (tt), 35 min (ss_cold), 26 min (ff_hot); psrr 13 min at 10 kHz and 4 min at 100 kHz (tt), 16 and 5.3 min (ss_cold), 13 and 3.4 min (ff_hot); stress 17 min (ff_hot); unreg 5 to 6 min; mismatch 1.1 to 1.4 min a sample; comparator 10 s; chain about 2.5 min; the drawn core's drc, lvs, pex and planted fault about 3 min together.
 
-The last whole `.ci/run` before this table, on a clean clone of commit a8d31ad with an empty HOME, passed in 4531 s (75 minutes), with the old 100 us mismatch bench, whose 90 samples took most of its CPU time.
+The last whole `.ci/run` before this table, on a clean clone of commit 60b0918 with an empty HOME, passed in 44.5 minutes, with the loop bench at 450 us.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
