@@ -84,7 +84,7 @@ xlowbp clkb_low clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * s1 gate from clka through two inverters, so that s1 turns off after node 6 has fallen
-* and before sg lets go of the gate of s2 (about 0.3 ns, against a gap of 6 ns at ff_hot)
+* and before sg lets go of the gate of s2 (about 0.3 ns, against the driver's 5 ns gap at ff_hot)
 xdelayn clka_delayed_low clka vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 xdelayp clka_delayed_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

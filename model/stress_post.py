@@ -496,7 +496,9 @@ def measure(args):
     # here, and the cells' worst is reported beside them
     own = [device for device in devices if not in_standard_cell(device)]
     cells = [device for device in devices if in_standard_cell(device)]
-    thin = thin_oxide([stress for stress in stresses if not in_standard_cell(stress.device)])
+    own_stresses = [stress for stress in stresses if not in_standard_cell(stress.device)]
+    cell_stresses = [stress for stress in stresses if in_standard_cell(stress.device)]
+    thin = thin_oxide(own_stresses)
     substrate = substrate_forward(own, vectors)
 
     # a stable sort keeps the first of equal devices on top
@@ -511,9 +513,7 @@ def measure(args):
              f"worst well: {describe_well(well, time)}",
              f"worst thin oxide: {describe(thin, time)}",
              "worst thin oxide in a standard cell: " +
-             (describe(thin_oxide([stress for stress in stresses
-                                   if in_standard_cell(stress.device)]), time)
-              if cells else "none"),
+             (describe(thin_oxide(cell_stresses), time) if cells else "none"),
              f"worst substrate junction: {describe_substrate(substrate, time)}",
              "worst substrate junction in a standard cell: " +
              (describe_substrate(substrate_forward(cells, vectors), time) if cells else "none"),
