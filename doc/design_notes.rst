@@ -236,7 +236,7 @@ Thin oxide and substrate junctions over the whole run
 
 The stress bench's post script also prints the largest voltage across any terminal pair of a 1.8 V device (``thin_oxide_v``) and the largest voltage of the substrate above any n-type region in it (``substrate_forward_mv``: nfet drains and sources on the substrate, n-wells, diode cathodes), from enable to the end of the run. Both figures hold the blocks designed here. The kit's standard cells in the controller are reported beside them, because the inner nodes of their series stacks float between input edges and their own gates kick them past the rails: -0.39 V in an a31o cell at the hand-over and 2.35 V across a device of the clock-gate cell at 4 us, at ff_hot.
 
-On the circuit as it now stands (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, extracted core) ``substrate_forward_mv`` is 192 mV (the gate of S2, for a few tens of picoseconds) against 681 mV before the clock driver's repair. ``thin_oxide_v`` is 2.28 V against the 2.1 V row, set by start-up alone. At enable, the comparator's latch tail, which floats near 1.6 V while the comparator is disabled, is lifted to 2.28 V through the tail device's gate as ``nbias`` comes up. At the first ``clka`` edges the plate inverter of each chain sees 2.16 V, before the boost node has charged. In regulation the worst is the clock driver's hold inverter at 2.07 V.
+On the circuit as it now stands (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, extracted core) ``substrate_forward_mv`` is 192 mV (the gate of S2, below -0.05 V for about 150 ps at a ``clka`` edge) against 681 mV before the clock driver's repair. ``thin_oxide_v`` is 2.28 V against the 2.1 V row, set by start-up alone. At enable, the comparator's latch tail, which floats near 1.6 V while the comparator is disabled, is lifted to 2.28 V through the tail device's gate as ``nbias`` comes up. At the first ``clka`` edges the plate inverter of each chain sees 2.16 V, before the boost node has charged. In regulation the worst is the clock driver's hold inverter at 2.07 V.
 
 Tried, each in a 6 us copy of the stress bench (``signoff sim`` at ff_hot, about 30 CPU seconds): a minimum nfet that grounds the tail while the comparator is disabled held the tail at 0.59 V against the input pair, and at enable the tail's jump lifted the preamplifier's output to 2.50 V through the latch's input pair. A 5 by 5 um MIM capacitor on the tail and a 3 by 3 um one on the second stage's output brought the tail to 1.81 V, but the second stage still reached 2.07 V and the plate inverter's 2.16 V remained. Neither was kept, and the ``thin_oxide`` row is listed in ``signoff/pending``.
 
@@ -247,7 +247,7 @@ One chain is drawn by ``layout/pump_chain.py`` (gdstk) into ``build/pump_chain.g
 
 Magic's sky130 extraction has no well-junction device, and netgen's setup lists none, so the 21 junction diodes that the schematic carries have no counterpart in the layout. ``layout/extract_pump_chain.py`` runs Magic on the GDS and adds the junctions with their drawn areas and perimeters to its netlist, which ``signoff/pump_chain.toml`` names as the extracted netlist. signoff's pex check matches it against the whole schematic, junctions included. Its LVS check fails on the junctions alone, which is listed in ``signoff/pending`` as a tool limit, and LVS against a copy of the schematic without the 21 junction lines passes (a scratch configuration). The extracted wiring is 20.99 pF, most of it metal 3 to metal 4 overlap at the capacitor arrays, which Magic adds to each pump capacitor (about 4.4%).
 
-One chain's unregulated output on the extracted netlist is 12.00 V at tt, 7.97 V at ss_cold and 15.76 V at ff_hot (``chain`` bench through ``signoff run signoff/pump_chain.toml``), and the unreg bench with both chains extracted gives 8.25 V at ss_cold (``signoff sim signoff/bias_pump.toml unreg``), against 8.75 V on the schematic before the last stage's edges were mended.
+One chain's unregulated output on the extracted netlist is 12.00 V at tt, 7.96 V at ss_cold and 15.78 V at ff_hot (``signoff sim signoff/pump_chain.toml chain``), and the unreg bench with both chains extracted gives 8.24 V at ss_cold (``signoff sim signoff/bias_pump.toml unreg``), against 8.75 V on the schematic before the last stage's edges were mended.
 
 Every whole-circuit bench now simulates both chains from this extracted netlist, so the drawn wiring (20.99 pF a chain) is in the loop, and the schematic carries no estimated wire loads, because signoff's LVS refuses ideal capacitors. Each stage's p-well is a net of the chain (``xd1_well`` and so on) in the schematic as in the extraction, so the loop bench saves the same well nodes from both. The unreg bench no longer prints ``dh_charge_pc``: it read the boost diode's current through a device inside the stage cell, and Magic extracts that device as two fingers under numbered names, so the figure stands only as the schematic record above.
 
