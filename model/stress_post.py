@@ -312,15 +312,18 @@ class Stress(NamedTuple):
     low: str
 
 
+def node_voltage(node, vectors, device):
+    """A terminal's trace, 0 V for ground, which needs no vector."""
+    if node == GROUND:
+        return 0.0
+    if node not in vectors:
+        raise StressError(f"raw file has no vector for node {node} (terminal of "
+                          f"{device.name})")
+    return vectors[node]
+
+
 def node_spread(nodes, vectors, device):
-    traces = []
-    for node in nodes:
-        if node == GROUND:
-            continue
-        if node not in vectors:
-            raise StressError(f"raw file has no vector for node {node} (terminal of "
-                              f"{device.name})")
-        traces.append(vectors[node])
+    traces = [node_voltage(node, vectors, device) for node in nodes if node != GROUND]
 
     # ground joins the envelope as a constant, so it needs no vector
     high = traces[0].copy()
@@ -381,12 +384,7 @@ def well_forward(devices, vectors):
     worst = None
     for device in junctions:
         well, deep = device.nodes
-        for node in (well, deep):
-            if node != GROUND and node not in vectors:
-                raise StressError(f"raw file has no vector for node {node} (terminal of "
-                                  f"{device.name})")
-        forward = ((0.0 if well == GROUND else vectors[well])
-                   - (0.0 if deep == GROUND else vectors[deep]))
+        forward = node_voltage(well, vectors, device) - node_voltage(deep, vectors, device)
         forward = np.broadcast_to(forward, vectors["time"].shape)
         index = int(np.argmax(forward))
         if worst is None or forward[index] > worst[0]:
@@ -423,19 +421,10 @@ def substrate_regions(device):
 def substrate_forward(devices, vectors):
     """Largest voltage of the substrate above any n-type region in it, and where."""
     worst = None
-    time = vectors["time"]
     for device in devices:
-        if not device.model:
-            continue
         for terminal in substrate_regions(device):
             node = device.nodes[device.terminals.index(terminal)]
-            if node == GROUND:
-                forward = np.zeros_like(time)
-            elif node not in vectors:
-                raise StressError(f"raw file has no vector for node {node} (terminal of "
-                                  f"{device.name})")
-            else:
-                forward = -vectors[node]
+            forward = np.broadcast_to(-node_voltage(node, vectors, device), vectors["time"].shape)
             index = int(np.argmax(forward))
             if worst is None or forward[index] > worst[0]:
                 worst = (float(forward[index]), device, terminal, index)
