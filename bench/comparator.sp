@@ -15,9 +15,9 @@ rreference reference_source vref 10k
 * vpump waveform set per run
 vpump vpump 0 pwl(0 4.03 1u 4.03)
 
-xdivider vdd 0 vpump byp tap divider
-xbias vdd 0 vref en ibias comparator_bias
-xcomparator vdd 0 tap vref ibias en out comparator
+xdivider vdd 0 vpump byp tap sense divider
+xbias vdd 0 vref en ibias bias_ok comparator_bias
+xcomparator vdd 0 tap vref ibias en bias_ok out comparator
 
 * controller's sample flop, clock held high
 xsample vdd out vdd 0 0 vdd vdd sample sky130_fd_sc_hd__dfrtn_1
@@ -25,6 +25,8 @@ xsample vdd out vdd 0 0 vdd vdd sample sky130_fd_sc_hd__dfrtn_1
 * wire estimates as in the top level
 cwtap tap 0 10f
 cwibias ibias 0 10f
+cwsense sense 0 10f
+cwbias_ok bias_ok 0 10f
 cwout out 0 10f
 
 .save v(vpump) v(tap) v(out) v(vdd)

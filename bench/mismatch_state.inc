@@ -1,16 +1,21 @@
 * regulated state of the whole circuit at the start of the mismatch bench
 
-* controller in regulation: sync and run set, count at 16 (ready high), sample high, passed low.
-* the nodes are the flops' storage nodes in build/pump_ctrl.spice, whose instance names can
-* change with a new synthesis; the post script then finds no regulated cycle and fails.
-.ic v(xdut.xctrl.x19.a_1108_47#)={vdd} v(xdut.xctrl.x20.a_1108_47#)={vdd}
-.ic v(xdut.xctrl.x12.a_543_47#)={vdd} v(xdut.xctrl.x12.a_1108_47#)=0
+* controller in regulation: sync and run set, count at 16 (ready high), bias_ok taken, over
+* clear, sample high, passed low. the nodes are the flops' storage nodes in build/pump_ctrl.spice,
+* whose instance names can change with a new synthesis; the post script then finds no regulated
+* cycle and fails.
+.ic v(xdut.xctrl.x24.a_1108_47#)={vdd} v(xdut.xctrl.x25.a_1108_47#)={vdd}
 .ic v(xdut.xctrl.x13.a_543_47#)={vdd} v(xdut.xctrl.x13.a_1108_47#)=0
 .ic v(xdut.xctrl.x14.a_543_47#)={vdd} v(xdut.xctrl.x14.a_1108_47#)=0
 .ic v(xdut.xctrl.x15.a_543_47#)={vdd} v(xdut.xctrl.x15.a_1108_47#)=0
-.ic v(xdut.xctrl.x16.a_543_47#)=0 v(xdut.xctrl.x16.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x16.a_543_47#)={vdd} v(xdut.xctrl.x16.a_1108_47#)=0
 .ic v(xdut.xctrl.x17.a_543_47#)=0 v(xdut.xctrl.x17.a_1108_47#)={vdd}
-.ic v(xdut.xctrl.x18.a_543_47#)={vdd} v(xdut.xctrl.x18.a_1108_47#)=0
+.ic v(xdut.xctrl.x18.a_543_47#)=0 v(xdut.xctrl.x18.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x19.a_543_47#)=0 v(xdut.xctrl.x19.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x20.a_543_47#)={vdd} v(xdut.xctrl.x20.a_1108_47#)=0
+.ic v(xdut.xctrl.x21.a_543_47#)={vdd} v(xdut.xctrl.x21.a_1108_47#)=0
+.ic v(xdut.xctrl.x22.a_543_47#)=0 v(xdut.xctrl.x22.a_1108_47#)={vdd}
+.ic v(xdut.xctrl.x23.a_543_47#)={vdd} v(xdut.xctrl.x23.a_1108_47#)=0
 
 * comparator latch in its high state. without it the operating point settled the latch low
 * at tt and ff_hot from 4.05 V, 10 mV above the nominal trip.

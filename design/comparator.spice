@@ -1,8 +1,10 @@
-.subckt comparator vdd vss inp inn ibias en out
+.subckt comparator vdd vss inp inn ibias en bias_ok out
 
 * enable
 Xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xbias_ok_p ok_b bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xbias_ok_n ok_b bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * bias input
 * the switch opens ibias while en is low, so a bias block left running sees no load
@@ -34,7 +36,8 @@ Xcross_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 as=1.74
 * second_p copies load_right so that its threshold follows the latch over the corners
 Xsecond_p second right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xsecond_n second nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xsecond_hold second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* until the bias is valid the second stage is held low, so out reads above the trip and stops the pump
+Xsecond_stop second ok_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output inverter
 Xout_p out second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -50,5 +53,6 @@ Cwire_left left vss 2f
 Cwire_right right vss 2f
 Cwire_second second vss 2f
 Cwire_en_b en_b vss 2f
+Cwire_ok_b ok_b vss 2f
 
 .ends comparator

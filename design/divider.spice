@@ -1,6 +1,6 @@
-* divider: res_xhigh_po divider with a start tap and a regulation tap
+* divider: res_xhigh_po divider with a start tap, a regulation tap and an over-voltage tap
 
-.subckt divider vdd vss vpump byp tap
+.subckt divider vdd vss vpump byp tap sense
 
 * 5.2 Mohm in all, 2.85 um wide for about 0.05 % ratio sigma
 * upper section, 3.60 Mohm
@@ -15,7 +15,10 @@ xrb start reg vss sky130_fd_pr__res_xhigh_po w=2.85 l=74.2
 
 * lower section, 1.54 Mohm
 * the regulation tap centres vout between ss_cold and ff_hot with single-pulse events
-xrc1 reg rc1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=1076.4
+* rc1 is split at the over-voltage tap, ratio 0.2526 (1.2 V at 4.75 V). the lower piece is 0.05 um
+* short to make up for the extra pair of heads, so the regulation and start ratios stay within 2 ppm
+xrc1 reg sense vss sky130_fd_pr__res_xhigh_po w=2.85 l=317.42
+xrc3 sense rc1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=758.99
 xrc2 rc1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=1076.4
 
 * byp selects the start tap, its complement made here
@@ -47,5 +50,6 @@ xcl reg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 cwstart start vss 5f
 cwreg reg vss 5f
 cwtap tap vss 5f
+cwsense sense vss 5f
 cwbyp byp_b vss 2f
 .ends divider

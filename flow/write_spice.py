@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-PORTS = ["clk", "en", "cmp", "clk_a", "clk_b", "cmp_en", "byp", "ready"]
+PORTS = ["clk", "en", "cmp", "over", "bias_ok", "clk_a", "clk_b", "cmp_en", "byp", "ready"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

@@ -2,6 +2,8 @@ module pump_ctrl (
   input  logic clk,
   input  logic en,
   input  logic cmp,
+  input  logic over,
+  input  logic bias_ok,
   output logic clk_a,
   output logic clk_b,
   output logic cmp_en,
@@ -12,6 +14,9 @@ module pump_ctrl (
   logic       clock;
   logic [1:0] sync;
   logic       run;
+  logic [1:0] ok_sync;
+  logic [1:0] over_sync;
+  logic       hold;
   logic       sample;
   logic       passed;
   logic [4:0] count;
@@ -34,6 +39,19 @@ module pump_ctrl (
 
   assign run = sync[1];
 
+  // bias_ok and over pass two flops on the falling edge, the edge that updates the gate
+  // enables, so the latches in the clock gates only ever take whole periods from them
+  always_ff @(negedge clock or negedge run)
+    if (!run) begin
+      ok_sync   <= 2'b00;
+      over_sync <= 2'b00;
+    end else begin
+      ok_sync   <= {ok_sync[0], bias_ok};
+      over_sync <= {over_sync[0], over};
+    end
+
+  assign hold = ~ok_sync[1] | over_sync[1];
+
   // cmp sample and pass history, falling edge
   always_ff @(negedge clock or negedge run)
     if (!run) begin
@@ -44,11 +62,12 @@ module pump_ctrl (
       passed <= gate_a;
     end
 
-  // start-up count: the first high sample starts it, bit 4 ends it
+  // start-up count: the first high sample with a valid bias starts it, bit 4 ends it
+  // an unbiased comparator reads high, which must not end the start mode before vref arrives
   always_ff @(negedge clock or negedge run)
     if (!run)
       count <= '0;
-    else if (!count[4] && (sample || count != '0))
+    else if (!count[4] && ((sample && ok_sync[1]) || count != '0))
       count <= count + 5'd1;
 
   assign regulating = count[4];
@@ -58,8 +77,8 @@ module pump_ctrl (
   // gate enables for the next high period
   // in regulation a passed period blocks the next one, because the sample
   // taken at its end still sees vpump before its charge arrives
-  assign gate_a = run & ~sample & ~(regulating & passed);
-  assign gate_b = run & ~sample & ~regulating;
+  assign gate_a = run & ~hold & ~sample & ~(regulating & passed);
+  assign gate_b = run & ~hold & ~sample & ~regulating;
 
   clock_gate gate_clk_a (.CLK(clock), .GATE(gate_a), .GCLK(gclk_a));
   clock_gate gate_clk_b (.CLK(clock), .GATE(gate_b), .GCLK(gclk_b));
