@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout crossings mismatch-long clean
+.PHONY: all sim test layout crossings mismatch-long open-loop clean
 
 all: ctrl layout
 
@@ -49,6 +49,17 @@ mismatch-long: ctrl
 	  2>&1 | tee build/records/mismatch_long.log
 	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner ss_cold --samples 2 -j 2 \
 	  2>&1 | tee build/records/mismatch_short.log
+
+# the whole circuit at ff_hot with the regulation decision held at pump, on a patched copy, outside CI
+OPEN_LOOP_COPY ?= build/open_loop
+
+open-loop: ctrl layout
+	rm -rf $(OPEN_LOOP_COPY) && mkdir -p $(OPEN_LOOP_COPY)/build build/records
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(OPEN_LOOP_COPY)
+	cp build/pump_ctrl.spice build/pump_chain.gds build/pump_chain_extracted.spice $(OPEN_LOOP_COPY)/build/
+	cd $(OPEN_LOOP_COPY) && patch -p1 < tests/faults/open_loop.patch
+	cd $(OPEN_LOOP_COPY) && $(SIGNOFF) sim signoff/records/open_loop.toml open_loop --corner ff_hot \
+	  2>&1 | tee $(CURDIR)/build/records/open_loop.log
 
 clean:
 	rm -rf build

@@ -25,6 +25,9 @@ Xpre_load_right vdd pre_right vss sky130_fd_pr__res_xhigh_po w=1.41 l=122
 * latch
 * the cross pair is 1.5 times the diodes, which gives 1.3 to 3.1 mV of hysteresis at the tap over the corners
 Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+* the tail floats near 1.6 V while unbiased and the tail device's gate lifts it as nbias rises, 2.26 V at ff_hot
+* without this capacitor
+Xtail_hold tail vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xinput_p right pre_left tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 Xinput_n left pre_right tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
