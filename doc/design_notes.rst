@@ -324,3 +324,80 @@ The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.005
 The 1.5 ms record (``make mismatch-long``, two ss_cold samples from the rise of ``en``, ``vout`` averaged from 1.3 to 1.5 ms) gave 3.98439 V and 3.98627 V, drifting by -0.015 and -0.009 mV a 100 us, against 3.98438 V and 3.98693 V from this bench on the same two samples, so the short figure agrees within 0.01 and 0.66 mV, inside one clock period's droop. The record was run on the sources of the commit that brought this paragraph's bench, with the extracted core.
 
 Starting ``vout`` at each corner's regulation point in place of 4.055 V less the nominal drop moved the figures by -0.1, +0.7 and +0.4 mV, within one clock period's droop of ``vpump``, so the simpler start stays. Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
+
+Fail-safe start
+---------------
+
+The comparator's bias comes from ``vref``, so with ``vref`` at 0 V the comparator is unbiased. Before this change its second stage was then held high by its own pfet and ``cmp`` read "below the trip", and the controller passed every period to both chains with ``byp`` high (0.13 mV against 1.98 V at ``cmp`` with ``vref`` at 0 and 1.2 V, ``vpump`` 0.25 V above the trip, a block run at ff_hot).
+
+``comparator_bias`` now has a ``bias_ok`` output. A replica pfet of twice the reference branch's size drives a res_xhigh_po of twice the reference resistor, so its node stands at about four times the reference's source voltage whatever the resistor corner, and two inverters square it. The replica draws about 0.5 uA. The comparator takes ``bias_ok`` and holds its second stage low until it is high, so an unbiased or disabled comparator reads "above the trip". The controller takes ``bias_ok`` and ``over`` through two flip-flops each on the falling clock edge, the edge that also updates the clock gates' enables, so the gates' latches only ever pass or block whole periods. While the synchronised ``bias_ok`` is low or ``over`` is high both gates are closed in every state. The start count begins only on a high sample with a valid bias, because the unbiased comparator's high output would otherwise end the start mode before ``vref`` arrives.
+
+The detector's node and output, from a scratch deck of ``comparator_bias`` with the comparator's bias diode as load (``vref`` stepped from 0 to 1.2 V through 10 kOhm, ``signoff sim`` at each corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - detector node, ``vref`` at 0 V
+     - 0.04 mV
+     - 0.03 mV
+     - 3.2 mV
+   * - detector node, ``vref`` at 1.2 V
+     - 1.670 V
+     - 1.507 V
+     - 1.823 V
+   * - reference source voltage, ``vref`` at 1.2 V
+     - 0.545 V
+     - 0.489 V
+     - 0.590 V
+   * - ``bias_ok`` high, from the start of the ``vref`` step
+     - 0.56 us
+     - 0.59 us
+     - 0.41 us
+
+On a slow ramp of ``vref`` (1.2 V in 80 us) ``bias_ok`` rose at 0.74, 0.79 and 0.70 V of ``vref`` at tt, ss_cold and ff_hot (a scratch deck of the divider, ``comparator_bias``, the comparator with the sample flip-flop and ``overvoltage``, ``signoff sim`` at each corner, schematic). In the same run, with ``vpump`` at 4.30 V, 0.25 V above the regulation trip, the comparator's output read 1.80, 1.62 and 1.98 V with ``vref`` at 0 V, that is "above the trip", against 0.13 mV at ff_hot before the change.
+
+The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The start is the detector's delay, the two synchroniser periods and the sample, so it does not depend on the corner to the clock period. A run took 3.6 CPU minutes at tt (45 us then), and about 3 minutes at ss_cold and ff_hot with 41 us.
+
+Over-voltage limit
+------------------
+
+``overvoltage`` compares a tap of its own on the divider string (``sense``, ratio 0.2528) with ``vref`` in a five-transistor stage whose input pair and tail are nfet_g5v0d10v5, because ``sense`` would reach about 4 V if ``vpump`` ever ran open-loop toward 16 V. The pfet loads and the two output inverters stay under ``vdd``. It has its own reference branch and mirror from ``vref`` (about 0.3 uA each), so it shares no device with the regulation comparator or its bias, and it uses neither the regulation tap nor the start tap. The tap is made by splitting the lower divider resistor next to the regulation tap, so the divider carries no more current than before. The split adds one pair of resistor heads, and the lower piece is 0.05 um short to make up for it. The regulation and start ratios then stay within 2 ppm of their old values at every corner (0.296533 and 0.306757 at tt, an operating point of old and new dividers side by side). While it is disabled, and while it is unbiased, ``over`` is high.
+
+The ``overvoltage`` bench drives the divider and the detector from a ``vpump`` source through 10 kOhm and 10 pF, 20 mV/us up from 4.3 to 5.2 V and back, and gives ``vpump`` at the rise and the fall of ``over``. ``signoff sim signoff/bias_pump.toml overvoltage`` with 30 mismatch samples a corner gave (schematic, about 1 CPU second a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``trip_v``, nominal
+     - 4.740 V
+     - 4.756 V
+     - 4.721 V
+   * - ``trip_v``, 30 samples, lowest to highest
+     - 4.670 to 4.800 V
+     - 4.686 to 4.819 V
+     - 4.651 to 4.777 V
+   * - ``trip_v``, sigma of 30 samples
+     - 31 mV
+     - 31 mV
+     - 31 mV
+   * - ``release_v``, nominal
+     - 4.696 V
+     - 4.699 V
+     - 4.688 V
+
+The trip depends on ``vref`` and scales with it. A low ``vref`` lowers the regulation point and the trip together, which is safe, and below 0.70 to 0.79 V ``bias_ok`` stops the pump. A high ``vref`` raises both, so the datasheet must bound ``vref`` from above. With the spread of the 90 samples, the trip stays within 4.5 to 5.0 V for ``vref`` from 1.161 to 1.245 V, and under the 5.5 V stress limit for ``vref`` up to 1.37 V. The accuracy row already needs ``vref`` far closer to 1.2 V than that, so the datasheet's ``vref`` range covers the limit, and a reference that fails high above 1.37 V is not covered by it.
+
+Cause of a kick at enable: the detector's output node, held at ``vdd`` by a minimum pfet while disabled, was lifted to 2.21 V through that pfet's gate at the rise of ``en`` (a 20 us copy of the stress bench at ff_hot). A 4 by 4 um MIM capacitor on the node brought it to 2.06 V, and moved the nominal trip up by about 12 mV.
+
+Open-loop record
+----------------
+
+``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse.
