@@ -401,3 +401,8 @@ Open-loop record
 ----------------
 
 ``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse.
+
+Thin oxide at enable, third attempt
+-----------------------------------
+
+With the fail-safe start the comparator's second stage is held low until ``bias_ok`` rises, about 0.2 us after ``en`` at ff_hot, so the second stage no longer follows the latch while ``nbias`` comes up. The latch tail still floats near 1.6 V while the comparator is unbiased, and on the new circuit without a capacitor it still rose to 2.26 V at enable (a 12 us copy of the stress bench at ff_hot, ``signoff sim``, extracted core). The 5 by 5 um MIM capacitor of the second attempt was put back on the tail, and the second stage's capacitor was left out. The stress bench at ff_hot (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, 21.5 CPU minutes, extracted core) then gave a tail of at most 1.81 V, the second stage 1.93 V, and a worst pair in the comparator of 2.057 V (the preamplifier's output, 0.29 us after enable). Over the whole run the comparator, its bias, the over-voltage limit and the divider stay at or below 2.06 V. ``thin_oxide_v`` reads 2.155 V, set by the boost plate's inverter in each chain at the first ``clka`` edges, so the row stays in ``signoff/pending``. The comparator bench at tt gave the same delays as before (63.0 and 68.8 ns) and an offset sigma of 0.77 mV over 30 samples. In the same run ``over`` stayed under 1 mV after enable, so the start-mode overshoot at ff_hot does not trip the limit, and ``max_pair_v`` was 5.01 V.
