@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout crossings mismatch-long clean
+.PHONY: all sim test layout wells crossings mismatch-long clean
 
 all: ctrl layout
 
@@ -12,14 +12,16 @@ all: ctrl layout
 sim: ctrl
 	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner tt
 
-# drawn pump core and its extraction with the well junctions
-layout: build/pump_chain.gds build/pump_chain_extracted.spice
+# drawn pump core; signoff extracts it with Magic
+layout: build/pump_chain.gds
 
 build/pump_chain.gds: layout/pump_chain.py
 	$(PYTHON) layout/pump_chain.py --out $@
 
-build/pump_chain_extracted.spice: build/pump_chain.gds layout/pump_chain.py layout/extract_pump_chain.py
-	$(PYTHON) layout/extract_pump_chain.py --gds $< --out $@
+# The well junctions of the drawing, committed. It is never rebuilt by layout or test,
+# so that the test of the committed file against the drawing can fail.
+wells:
+	$(PYTHON) layout/pump_chain.py --out build/pump_chain.gds --wells design/pump_wells.spice
 
 # the picture in doc/ needs the klayout module, which the kit's Python has
 doc/pump_chain_layout.png: build/pump_chain.gds layout/plot_pump_chain.py

@@ -1,5 +1,6 @@
 * chain: one pump chain alone, clocked by its own driver and never gated, 1.2 uA load
 .include ../design/pump_chain.spice
+.include ../design/pump_wells.spice
 .include ../design/clock_driver.spice
 
 * supply and clock through their source impedances
@@ -10,7 +11,10 @@ rclock clock_source clk 1k
 
 * the driver's own output resistance and edges reach the chain
 xdriver vdd 0 clk clka clkb clock_driver
-xchain vdd clka clkb vpump 0 pump_chain
+xchain vdd clka clkb vpump 0 n1 n2 n3 n4 n5 n6 n7 b7 boost
++ well1 well2 well3 well4 well5 well6 well7 well_out well_boost pump_chain
+xwells n1 n2 n3 n4 n5 n6 n7 b7 boost vpump
++ well1 well2 well3 well4 well5 well6 well7 well_out well_boost 0 pump_wells
 
 * the row's 1.2 uA load beside 20 pF
 iload vpump 0 pwl(0 0 1u 1.2u)

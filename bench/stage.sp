@@ -1,15 +1,15 @@
 * stage: one stage diode in its isolated well with its well switches, at 1 MHz
 .include ../design/pump_chain.spice
+.include ../design/pump_wells.spice
 
 * anode swings 1.8 V either side of the cathode, 47 kohm sets about 20 uA while it conducts
 vdrive drive 0 pulse(1.2 4.8 0 10n 10n 490n 1u)
 rdrive drive anode 47k
 vcathode cathode 0 3
-vwell dnw_source 0 5
-rwell dnw_source dnw 10k
-cwell dnw 0 10p
 
-xstage anode cathode well dnw 0 pump_diode
+* deep n-well on the cathode, as in the chain
+xstage anode cathode well pump_diode
+xwell well cathode 0 stage_well
 
 .tran 5n 10u 0 20n
 .control

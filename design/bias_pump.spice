@@ -8,8 +8,16 @@ xctrl vdd vss clk en cmp clk_a clk_b cmp_en byp ready pump_ctrl
 * two equal chains, each with its own two-phase driver
 xdrva vdd vss clk_a clka_a clkb_a clock_driver
 xdrvb vdd vss clk_b clka_b clkb_b clock_driver
-xchaina vdd clka_a clkb_a vpump vss pump_chain
-xchainb vdd clka_b clkb_b vpump vss pump_chain
+xchaina vdd clka_a clkb_a vpump vss n1_a n2_a n3_a n4_a n5_a n6_a n7_a b7_a boost_a
++ well1_a well2_a well3_a well4_a well5_a well6_a well7_a well_out_a well_boost_a pump_chain
+xchainb vdd clka_b clkb_b vpump vss n1_b n2_b n3_b n4_b n5_b n6_b n7_b b7_b boost_b
++ well1_b well2_b well3_b well4_b well5_b well6_b well7_b well_out_b well_boost_b pump_chain
+
+* well junctions of each chain, simulation only
+xwellsa n1_a n2_a n3_a n4_a n5_a n6_a n7_a b7_a boost_a vpump
++ well1_a well2_a well3_a well4_a well5_a well6_a well7_a well_out_a well_boost_a vss pump_wells
+xwellsb n1_b n2_b n3_b n4_b n5_b n6_b n7_b b7_b boost_b vpump
++ well1_b well2_b well3_b well4_b well5_b well6_b well7_b well_out_b well_boost_b vss pump_wells
 
 * regulation loop
 xdiv vdd vss vpump byp tap divider

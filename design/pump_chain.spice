@@ -1,6 +1,6 @@
 * pump_chain: seven-stage dickson chain with the series-switched last stage
 
-.subckt pump_diode anode cathode well dnw vss
+.subckt pump_diode anode cathode well
 * diode-connected stage device, 20/0.5 for about 0.83 V at 20 uA peak (tt)
 xd anode anode cathode well sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2
 + as=5.8 ad=2.9 ps=25.8 pd=12.9
@@ -12,24 +12,22 @@ xwc well anode cathode well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 xwa well cathode anode well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* isolated well junctions, drawn areas estimated
-* p-well bottom area carried as sidewall (120 um2 as 118 um), see design notes
-xjw well dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=164
-xjd vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
-
 .ends pump_diode
 
-.subckt pump_chain vdd clka clkb vpump vss
+* The well junctions are simulation devices that no extraction gives, so they stand in
+* pump_wells beside the chain, and the stage nodes and wells are ports for it.
+.subckt pump_chain vdd clka clkb vpump vss n1 n2 n3 n4 n5 n6 n7 b7 boost
++ well1 well2 well3 well4 well5 well6 well7 well_out well_boost
 
-* diodes, one isolated well each
-xd1 vdd n1 xd1_well vpump vss pump_diode
-xd2 n1 n2 xd2_well vpump vss pump_diode
-xd3 n2 n3 xd3_well vpump vss pump_diode
-xd4 n3 n4 xd4_well vpump vss pump_diode
-xd5 n4 n5 xd5_well vpump vss pump_diode
-xd6 n5 n6 xd6_well vpump vss pump_diode
-xd7 n6 n7 xd7_well vpump vss pump_diode
-xdout n7 vpump xdout_well vpump vss pump_diode
+* diodes, one isolated well each, its deep n-well on its own cathode
+xd1 vdd n1 well1 pump_diode
+xd2 n1 n2 well2 pump_diode
+xd3 n2 n3 well3 pump_diode
+xd4 n3 n4 well4 pump_diode
+xd5 n4 n5 well5 pump_diode
+xd6 n5 n6 well6 pump_diode
+xd7 n6 n7 well7 pump_diode
+xdout n7 vpump well_out pump_diode
 
 * pumping capacitors, 30 x 1.82 pF = 54.5 pF, bottom plate (c1, metal 3) on the clock side
 xc1 n1 clkb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
@@ -44,16 +42,14 @@ xc7 n7 b7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
 xs1 b7 clka_delayed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + as=2.9 ad=1.45 ps=15.8 pd=7.9
 
-* s2 stacks c7 on c6 while clka is low, its own well tied to b7
+* s2 stacks c7 on c6 while clka is low, its own well tied to b7 over a deep n-well on n7
 xs2 n6 g2 b7 b7 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + as=2.9 ad=1.45 ps=15.8 pd=7.9
-xjs2w b7 vpump sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=91
-xjs2d vss vpump sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=52
 
 * boost node, charged from node 6 while clka is high and lifted while clka is low
 * db is the stage diode cell again, so the layout repeats one cell
 * cb is about eight times the load on g2, so sharing costs boost under 10%
-xdb n6 boost xdb_well vpump vss pump_diode
+xdb n6 boost well_boost pump_diode
 xcb boost clka_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 
 * The plate of cb follows clka through an inverter, not clkb, so it falls only
@@ -69,8 +65,6 @@ xlowap clka_low clka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * because it charges only about 50 fF and fights sg in both gaps between the phases.
 xsb g2 n6 boost boost sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
-* n-well to substrate on the deep n-well card, the combined library having no n-well card
-xjsbn vss boost sky130_fd_pr__model__parasitic__diode_ps2dn area=38.08 perim=24.8
 
 * sg grounds the gate of s2 from the fall of clkb, before s1 turns on
 * strong against sb, so g2 stays near 0.1 V while both conduct

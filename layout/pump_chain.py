@@ -275,10 +275,9 @@ def riser(c, x, y, net):
 
 class Cell:
     """What a placed device group offers to the level above: the x of each riser by net, its
-    isolated wells as (net, junction names, p-well box, deep n-well box) and its pfet n-wells as
-    (net, junction name, n-well box), in the top cell's frame, and the box of its thin-oxide devices,
-    which the thick-oxide marker must leave out. The junctions are named as in the schematic, where a
-    dot stands for the subcircuit's level."""
+    isolated wells as (name, p-well net, deep n-well net, p-well box, deep n-well box) and its pfet
+    n-wells as (name, net, n-well box), in the top cell's frame, and the box of its thin-oxide
+    devices, which the thick-oxide marker must leave out."""
 
     def __init__(self):
         self.risers, self.wells, self.nwells, self.guards = {}, [], [], []
@@ -299,18 +298,19 @@ class Cell:
         self.guards += part.guards
         self.thin = self.thin or part.thin
 
-    def well(self, c, net, names, ptap, guard, well, deep):
+    def well(self, c, name, net, deep_net, ptap, guard, well, deep):
         c.label("li", net, ptap.x0, ptap.cy)
-        self.wells.append((net, names, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
+        self.wells.append((name, net, deep_net, well.moved(c.dx, c.dy), deep.moved(c.dx, c.dy)))
         self.guards.append(guard.moved(c.dx, c.dy))
 
-    def nwell(self, c, net, name, well):
-        self.nwells.append((net, name, well.moved(c.dx, c.dy)))
+    def nwell(self, c, name, net, well):
+        self.nwells.append((name, net, well.moved(c.dx, c.dy)))
 
 
-def diode_stage(c, name, anode, cathode):
-    """Diode-connected 20/0.5 nfet and its two cross-gated well switches in their own isolated well.
-    A cathode of None is tied to vpump inside the well."""
+def diode_stage(c, name, well_net, anode, cathode):
+    """Diode-connected 20/0.5 nfet and its two cross-gated well switches in their own isolated well,
+    whose n-well ring and deep n-well are on the cathode. A cathode of None is vpump, reached
+    through the ring."""
     found = Cell()
     strips, (gate,) = mos(c, 0, 0, 20, 0.5, 2)
     switches, (switch_anode, switch_cathode) = mos(c, 3.0, 4.8, 0.84, 0.5, 2, gates="split")
@@ -332,18 +332,20 @@ def diode_stage(c, name, anode, cathode):
     anode_x, anode_y = drain.cx, gate.cy + 0.1
     c.rect("met1", anode_x - PAD / 2, anode_y - PAD / 2, anode_x + PAD / 2, anode_y + PAD / 2)
     ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
-    found.well(c, f"{name}_well", (f"{name}.xjw", f"{name}.xjd"), ptap, guard, well, deep)
+    found.well(c, name, well_net, cathode or "vpump", ptap, guard, well, deep)
 
     # well: the switches' shared drain runs in li to the p-tap ring
     c.rect("li", well_drain.cx - 0.125, ptap.y0, well_drain.cx + 0.125, well_drain.cy)
 
+    # n-well ring to the cathode
+    ring_pad(c, drain.cx, ntap.y0)
+    c.rect("met1", drain.cx - 0.2, ntap.y0, drain.cx + 0.2, -0.3)
+
     found.rise(c, anode, anode_x, anode_y)
     if cathode is None:
-        ring_pad(c, drain.cx, ntap.y0)
-        c.rect("met1", drain.cx - 0.2, ntap.y0, drain.cx + 0.2, -0.3)
+        vpump_pads(c, ntap)
     else:
         found.rise(c, cathode, wc_source.cx, 2.0)
-    vpump_pads(c, ntap)
     return found
 
 
@@ -369,7 +371,9 @@ def last_stage(c, x0, devices):
 
 
 def stack_switch(c):
-    """S2: stacks c7 on c6 while clka is low; its own well and source on b7."""
+    """S2: stacks c7 on c6 while clka is low; its own well and source on b7. Its n-well ring and deep
+    n-well go up on metal 4 to n7, the top plate of c7 above the tile, which is the only n7 wire
+    that reaches here, because the n7 track ends before g2's track begins."""
     found = Cell()
     strips, (gate,) = mos(c, 0, 0, 10, 0.5, 2)
     drain = strips[1]
@@ -379,13 +383,16 @@ def stack_switch(c):
     c.rect("met1", 2.6, gate.cy - PAD / 2 + 0.1, 3.4, gate.cy + PAD / 2 + 0.1)
     c.rect("met1", 3.8, -0.85, 4.6, -0.05)
     ptap, ntap, guard, well, deep = isolated_well(c, c.extent)
-    found.well(c, "b7", ("xjs2w", "xjs2d"), ptap, guard, well, deep)
+    found.well(c, "xs2", "b7", "n7", ptap, guard, well, deep)
     ring_pad(c, drain.cx, ptap.y0)
     c.rect("met1", drain.cx - 0.2, ptap.y0, drain.cx + 0.2, -0.3)
     found.rise(c, "n6", drain.cx, 2.5)
     found.rise(c, "g2", 3.0, gate.cy + 0.1)
     found.rise(c, "b7", 4.2, -0.45)
-    vpump_pads(c, ntap)
+
+    strap = ntap.x0 + 1.0
+    c.stack(strap, ntap.y1, "li", "met4")
+    c.rect("met4", strap - 1.0, ntap.y1, strap + 1.0, ARRAY_BOTTOM + PLATE_MARGIN + 0.1 - c.dy)
     return found
 
 
@@ -419,7 +426,7 @@ def ground_switches(c):
 
 def boost_diode(c):
     """DB charges the boost node from n6; the stage diode cell again."""
-    return diode_stage(c, "xdb", "n6", "boost")
+    return diode_stage(c, "xdb", "well_boost", "n6", "boost")
 
 
 def pfet_well(c, content, net, implant_gap=NWELL_OVER_NTAP):
@@ -443,7 +450,7 @@ def boost_switch(c):
     c.rect("met1", gate.cx - 0.145, gate.cy, gate.cx + 0.145, 1.5)
     c.rect("met1", gate.cx - PAD / 2, 1.5, gate.cx + PAD / 2, 2.3)
     ntap, well = pfet_well(c, c.extent, "boost")
-    found.nwell(c, "boost", "xjsbn", well)
+    found.nwell(c, "xsb", "boost", well)
     ring_pad(c, source.cx, ntap.y0)
     c.rect("met1", source.x0, ntap.y0, source.x1, source.y1)
     guard = substrate_ring(c, well.grown(GUARD_GAP - DEVICE_CLEARANCE))
@@ -564,9 +571,9 @@ def build():
     arrays = [2.0 + k * ARRAY_PITCH for k in range(7)]
     for k in range(7):
         with c.at(arrays[k] + 8.0, DEVICE_ROW) as inner:
-            found.merge(diode_stage(inner, f"xd{k + 1}", nets[k], nets[k + 1]))
+            found.merge(diode_stage(inner, f"xd{k + 1}", f"well{k + 1}", nets[k], nets[k + 1]))
     with c.at(arrays[6] + 8.0 + TILE_PITCH, DEVICE_ROW) as inner:
-        found.merge(diode_stage(inner, "xdout", "n7", None))
+        found.merge(diode_stage(inner, "xdout", "well_out", "n7", None))
     tiles = [boost_diode, boost_switch, stack_switch, ground_switches, clock_inverters]
     found.merge(last_stage(c, arrays[6] + 8.0 + 2 * TILE_PITCH, tiles))
 
@@ -620,13 +627,62 @@ def build():
     return library, found
 
 
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+WELL_PORTS = ["n1", "n2", "n3", "n4", "n5", "n6", "n7", "b7", "boost", "vpump",
+              "well1", "well2", "well3", "well4", "well5", "well6", "well7", "well_out", "well_boost", "vss"]
+
+
+# bottom area as sidewall length, from the kit's capacitance coefficients at tt
+PW2DN_AREA_AS_PERIM = 0.98
+PS2DN_AREA_AS_PERIM = 0.095
+
+
+def junction_pair(well, deep):
+    """p-well to deep n-well and deep n-well to substrate, each with its bottom area carried in the
+    sidewall term, because ngspice cannot step either card's series resistance once it conducts.
+    The capacitance stays and the forward current is lost."""
+    return (f"{PW2DN} area=0 perim={well.perimeter + PW2DN_AREA_AS_PERIM * well.area:.4g}",
+            f"{PS2DN} area=0 perim={deep.perimeter + PS2DN_AREA_AS_PERIM * deep.area:.4g}")
+
+
+def wells_netlist(found):
+    """pump_wells: the kit's well-junction diodes of one chain with the drawn areas."""
+    stages = [entry for entry in found.wells if entry[0].startswith("xd")]
+    sizes = {(round(well.x1 - well.x0, 3), round(well.y1 - well.y0, 3), round(deep.x1 - deep.x0, 3),
+              round(deep.y1 - deep.y0, 3)) for _, _, _, well, deep in stages}
+    if len(sizes) != 1:
+        raise ValueError(f"the stage diodes' wells differ in size: {sorted(sizes)}")
+    _, _, _, well, deep = stages[0]
+    wall, floor = junction_pair(well, deep)
+    lines = ["* pump_wells: generated by layout/pump_chain.py --wells from the drawn wells of pump_chain",
+             "", ".subckt stage_well well dnw vss", f"xjw well dnw {wall}", f"xjd vss dnw {floor}",
+             ".ends stage_well", "", f".subckt pump_wells {' '.join(WELL_PORTS)}"]
+    for name, net, deep_net, well, deep in found.wells:
+        if name.startswith("xd"):
+            lines.append(f"{name} {net} {deep_net} vss stage_well")
+        else:
+            wall, floor = junction_pair(well, deep)
+            lines += [f"xj{name[1:]}w {net} {deep_net} {wall}", f"xj{name[1:]}d vss {deep_net} {floor}"]
+    # n-well to substrate on the deep n-well card, the combined library having no n-well card
+    for name, net, well in found.nwells:
+        lines.append(f"xj{name[1:]}n vss {net} {PS2DN} area={well.area:.4g} perim={well.perimeter:.4g}")
+    nets = {net for _, *pair, _, _ in found.wells for net in pair} | {net for _, net, _ in found.nwells}
+    if missing := sorted(nets - set(WELL_PORTS)):
+        raise ValueError(f"wells on nets that pump_wells has no port for: {' '.join(missing)}")
+    return "\n".join(lines + [".ends pump_wells", ""])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/pump_chain.gds")
+    parser.add_argument("--wells", help="also write the pump_wells netlist here")
     args = parser.parse_args()
-    library, _ = build()
+    library, found = build()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
+    if args.wells:
+        Path(args.wells).write_text(wells_netlist(found))
 
 
 if __name__ == "__main__":
