@@ -413,6 +413,10 @@ def substrate_regions(device):
         return ("d", "s")
     if re.match(r"pfet_", model):
         return ("b",)
+    # the deep n-well under an isolated p-well sits in the substrate too, whether or not its own
+    # junction to the substrate is listed
+    if WELL_JUNCTION.search(model):
+        return ("c",)
     if "diode" in model and terminals.get("a") == GROUND:
         return ("c",)
     return ()

@@ -368,16 +368,61 @@ def test_substrate_forward_takes_the_worst_region(order):
 
 
 def test_substrate_forward_skips_isolated_wells_and_anodes():
+    # the isolated nfet's drain and source and the p-well (an anode) stand far below ground
     time = np.linspace(0, 1e-6, 11)
-    vectors = {"time": time, "gate": 0 * time, "deep": -1.0 + 0 * time,
-               "low": -0.1 + 0 * time, "body": 0 * time}
-    devices = [fet("xinwell", "nfet_g5v0d10v5", "deep", "deep", "body"),
-               stress_post.Device("xwell", ("a", "c"), ("body", "deep"),
+    vectors = {"time": time, "gate": 0 * time, "inner": -1.0 + 0 * time,
+               "low": -0.1 + 0 * time, "body": -1.2 + 0 * time, "dnw": 0.5 + 0 * time}
+    devices = [fet("xinwell", "nfet_g5v0d10v5", "inner", "inner", "body"),
+               stress_post.Device("xwell", ("a", "c"), ("body", "dnw"),
                                   "sky130_fd_pr__model__parasitic__diode_pw2dn"),
                fet("xon", "nfet_01v8", "low", "0", "0")]
     volts, device, terminal, _ = stress_post.substrate_forward(devices, vectors)
     assert volts == pytest.approx(0.1)
     assert (device.name, terminal) == ("xon", "d")
+
+
+def well_junction(name, well, deep):
+    return stress_post.Device(name, ("a", "c"), (well, deep),
+                              "sky130_fd_pr__model__parasitic__diode_pw2dn")
+
+
+def test_substrate_forward_covers_deep_wells():
+    # a deep n-well on a stage node that dips to -0.4 V for one step, its p-well below it,
+    # and no deep n-well to substrate junction listed
+    time = np.linspace(0, 1e-6, 11)
+    node = np.full_like(time, 1.5)
+    node[6] = -0.4
+    vectors = {"time": time, "gate": 0 * time, "node": node, "well": node - 0.1,
+               "plate": -0.1 + 0 * time}
+    devices = [fet("xsmall", "nfet_01v8", "plate", "0", "0"), well_junction("xjw", "well", "node")]
+    volts, device, terminal, index = stress_post.substrate_forward(devices, vectors)
+    assert volts == pytest.approx(0.4)
+    assert (device.name, terminal) == ("xjw", "c")
+    assert index == 6
+    assert stress_post.describe_substrate((volts, device, terminal, index), time) == \
+        "xjw c (node) below the substrate by 0.4 V at 6e-07 s"
+
+
+@pytest.mark.parametrize("order", ["shallow_first", "deep_first"])
+def test_substrate_forward_takes_the_lower_deep_well(order):
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "well": -2.0 + 0 * time,
+               "first": np.where(time > 0.25e-6, -0.2, 1.0),
+               "second": np.where(time > 0.75e-6, -0.5, 1.0)}
+    devices = [well_junction("xfirst", "well", "first"), well_junction("xsecond", "well", "second")]
+    if order == "deep_first":
+        devices = devices[::-1]
+    volts, device, terminal, index = stress_post.substrate_forward(devices, vectors)
+    assert volts == pytest.approx(0.5)
+    assert (device.name, terminal) == ("xsecond", "c")
+    assert time[index] > 0.75e-6
+
+
+def test_substrate_forward_needs_the_deep_well():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(stress_post.StressError):
+        stress_post.substrate_forward([well_junction("xjw", "well", "missing")],
+                                      {"time": time, "well": time})
 
 
 def test_substrate_forward_needs_its_nodes():
