@@ -29,9 +29,9 @@
 .param chain_n6={vdd < 1.71 ? 2.286 : vdd < 1.89 ? 2.245 : 2.217}
 .param chain_n7={vdd < 1.71 ? 4.832 : vdd < 1.89 ? 4.637 : 4.474}
 .param chain_boost={vdd < 1.71 ? 3.978 : vdd < 1.89 ? 4.171 : 4.267}
-.param chain_xd1_well={vdd < 1.71 ? 1.270 : vdd < 1.89 ? 1.615 : 1.931}
-.ic v(xdut.xchaina.n1)={chain_n1} v(xdut.xchaina.n2)={chain_n2} v(xdut.xchaina.n3)={chain_n3}
-.ic v(xdut.xchaina.n4)={chain_n4} v(xdut.xchaina.n5)={chain_n5} v(xdut.xchaina.n6)={chain_n6}
-.ic v(xdut.xchaina.n7)={chain_n7} v(xdut.xchaina.b7)={chain_n6} v(xdut.xchaina.xd7_well)={chain_n6}
-.ic v(xdut.xchaina.boost)={chain_boost} v(xdut.xchaina.g2)={chain_boost}
-.ic v(xdut.xchaina.xd1_well)={chain_xd1_well} v(xdut.xchaina.xdout_well)={vpump_start}
+.param chain_well1={vdd < 1.71 ? 1.270 : vdd < 1.89 ? 1.615 : 1.931}
+.ic v(xdut.n1_a)={chain_n1} v(xdut.n2_a)={chain_n2} v(xdut.n3_a)={chain_n3}
+.ic v(xdut.n4_a)={chain_n4} v(xdut.n5_a)={chain_n5} v(xdut.n6_a)={chain_n6}
+.ic v(xdut.n7_a)={chain_n7} v(xdut.b7_a)={chain_n6} v(xdut.well7_a)={chain_n6}
+.ic v(xdut.boost_a)={chain_boost} v(xdut.xchaina.g2)={chain_boost}
+.ic v(xdut.well1_a)={chain_well1} v(xdut.well_out_a)={vpump_start}
