@@ -17,7 +17,7 @@ Xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 as=0.5
 
 * thick-oxide pair and tail
 * sense reaches about a quarter of vpump, 4 V if vpump ever ran open-loop
-* the pair's area keeps its offset near 4 mV sigma, 16 mV at vpump
+* with these loads the offset sigma is about 8 mV at sense, 31 mV at vpump
 Xtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xinput_p left sense tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 Xinput_n out vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
