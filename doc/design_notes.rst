@@ -328,7 +328,7 @@ Starting ``vout`` at each corner's regulation point in place of 4.055 V less the
 Fail-safe start
 ---------------
 
-The comparator's bias comes from ``vref``, so with ``vref`` at 0 V the comparator is unbiased. Before this change its second stage was then held high by its own pfet and ``cmp`` read "below the trip", and the controller passed every period to both chains with ``byp`` high (0.13 mV against 1.98 V at ``cmp`` with ``vref`` at 0 and 1.2 V, ``vpump`` 0.25 V above the trip, a block run at ff_hot).
+The comparator's bias comes from ``vref``, so with ``vref`` at 0 V the comparator is unbiased. Before this change its second stage was then held high by its own pfet and ``cmp`` read "below the trip", and the controller passed every period to both chains with ``byp`` high (0.13 mV against 1.98 V at ``cmp`` with ``vref`` at 0 and 1.2 V, ``vpump`` 0.25 V above the trip, in the block run at ff_hot of the design review of the corners and the drawn core).
 
 ``comparator_bias`` now has a ``bias_ok`` output. A replica pfet of twice the reference branch's size drives a res_xhigh_po of twice the reference resistor, so its node stands at about four times the reference's source voltage whatever the resistor corner, and two inverters square it. The replica draws about 0.5 uA. The comparator takes ``bias_ok`` and holds its second stage low until it is high, so an unbiased or disabled comparator reads "above the trip". The controller takes ``bias_ok`` and ``over`` through two flip-flops each on the falling clock edge, the edge that also updates the clock gates' enables, so the gates' latches only ever pass or block whole periods. While the synchronised ``bias_ok`` is low or ``over`` is high both gates are closed in every state. The start count begins only on a high sample with a valid bias, because the unbiased comparator's high output would otherwise end the start mode before ``vref`` arrives.
 
@@ -360,7 +360,7 @@ The detector's node and output, from a scratch deck of ``comparator_bias`` with 
 
 On a slow ramp of ``vref`` (1.2 V in 80 us) ``bias_ok`` rose at 0.74, 0.79 and 0.70 V of ``vref`` at tt, ss_cold and ff_hot (a scratch deck of the divider, ``comparator_bias``, the comparator with the sample flip-flop and ``overvoltage``, ``signoff sim`` at each corner, schematic). In the same run, with ``vpump`` at 4.30 V, 0.25 V above the regulation trip, the comparator's output read 1.80, 1.62 and 1.98 V with ``vref`` at 0 V, that is "above the trip", against 0.13 mV at ff_hot before the change.
 
-The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The start is the detector's delay, the two synchroniser periods and the sample, so it does not depend on the corner to the clock period. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
+The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The first pulse comes two synchroniser periods and the sample after ``bias_ok`` rises, so it falls on the same clock edge at every corner. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
 
 Over-voltage limit
 ------------------
