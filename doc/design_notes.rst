@@ -360,7 +360,7 @@ The detector's node and output, from a scratch deck of ``comparator_bias`` with 
 
 On a slow ramp of ``vref`` (1.2 V in 80 us) ``bias_ok`` rose at 0.74, 0.79 and 0.70 V of ``vref`` at tt, ss_cold and ff_hot (a scratch deck of the divider, ``comparator_bias``, the comparator with the sample flip-flop and ``overvoltage``, ``signoff sim`` at each corner, schematic). In the same run, with ``vpump`` at 4.30 V, 0.25 V above the regulation trip, the comparator's output read 1.80, 1.62 and 1.98 V with ``vref`` at 0 V, that is "above the trip", against 0.13 mV at ff_hot before the change.
 
-The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The first pulse comes two synchroniser periods and the sample after ``bias_ok`` rises, so it falls on the same clock edge at every corner. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
+The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The first pulse follows the two falling clock edges of the synchroniser after ``bias_ok`` rises, so it falls on the same clock edge at every corner. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
 
 Over-voltage limit
 ------------------
