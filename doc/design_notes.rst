@@ -405,4 +405,4 @@ Open-loop record
 Thin oxide at enable, third attempt
 -----------------------------------
 
-With the fail-safe start the comparator's second stage is held low until ``bias_ok`` rises, about 0.2 us after ``en`` at ff_hot, so the second stage no longer follows the latch while ``nbias`` comes up. The latch tail still floats near 1.6 V while the comparator is unbiased, and on the new circuit without a capacitor it still rose to 2.26 V at enable (a 12 us copy of the stress bench at ff_hot, ``signoff sim``, extracted core). The 5 by 5 um MIM capacitor of the second attempt was put back on the tail, and the second stage's capacitor was left out. The stress bench at ff_hot (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, 21.5 CPU minutes, extracted core) then gave a tail of at most 1.81 V, the second stage 1.93 V, and a worst pair in the comparator of 2.057 V (the preamplifier's output, 0.29 us after enable). Over the whole run the comparator, its bias, the over-voltage limit and the divider stay at or below 2.06 V. ``thin_oxide_v`` reads 2.155 V, set by the boost plate's inverter in each chain at the first ``clka`` edges, so the row stays in ``signoff/pending``. The comparator bench at tt gave the same delays as before (63.0 and 68.8 ns) and an offset sigma of 0.77 mV over 30 samples. In the same run ``over`` stayed under 1 mV after enable, so the start-mode overshoot at ff_hot does not trip the limit, and ``max_pair_v`` was 5.01 V.
+With the fail-safe start the comparator's second stage is held low until ``bias_ok`` rises, about 0.2 us after ``en`` at ff_hot, so the second stage no longer follows the latch while ``nbias`` comes up. The latch tail still floats near 1.6 V while the comparator is unbiased, and on the new circuit without a capacitor it still rose to 2.26 V at enable (a 12 us copy of the stress bench at ff_hot, ``signoff sim``, extracted core). The 5 by 5 um MIM capacitor of the second attempt was put back on the tail, and the second stage's capacitor was left out. The stress bench at ff_hot (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, 21.5 CPU minutes, extracted core) then gave a tail of at most 1.81 V, the second stage 1.93 V, and a worst pair in the comparator of 2.057 V (the preamplifier's output, 0.29 us after enable). Over the whole run the comparator, its bias, the over-voltage limit and the divider stay at or below 2.06 V. ``thin_oxide_v`` reads 2.155 V, set by the boost plate's inverter in each chain at the first ``clka`` edges, so the row stays in ``signoff/pending``. With the capacitor and the new ports the comparator bench (``signoff sim signoff/bias_pump.toml comparator``, 30 samples a corner) gave rise and fall delays of 63.0 and 68.8 ns at tt, 72.1 and 78.6 ns at ss_cold and 57.8 and 62.8 ns at ff_hot, within 1 ns of the figures before, and an offset sigma of 0.77, 0.76 and 0.78 mV. In the same run ``over`` stayed under 1 mV after enable, so the start-mode overshoot at ff_hot does not trip the limit, and ``max_pair_v`` was 5.01 V.
