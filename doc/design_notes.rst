@@ -393,7 +393,9 @@ The ``overvoltage`` bench drives the divider and the detector from a ``vpump`` s
      - 4.699 V
      - 4.688 V
 
-The trip depends on ``vref`` and scales with it. A low ``vref`` lowers the regulation point and the trip together, which is safe, and below 0.70 to 0.79 V ``bias_ok`` stops the pump. A high ``vref`` raises both, so the datasheet must bound ``vref`` from above. With the spread of the 90 samples, the trip stays within 4.5 to 5.0 V for ``vref`` from 1.161 to 1.245 V, and under the 5.5 V stress limit for ``vref`` up to 1.37 V. The accuracy row already needs ``vref`` far closer to 1.2 V than that, so the datasheet's ``vref`` range covers the limit, and a reference that fails high above 1.37 V is not covered by it.
+The trip depends on ``vref`` and scales with it. A low ``vref`` lowers the regulation point and the trip together, which is safe, and below 0.65 to 0.80 V ``bias_ok`` stops the pump. A high ``vref`` raises both, so the datasheet must bound ``vref`` from above. With the spread of the 90 samples, the trip stays within 4.5 to 5.0 V for ``vref`` from 1.161 to 1.245 V, and under the 5.5 V stress limit for ``vref`` up to 1.37 V. The accuracy row already needs ``vref`` far closer to 1.2 V than that, so the datasheet's ``vref`` range covers the limit, and a reference that fails high above 1.37 V is not covered by it.
+
+At the crossings of the ranges (ss at -40 C with low resistors and capacitors, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with high resistors and capacitors) the nominal trip was 4.748, 4.719 and 4.725 V. In the scratch deck of the fail-safe start at the same three crossings the comparator read above the trip and ``over`` was high with ``vref`` at 0 V, and ``bias_ok`` rose at 0.80, 0.65 and 0.69 V of ``vref`` (a scratch configuration with the corners of the crossings record, ``signoff sim``, schematic).
 
 Cause of a kick at enable: the detector's output node, held at ``vdd`` by a minimum pfet while disabled, was lifted to 2.21 V through that pfet's gate at the rise of ``en`` (a 20 us copy of the stress bench at ff_hot). A 4 by 4 um MIM capacitor on the node brought it to 2.06 V, and moved the nominal trip up by about 12 mV.
 
