@@ -362,7 +362,7 @@ On a slow ramp of ``vref`` (1.2 V in 80 us) ``bias_ok`` rose at 0.74, 0.79 and 0
 
 The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The first pulse follows the two falling clock edges of the synchroniser after ``bias_ok`` rises, so it falls on the same clock edge at every corner. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
 
-The controller's new flip-flops renumbered the synthesised instances, so the mismatch bench's initial state names them again, with ``bias_ok`` taken and ``over`` clear. ``signoff sim signoff/bias_pump.toml mismatch --samples 0`` then gave 4.0027, 3.9841 and 4.0210 V at tt, ss_cold and ff_hot, the figures of the circuit before the change, from a regulated first cycle (1.8, 1.5 and 1.6 CPU minutes).
+The controller's new flip-flops renumbered the synthesised instances, so the mismatch bench's initial state names them again, with ``bias_ok`` taken and ``over`` clear. ``signoff sim signoff/bias_pump.toml mismatch --samples 0`` then gave 4.0027, 3.9841 and 4.0210 V at tt, ss_cold and ff_hot, the figures of the circuit before the change, from a regulated first cycle (1.8, 1.5 and 1.6 CPU minutes). The loop bench at tt (``signoff sim signoff/bias_pump.toml loop --corner tt``, 35.7 CPU minutes on a loaded machine, extracted core) gave ``vout_v`` 4.0035 V, ``ripple_mv`` 1.27 mV, ``settle_us`` 61.1 us, ``idd_ua`` 24.1 uA and ``idiv_ua`` 0.78 uA, against 4.0034 V, 1.24 mV, 60.1 us, 22.9 uA and 0.78 uA before. The supply current rose by about 1.2 uA, the bias detector and the over-voltage limit, and the start by about one clock period, the synchroniser of ``bias_ok``. The loop was not run at ss_cold or ff_hot.
 
 Over-voltage limit
 ------------------
