@@ -328,7 +328,7 @@ Starting ``vout`` at each corner's regulation point in place of 4.055 V less the
 Fail-safe start
 ---------------
 
-The comparator's bias comes from ``vref``, so with ``vref`` at 0 V the comparator is unbiased. Before this change its second stage was then held high by its own pfet and ``cmp`` read "below the trip", and the controller passed every period to both chains with ``byp`` high (0.13 mV against 1.98 V at ``cmp`` with ``vref`` at 0 and 1.2 V, ``vpump`` 0.25 V above the trip, a block run at ff_hot).
+The comparator's bias comes from ``vref``, so with ``vref`` at 0 V the comparator is unbiased. Before this change its second stage was then held high by its own pfet and ``cmp`` read "below the trip", and the controller passed every period to both chains with ``byp`` high (0.13 mV against 1.98 V at ``cmp`` with ``vref`` at 0 and 1.2 V, ``vpump`` 0.25 V above the trip, in the block run at ff_hot of the design review of the corners and the drawn core).
 
 ``comparator_bias`` now has a ``bias_ok`` output. A replica pfet of twice the reference branch's size drives a res_xhigh_po of twice the reference resistor, so its node stands at about four times the reference's source voltage whatever the resistor corner, and two inverters square it. The replica draws about 0.5 uA. The comparator takes ``bias_ok`` and holds its second stage low until it is high, so an unbiased or disabled comparator reads "above the trip". The controller takes ``bias_ok`` and ``over`` through two flip-flops each on the falling clock edge, the edge that also updates the clock gates' enables, so the gates' latches only ever pass or block whole periods. While the synchronised ``bias_ok`` is low or ``over`` is high both gates are closed in every state. The start count begins only on a high sample with a valid bias, because the unbiased comparator's high output would otherwise end the start mode before ``vref`` arrives.
 
@@ -360,7 +360,9 @@ The detector's node and output, from a scratch deck of ``comparator_bias`` with 
 
 On a slow ramp of ``vref`` (1.2 V in 80 us) ``bias_ok`` rose at 0.74, 0.79 and 0.70 V of ``vref`` at tt, ss_cold and ff_hot (a scratch deck of the divider, ``comparator_bias``, the comparator with the sample flip-flop and ``overvoltage``, ``signoff sim`` at each corner, schematic). In the same run, with ``vpump`` at 4.30 V, 0.25 V above the regulation trip, the comparator's output read 1.80, 1.62 and 1.98 V with ``vref`` at 0 V, that is "above the trip", against 0.13 mV at ff_hot before the change.
 
-The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The start is the detector's delay, the two synchroniser periods and the sample, so it does not depend on the corner to the clock period. A run took 3.6 CPU minutes at tt (45 us then), and about 3 minutes at ss_cold and ff_hot with 41 us.
+The ``failsafe`` bench enables the whole circuit at 2 us with ``vref`` at 0 V through its 10 kOhm, raises ``vref`` to 1.2 V in 100 ns at 30 us and stops at 41 us. It counts every crossing of half ``vdd`` at ``clka`` and ``clkb`` of both clock drivers up to 30 us, and gives the time from ``vref`` reaching 1.19 V to the first ``clk_a`` pulse. ``signoff sim signoff/bias_pump.toml failsafe`` gave no edge at any corner and a start of 2.400, 2.401 and 2.400 us at tt, ss_cold and ff_hot (schematic blocks, extracted chains). The first pulse follows the two falling clock edges of the synchroniser after ``bias_ok`` rises, so it falls on the same clock edge at every corner. A run took 2.7, 3.1 and 3.2 CPU minutes at tt, ss_cold and ff_hot. The same deck on the circuit before this change (commit 630d958, tt) counted 204 edges and a start of 0.40 us, because both chains ran from enable.
+
+The controller's new flip-flops renumbered the synthesised instances, so the mismatch bench's initial state names them again, with ``bias_ok`` taken and ``over`` clear. ``signoff sim signoff/bias_pump.toml mismatch --samples 0`` then gave 4.0027, 3.9841 and 4.0210 V at tt, ss_cold and ff_hot, the figures of the circuit before the change, from a regulated first cycle (1.8, 1.5 and 1.6 CPU minutes). The loop bench at tt (``signoff sim signoff/bias_pump.toml loop --corner tt``, 35.7 CPU minutes on a loaded machine, extracted core) gave ``vout_v`` 4.0035 V, ``ripple_mv`` 1.27 mV, ``settle_us`` 61.1 us, ``idd_ua`` 24.1 uA and ``idiv_ua`` 0.78 uA, against 4.0034 V, 1.24 mV, 60.1 us, 22.9 uA and 0.78 uA before. The supply current rose by about 1.2 uA, the bias detector and the over-voltage limit, and the start by about one clock period, the synchroniser of ``bias_ok``. The loop was not run at ss_cold or ff_hot.
 
 Over-voltage limit
 ------------------
@@ -393,7 +395,9 @@ The ``overvoltage`` bench drives the divider and the detector from a ``vpump`` s
      - 4.699 V
      - 4.688 V
 
-The trip depends on ``vref`` and scales with it. A low ``vref`` lowers the regulation point and the trip together, which is safe, and below 0.70 to 0.79 V ``bias_ok`` stops the pump. A high ``vref`` raises both, so the datasheet must bound ``vref`` from above. With the spread of the 90 samples, the trip stays within 4.5 to 5.0 V for ``vref`` from 1.161 to 1.245 V, and under the 5.5 V stress limit for ``vref`` up to 1.37 V. The accuracy row already needs ``vref`` far closer to 1.2 V than that, so the datasheet's ``vref`` range covers the limit, and a reference that fails high above 1.37 V is not covered by it.
+The trip depends on ``vref`` and scales with it. A low ``vref`` lowers the regulation point and the trip together, which is safe, and below 0.65 to 0.80 V ``bias_ok`` stops the pump. A high ``vref`` raises both, so the datasheet must bound ``vref`` from above. With the spread of the 90 samples, the trip stays within 4.5 to 5.0 V for ``vref`` from 1.161 to 1.245 V, and under the 5.5 V stress limit for ``vref`` up to 1.37 V. The accuracy row already needs ``vref`` far closer to 1.2 V than that, so the datasheet's ``vref`` range covers the limit, and a reference that fails high above 1.37 V is not covered by it.
+
+At the crossings of the ranges (ss at -40 C with low resistors and capacitors, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with high resistors and capacitors) the nominal trip was 4.748, 4.719 and 4.725 V. In the scratch deck of the fail-safe start at the same three crossings the comparator read above the trip and ``over`` was high with ``vref`` at 0 V, and ``bias_ok`` rose at 0.80, 0.65 and 0.69 V of ``vref`` (a scratch configuration with the corners of the crossings record, ``signoff sim``, schematic).
 
 Cause of a kick at enable: the detector's output node, held at ``vdd`` by a minimum pfet while disabled, was lifted to 2.21 V through that pfet's gate at the rise of ``en`` (a 20 us copy of the stress bench at ff_hot). A 4 by 4 um MIM capacitor on the node brought it to 2.06 V, and moved the nominal trip up by about 12 mV.
 
@@ -405,4 +409,4 @@ Open-loop record
 Thin oxide at enable, third attempt
 -----------------------------------
 
-With the fail-safe start the comparator's second stage is held low until ``bias_ok`` rises, about 0.2 us after ``en`` at ff_hot, so the second stage no longer follows the latch while ``nbias`` comes up. The latch tail still floats near 1.6 V while the comparator is unbiased, and on the new circuit without a capacitor it still rose to 2.26 V at enable (a 12 us copy of the stress bench at ff_hot, ``signoff sim``, extracted core). The 5 by 5 um MIM capacitor of the second attempt was put back on the tail, and the second stage's capacitor was left out. The stress bench at ff_hot (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, 21.5 CPU minutes, extracted core) then gave a tail of at most 1.81 V, the second stage 1.93 V, and a worst pair in the comparator of 2.057 V (the preamplifier's output, 0.29 us after enable). Over the whole run the comparator, its bias, the over-voltage limit and the divider stay at or below 2.06 V. ``thin_oxide_v`` reads 2.155 V, set by the boost plate's inverter in each chain at the first ``clka`` edges, so the row stays in ``signoff/pending``. The comparator bench at tt gave the same delays as before (63.0 and 68.8 ns) and an offset sigma of 0.77 mV over 30 samples. In the same run ``over`` stayed under 1 mV after enable, so the start-mode overshoot at ff_hot does not trip the limit, and ``max_pair_v`` was 5.01 V.
+With the fail-safe start the comparator's second stage is held low until ``bias_ok`` rises, about 0.2 us after ``en`` at ff_hot, so the second stage no longer follows the latch while ``nbias`` comes up. The latch tail still floats near 1.6 V while the comparator is unbiased, and on the new circuit without a capacitor it still rose to 2.26 V at enable (a 12 us copy of the stress bench at ff_hot, ``signoff sim``, extracted core). The 5 by 5 um MIM capacitor of the second attempt was put back on the tail, and the second stage's capacitor was left out. The stress bench at ff_hot (``signoff sim signoff/bias_pump.toml stress --corner ff_hot``, 21.5 CPU minutes, extracted core) then gave a tail of at most 1.81 V, the second stage 1.93 V, and a worst pair in the comparator of 2.057 V (the preamplifier's output, 0.29 us after enable). Over the whole run the comparator, its bias, the over-voltage limit and the divider stay at or below 2.06 V. ``thin_oxide_v`` reads 2.155 V, set by the boost plate's inverter in each chain at the first ``clka`` edges, so the row stays in ``signoff/pending``. With the capacitor and the new ports the comparator bench (``signoff sim signoff/bias_pump.toml comparator``, 30 samples a corner) gave rise and fall delays of 63.0 and 68.8 ns at tt, 72.1 and 78.6 ns at ss_cold and 57.8 and 62.8 ns at ff_hot, within 1 ns of the figures before, and an offset sigma of 0.77, 0.76 and 0.78 mV. In the same run ``over`` stayed under 1 mV after enable, so the start-mode overshoot at ff_hot does not trip the limit, and ``max_pair_v`` was 5.01 V.
