@@ -324,3 +324,59 @@ The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.005
 The 1.5 ms record (``make mismatch-long``, two ss_cold samples from the rise of ``en``, ``vout`` averaged from 1.3 to 1.5 ms) gave 3.98439 V and 3.98627 V, drifting by -0.015 and -0.009 mV a 100 us, against 3.98438 V and 3.98693 V from this bench on the same two samples, so the short figure agrees within 0.01 and 0.66 mV, inside one clock period's droop. The record was run on the sources of the commit that brought this paragraph's bench, with the extracted core.
 
 Starting ``vout`` at each corner's regulation point in place of 4.055 V less the nominal drop moved the figures by -0.1, +0.7 and +0.4 mV, within one clock period's droop of ``vpump``, so the simpler start stays. Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
+
+Deep n-wells on the stage nodes
+-------------------------------
+
+Each isolated well's deep n-well and n-well ring now sit on that stage's own cathode: D1 to D7 on ``n1`` to ``n7``, Dout on ``vpump``, DB on ``boost``, and the well of S2 (``b7``) on ``n7``, which the drawing reaches on metal 4 from the top plate of C7, because the ``n7`` track ends where the track of ``g2`` begins. Each p-well is held at the lower of its anode and cathode, so it can stand above its deep n-well only while both well switches are off.
+
+The well junctions are no longer part of ``pump_chain``. They stand in ``pump_wells`` (one chain's wells and stage nodes, and ``vss``), which ``layout/pump_chain.py --wells`` writes from the drawn boxes (``make wells``) and which the top level and the ``chain`` and ``unreg`` benches place beside each chain. ``tests/test_pump_wells.py`` compares the committed file with the drawing. The drawn cell now holds drawn devices only, so signoff's LVS of Magic's own extraction is a plain check, and every bench simulates that extraction. A second planted layout fault (the gate of every stage's second well switch strapped to its anode) passes DRC and fails LVS.
+
+Cause of the remaining figures: the deep n-wells on ``vpump`` stood up to 1.58 V below the p-wells while the IP was disabled (see Deep n-well at start-up). With the deep n-wells on the cathodes the disabled operating point has every p-well 2 to 4 mV above its deep n-well (loop bench, tt). Two new cases appear at the clock edges.
+
+- The p-well lags a falling cathode until the switch whose gate is the anode turns on, about a threshold below the anode, and meanwhile only the p-well's own junction to the cathode's diffusion and its capacitance to the deep n-well hold it. At the first fall of ``clkb`` after enable the p-well of D1 stands about 320 mV above ``n1``, and while the chains pump the p-wells of D1 to D5 stand up to about 215 mV above their cathodes at every edge.
+- While the IP is disabled the chain leaks into the discharged reservoir through its diodes in series, so the stage nodes rest as a staircase from ``vdd`` down to ``vpump`` (1.57, 1.35, 1.12, 0.90, 0.67, 0.45 and 0.23 V for ``n1`` to ``n7`` at tt). At the first fall of ``clkb`` the nodes on ``clkb`` fall by a whole swing, and their diodes can lift them only by sharing charge with the node below, which falls with them. ``n5`` fell to -1.04 V at tt, and ``n1`` to ``n6`` still dip 0.04 to 0.1 V below ground at the ``clkb`` edges later in the start, because the plates fall faster than the diodes recharge the nodes. With the deep n-wells on these nodes, the substrate to deep n-well junctions are then forward-biased.
+
+The kit's deep n-well to substrate card with its drawn area stopped the tt run with "timestep too small" at 4.50 us, the first fall of ``clkb``, the same stall as the p-well card (see Well junctions that ngspice cannot step). Both junctions of every isolated well therefore carry their bottom area in the sidewall term (0.98 and 0.095 times the area, from the kit's capacitance coefficients), which keeps their capacitance and loses their forward current. ``substrate_forward_mv`` of the stress bench now includes every deep n-well, and it reports the nodes' own excursion, which in silicon the junction would clamp at a few hundred millivolts while it injects into the substrate.
+
+The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner tt``, ``stress --corner ff_hot`` and ``unreg --corner ss_cold``, and ``signoff run signoff/pump_chain.toml``, each on the circuit as it now stands, pump chains from Magic's extraction. The lowest stage node is the lowest of ``n1`` to ``n6`` of either chain, read from the saved nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``well_forward_mv``, loop bench
+     - 323 (was 1591)
+     - not run
+     - not run
+   * - ``well_forward_mv``, stress bench
+     -
+     -
+     - 338 (was 1738)
+   * - ``substrate_forward_mv``, stress bench
+     -
+     -
+     - 1086 (was 192)
+   * - lowest stage node, first fall of ``clkb`` and then to 60 us
+     - -1.04 and -0.49 V (loop)
+     - not run
+     - -1.09 and -0.64 V (stress)
+   * - lowest stage node in regulation, from 200 us
+     - 0.11 V (loop)
+     - not run
+     - 0.04 V (stress)
+   * - ``vpump_v``, unreg bench
+     -
+     - 8.168 V (was 8.24)
+     -
+   * - ``vpump_v``, chain bench
+     - 11.905 V (was 12.00)
+     - 7.895 V (was 7.96)
+     - 15.654 V (was 15.78)
+
+At ff_hot the worst well is no longer at start-up. At every regulated event the p-well of D1 in the running chain stands up to 338 mV above ``n1`` as ``n1`` falls from its high level, and those of D2 to D5 up to 238 mV. The other loop figures at tt did not move (``vout_v`` 4.0037 V, ``ripple_mv`` 1.23 mV, ``settle_us`` 60.06 us, ``idd_ua`` 22.93 uA).
+
+Tried, in a 30 us copy of the stress bench at tt with the chain's schematic: a start-up diode from ``vdd`` to each of ``n2`` to ``n6`` (nfet_g5v0d10v5, 20/0.5 um, in the substrate) holds the disabled nodes near ``vdd`` and cut the lowest node at the first fall of ``clkb`` from -1.04 to -0.36 V, and kept every node above ground after 6 us. But the p-wells then lag further at each falling cathode, and the worst well rose from 323 to 534 mV (D1 at the first edge) and to about 400 mV while pumping, so it was not kept. Both rows need the p-well to follow a falling cathode within about a threshold less than it does now, for example well switches with a lower threshold, or a larger share of the p-well's capacitance on its deep n-well.
