@@ -332,14 +332,13 @@ Each isolated well's deep n-well and n-well ring now sit on that stage's own cat
 
 The well junctions are no longer part of ``pump_chain``. They stand in ``pump_wells`` (one chain's wells and stage nodes, and ``vss``), which ``layout/pump_chain.py --wells`` writes from the drawn boxes (``make wells``) and which the top level and the ``chain`` and ``unreg`` benches place beside each chain. ``tests/test_pump_wells.py`` compares the committed file with the drawing. The drawn cell now holds drawn devices only, so signoff's LVS of Magic's own extraction is a plain check, and every bench simulates that extraction. A second planted layout fault (the gate of every stage's second well switch strapped to its anode) passes DRC and fails LVS.
 
-Cause of the remaining figures: the deep n-wells on ``vpump`` stood up to 1.58 V below the p-wells while the IP was disabled (see Deep n-well at start-up). With the deep n-wells on the cathodes the disabled operating point has every p-well 2 to 4 mV above its deep n-well (loop bench, tt). Two new cases appear at the clock edges.
+Cause of the change: the deep n-wells on ``vpump`` stood up to 1.58 V below the p-wells while the IP was disabled (see Deep n-well at start-up). With the deep n-wells on the cathodes the disabled operating point has every p-well 2 to 4 mV above its deep n-well (loop bench, tt).
 
-- The p-well lags a falling cathode until the switch whose gate is the anode turns on, about a threshold below the anode, and meanwhile only the p-well's own junction to the cathode's diffusion and its capacitance to the deep n-well hold it. At the first fall of ``clkb`` after enable the p-well of D1 stands about 320 mV above ``n1``, and while the chains pump the p-wells of D1 to D5 stand up to about 215 mV above their cathodes at every edge.
-- While the IP is disabled the chain leaks into the discharged reservoir through its diodes in series, so the stage nodes rest as a staircase from ``vdd`` down to ``vpump`` (1.57, 1.35, 1.12, 0.90, 0.67, 0.45 and 0.23 V for ``n1`` to ``n7`` at tt). At the first fall of ``clkb`` the nodes on ``clkb`` fall by a whole swing, and their diodes can lift them only by sharing charge with the node below, which falls with them. ``n5`` fell to -1.04 V at tt, and ``n1`` to ``n6`` still dip 0.04 to 0.1 V below ground at the ``clkb`` edges later in the start, because the plates fall faster than the diodes recharge the nodes. With the deep n-wells on these nodes, the substrate to deep n-well junctions are then forward-biased.
+Cause of a wrong figure found on the way: an AC check of the kit's cards in a scratch deck gave no capacitance at all for a card with no area, although its sidewall term is set (52 fF at 0.5 V of reverse bias for the p-well card with about the stage's drawn area and perimeter, 0 fF with ``area=0``). Every isolated well has been simulated without its junction capacitance since the cards first lost their area (see Well junctions that ngspice cannot step). The p-well card with its area stalls, so ``pump_wells`` keeps the cards with no area and places each junction's zero-bias capacitance at tt beside them as a capacitor, from the drawn boxes and the kit's coefficients (64.5 fF from a stage's p-well to its deep n-well and 63.0 fF from its deep n-well to the substrate). Without it the p-well of D1 lagged a falling ``n1`` by 323 mV at tt, because only its junction to the cathode's diffusion held it until the well switch whose gate is the anode turned on, about a threshold below the anode, and at ff_hot it stood 338 mV above ``n1`` at every regulated event. With the capacitance on its own cathode it follows within 141 mV.
 
-The kit's deep n-well to substrate card with its drawn area stopped the tt run with "timestep too small" at 4.50 us, the first fall of ``clkb``, the same stall as the p-well card (see Well junctions that ngspice cannot step). Both junctions of every isolated well therefore carry their bottom area in the sidewall term (0.98 and 0.095 times the area, from the kit's capacitance coefficients), which keeps their capacitance and loses their forward current. ``substrate_forward_mv`` of the stress bench now includes every deep n-well, and it reports the nodes' own excursion, which in silicon the junction would clamp at a few hundred millivolts while it injects into the substrate.
+Fault that remains: while the IP is disabled the chain leaks into the discharged reservoir through its diodes in series, so the stage nodes rest as a staircase from ``vdd`` down to ``vpump`` (1.57, 1.35, 1.12, 0.90, 0.67, 0.45 and 0.23 V for ``n1`` to ``n7`` at tt). At the first fall of ``clkb`` the nodes on ``clkb`` fall by a whole swing, and their diodes can lift them only by sharing charge with the node below, which falls with them. ``n5`` fell to -1.04 V at tt, and ``n1`` to ``n6`` still dip up to 0.64 V below ground at the ``clkb`` edges in the first 60 us, because the plates fall faster than the diodes recharge the nodes. In regulation every node stays above ground. With the deep n-wells on these nodes the substrate to deep n-well junctions are forward-biased during the start. The kit's deep n-well to substrate card with its drawn area stopped a tt run with "timestep too small" at 4.50 us, the first fall of ``clkb``, so it too runs with no area, and ``substrate_forward_mv`` (which now includes every deep n-well) reports the nodes' own excursion, which in silicon the junction would clamp at a few hundred millivolts while it injects into the substrate.
 
-The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner tt``, ``stress --corner ff_hot`` and ``unreg --corner ss_cold``, and ``signoff run signoff/pump_chain.toml``, each on the circuit as it now stands, pump chains from Magic's extraction. The lowest stage node is the lowest of ``n1`` to ``n6`` of either chain, read from the saved nodes.
+The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner tt``, ``stress --corner ff_hot`` and ``unreg --corner ss_cold``, and ``signoff run signoff/pump_chain.toml``, on the circuit as it now stands, pump chains from Magic's extraction. The lowest stage node is the lowest of ``n1`` to ``n6`` of either chain, read from the saved nodes. Figures in parentheses are from the deep n-wells on ``vpump`` (the README's results).
 
 .. list-table::
    :header-rows: 1
@@ -349,34 +348,34 @@ The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner t
      - ss_cold
      - ff_hot
    * - ``well_forward_mv``, loop bench
-     - 323 (was 1591)
+     - 142 (was 1591)
      - not run
      - not run
    * - ``well_forward_mv``, stress bench
      -
      -
-     - 338 (was 1738)
+     - 141 (was 1738)
    * - ``substrate_forward_mv``, stress bench
      -
      -
-     - 1086 (was 192)
+     - 1083 (was 192)
    * - lowest stage node, first fall of ``clkb`` and then to 60 us
      - -1.04 and -0.49 V (loop)
      - not run
-     - -1.09 and -0.64 V (stress)
+     - -1.08 and -0.64 V (stress)
    * - lowest stage node in regulation, from 200 us
      - 0.11 V (loop)
      - not run
-     - 0.04 V (stress)
+     - 0.03 V (stress)
    * - ``vpump_v``, unreg bench
      -
-     - 8.168 V (was 8.24)
+     - 7.912 V (was 8.24)
      -
    * - ``vpump_v``, chain bench
-     - 11.905 V (was 12.00)
-     - 7.895 V (was 7.96)
-     - 15.654 V (was 15.78)
+     - 11.544 V (was 12.00)
+     - 7.665 V (was 7.96)
+     - 15.163 V (was 15.78)
 
-At ff_hot the worst well is no longer at start-up. At every regulated event the p-well of D1 in the running chain stands up to 338 mV above ``n1`` as ``n1`` falls from its high level, and those of D2 to D5 up to 238 mV. The other loop figures at tt did not move (``vout_v`` 4.0037 V, ``ripple_mv`` 1.23 mV, ``settle_us`` 60.06 us, ``idd_ua`` 22.93 uA).
+The ``well_forward`` and ``well_forward_stress`` rows now hold at tt and ff_hot. The loop bench was not run at ss_cold or ff_hot on this circuit. The other loop figures at tt moved little (``vout_v`` 4.0024 V, ``ripple_mv`` 1.10 mV, ``settle_us`` 60.15 us, ``idd_ua`` 22.92 uA, ``handover_mv`` -0.9 mV). The unregulated output at ss_cold fell by 0.33 V (one chain alone by 0.30 V), most of it with the junction capacitors, and keeps more than 3.2 V of margin. The loop bench took 26.8 CPU minutes at tt, the stress bench 16.7 at ff_hot and the unreg bench 7.0 at ss_cold.
 
-Tried, in a 30 us copy of the stress bench at tt with the chain's schematic: a start-up diode from ``vdd`` to each of ``n2`` to ``n6`` (nfet_g5v0d10v5, 20/0.5 um, in the substrate) holds the disabled nodes near ``vdd`` and cut the lowest node at the first fall of ``clkb`` from -1.04 to -0.36 V, and kept every node above ground after 6 us. But the p-wells then lag further at each falling cathode, and the worst well rose from 323 to 534 mV (D1 at the first edge) and to about 400 mV while pumping, so it was not kept. Both rows need the p-well to follow a falling cathode within about a threshold less than it does now, for example well switches with a lower threshold, or a larger share of the p-well's capacitance on its deep n-well.
+Tried, in a 30 us copy of the stress bench at tt with the chain's schematic and before the junction capacitors: a start-up diode from ``vdd`` to each of ``n2`` to ``n6`` (nfet_g5v0d10v5, 20/0.5 um, in the substrate) holds the disabled nodes near ``vdd``, cut the lowest node at the first fall of ``clkb`` from -1.04 to -0.36 V and kept every node above ground after 6 us. The worst well rose from 323 to 534 mV in that run, which lacked the junction capacitance, so the trial says nothing about the wells now, and the diodes were not kept. A start that keeps the stage nodes above ground is still open.
