@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout crossings mismatch-long clean
+.PHONY: all sim test layout crossings mismatch-long psrr-phases clean
 
 all: ctrl layout
 
@@ -49,6 +49,25 @@ mismatch-long: ctrl
 	  2>&1 | tee build/records/mismatch_long.log
 	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner ss_cold --samples 2 -j 2 \
 	  2>&1 | tee build/records/mismatch_short.log
+
+# supply rejection with the tone started at eight points of the event cycle, at each corner and
+# tone frequency, once, outside CI. runs add up in build/records/psrr_phases, so a part of the
+# grid can be rerun alone; remove that folder to start a new record.
+PSRR_TONES ?= 10000 100000
+PSRR_PHASES ?= 0,0.125,0.25,0.375,0.5,0.625,0.75,0.875
+PSRR_RECORD = build/records/psrr_phases
+comma = ,
+
+psrr-phases: ctrl layout
+	mkdir -p $(PSRR_RECORD)
+	set -e; for tone in $(PSRR_TONES); do \
+	  log=$(PSRR_RECORD)/$$tone-$(subst $(comma),-,$(PSRR_PHASES)).log; \
+	  echo "circuit: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design bench rtl layout || echo ' with changes')" > $$log; \
+	  $(SIGNOFF) sim signoff/records/psrr_phases.toml psrr --corner tt,ss_cold,ff_hot -j 3 \
+	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1; \
+	done
+	$(PYTHON) model/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
+	  --log signoff/records/psrr_phases.log
 
 clean:
 	rm -rf build

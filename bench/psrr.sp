@@ -1,26 +1,35 @@
-* psrr: 50 mV supply tone from the regulated state, fitted at the sensor node, in two runs
+* psrr: 50 mV supply tone from a settled regulated cycle, fitted at the sensor node, in two runs
 .include ../design/bias_pump.spice
 
 .param tone_hz=10k
-* the tone starts after the controller enters regulation (near 20 us); the run ends two tone
-* periods later, and the post script fits those two periods
-.param tone_start=30u
 .param tone_sign=1
+
+* regulated event period at each corner's vdd, from settled runs without the tone
+.param event_period={vdd < 1.71 ? 20.33u : vdd < 1.89 ? 29.25u : 31.75u}
+
+* the tone starts tone_phase of an event period after the first 5 us. the phase is the worst that
+* make psrr-phases found at the corner and tone frequency, because a two-period fit depends on
+* where the tone falls in the event cycle.
+.param tone_phase=0
+.param tone_start={5u+tone_phase*event_period}
 .csparam tone_begin={tone_start}
 
-* start near the regulated state
-* vpump and vout start together above the start-mode trip, so nothing pumps while the controller
-* counts its start periods, and they droop to about the final vout by the time it regulates
-.ic v(vpump)=4.02 v(vout)=4.02
+* vpump starts on the droop of a settled regulated cycle and vout at its level behind R_f, with
+* the controller, the comparator and chain a as a settled cycle has them
+.param vpump_start=4.055
+.param vout_start={vpump_start*40meg/(40meg+600k)}
 
 * supply through its source impedance, with its tone from tone_start
 vsupply supply 0 dc {vdd} sin({vdd} {50m*tone_sign} {tone_hz} {tone_start})
 rsupply supply vdd 1
 
-* enable from 2 us
-venable enable_source 0 pwl(0 0 2u 0 2.005u {vdd})
+* enable high from the start
+venable enable_source 0 {vdd}
 renable enable_source en 1k
 .include stimulus.inc
+
+.ic v(vpump)={vpump_start} v(vout)={vout_start}
+.include mismatch_state.inc
 
 .save v(vout) v(vdd)
 .tran 10n {tone_start+2/tone_hz} 0 100n

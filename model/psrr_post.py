@@ -71,7 +71,8 @@ def measure(args):
     if not output > 0 or not output_plus.amplitude > 0:
         raise ValueError("no tone at vout")
 
-    return [("tone_mv", supply * 1e3), ("vout_tone_uv", output * 1e6),
+    return [("tone_start_us", start * 1e6), ("tone_mv", supply * 1e3),
+            ("vout_tone_uv", output * 1e6),
             ("rejection_db", 20 * math.log10(supply / output)),
             ("rejection_single_db",
              20 * math.log10(supply_plus.amplitude / output_plus.amplitude))]

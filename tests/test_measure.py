@@ -477,7 +477,9 @@ def test_psrr_post_figures():
     result = run_script(PSRR_POST, [*PSRR_RAWS, "--tone-hz", "1e4"])
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["tone_mv", "vout_tone_uv", "rejection_db", "rejection_single_db"]
+    assert list(values) == ["tone_start_us", "tone_mv", "vout_tone_uv", "rejection_db",
+                            "rejection_single_db"]
+    assert values["tone_start_us"] == pytest.approx(100.0, rel=1e-9)
     assert values["tone_mv"] == pytest.approx(50.0, rel=1e-4)
     assert values["vout_tone_uv"] == pytest.approx(300.0, rel=1e-4)
     assert values["rejection_db"] == pytest.approx(20 * math.log10(50 / 0.3), abs=1e-3)
