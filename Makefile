@@ -52,22 +52,27 @@ mismatch-long: ctrl
 
 # supply rejection with the tone started at eight points of the event cycle, at each corner and
 # tone frequency, once, outside CI. runs add up in build/records/psrr_phases, so a part of the
-# grid can be rerun alone; remove that folder to start a new record.
+# grid can be rerun alone; remove that folder to start a new record. signoff's exit status is
+# logged and not acted on, because a run under 40 dB is a figure of the record, and the record
+# script fails on any run that is missing or broken.
 PSRR_TONES ?= 10000 100000
 PSRR_PHASES ?= 0,0.125,0.25,0.375,0.5,0.625,0.75,0.875
 PSRR_RECORD = build/records/psrr_phases
+PSRR_NOTE ?=
+PSRR_CIRCUIT = design rtl flow layout bench/stimulus.inc bench/mismatch_state.inc
 comma = ,
 
 psrr-phases: ctrl layout
 	mkdir -p $(PSRR_RECORD)
-	set -e; for tone in $(PSRR_TONES); do \
+	for tone in $(PSRR_TONES); do \
 	  log=$(PSRR_RECORD)/$$tone-$(subst $(comma),-,$(PSRR_PHASES)).log; \
-	  echo "circuit: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design bench rtl layout || echo ' with changes')" > $$log; \
+	  echo "circuit: commit $$(git log -1 --format=%h -- $(PSRR_CIRCUIT))$$(git diff --quiet HEAD -- $(PSRR_CIRCUIT) || echo ' with changes')" > $$log; \
 	  $(SIGNOFF) sim signoff/records/psrr_phases.toml psrr --corner tt,ss_cold,ff_hot -j 3 \
-	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1; \
+	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1 \
+	    || echo "signoff sim exited with status $$?" >> $$log; \
 	done
 	$(PYTHON) model/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
-	  --log signoff/records/psrr_phases.log
+	  --log signoff/records/psrr_phases.log --note "$(PSRR_NOTE)"
 
 clean:
 	rm -rf build
