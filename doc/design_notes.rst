@@ -324,3 +324,38 @@ The first three samples at tt (``--samples 3``, default seed) read 4.0030, 4.005
 The 1.5 ms record (``make mismatch-long``, two ss_cold samples from the rise of ``en``, ``vout`` averaged from 1.3 to 1.5 ms) gave 3.98439 V and 3.98627 V, drifting by -0.015 and -0.009 mV a 100 us, against 3.98438 V and 3.98693 V from this bench on the same two samples, so the short figure agrees within 0.01 and 0.66 mV, inside one clock period's droop. The record was run on the sources of the commit that brought this paragraph's bench, with the extracted core.
 
 Starting ``vout`` at each corner's regulation point in place of 4.055 V less the nominal drop moved the figures by -0.1, +0.7 and +0.4 mV, within one clock period's droop of ``vpump``, so the simpler start stays. Tried first, and dropped: chain a at its levels just before an event and ``vpump`` from 4.08 V gave a first cycle 1.5 mV below the settled ones at tt, because the chain then leaked for 20 us longer than in any regulated cycle before its event and fed less charge into ``vpump`` (the droop was 1.95 mV/us against 1.42 mV/us at the same level in a settled cycle). A start at 4.05 V without the latch's initial condition gave an event at 1.5 us from the start level at tt and ff_hot, because the operating point had settled the latch low, although 4.05 V is 10 mV above the nominal trip.
+
+Supply rejection against the tone's start
+-----------------------------------------
+
+Cause: the psrr bench started ``vpump`` and ``vout`` at 4.02 V by ``.ic`` and started the tone at 30 us, before the loop had settled. The tone moves the timing of the regulated events, and what a two-period fit keeps of that depends on where the tone starts in the event cycle. Runs of the circuit of commit 630d958 from enable, with the tone from 550 us and the same two-run fit, gave 46.8 dB at tt, 49.2 dB at ss_cold and 43.4 dB at ff_hot, against the bench's 46.1, 54.0 and 49.9 dB, so the bench could read up to 6 dB better than another start.
+
+Fix: the bench now starts from the settled regulated cycle of the mismatch bench, whose state it includes, and starts the tone 5 us plus ``tone_phase`` of an event period later. The event periods are 29.25 us at tt, 20.33 us at ss_cold and 31.75 us at ff_hot, the mean spacing of the events (29 or 30, 20 or 21 and 31 or 32 clock periods) in 150 us runs of the same start without the tone (a scratch deck through ``signoff sim`` at each corner, extracted core). ``make psrr-phases`` runs the bench at eight phases a period, at each corner and both tone frequencies, and writes the psrr phase record with every figure and the worst. The bench in CI starts the tone at the worst phase of that record for the corner and the tone frequency, picked by ``vdd`` and ``tone_hz``.
+
+The record on the circuit of commit 35029c1 (extracted core) holds six phases a period at 10 kHz and four at 100 kHz, because the whole grid did not fit the time at hand. Its worst figures, and the phases that the bench now uses, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 kHz, worst of 6 phases
+     - 45.9 dB at 0.75
+     - 48.5 dB at 0.75
+     - 43.3 dB at 0.25
+   * - 10 kHz, spread over the phases
+     - 45.9 to 47.5 dB
+     - 48.5 to 49.8 dB
+     - 43.3 to 45.2 dB
+   * - 100 kHz, worst of 4 phases
+     - 78.1 dB at 0
+     - 76.1 dB at 0
+     - 75.8 dB at 0
+   * - 100 kHz, spread over the phases
+     - 78.1 to 94.4 dB
+     - 76.1 to 85.5 dB
+     - 75.8 to 94.2 dB
+
+At 10 kHz the spread over the phases is 1.6 to 1.9 dB a corner, so the 6 dB of the earlier bench came mostly from its unsettled start. Every figure clears its row, at 10 kHz by 3.3 dB at ff_hot. At 100 kHz the tone at ``vout`` is 1 to 8 uV, close to what one event moves within the fit, so the figure swings by up to 18 dB with the phase. One 10 kHz pair from the settled start took 10.4 to 12.4 CPU minutes at tt, 10.3 to 13.6 at ss_cold and 9.2 to 12.8 at ff_hot, and one 100 kHz pair 1.4 to 2.9 minutes (``ps`` times of each ngspice run, three record runs beside about five others on 8 cores).
