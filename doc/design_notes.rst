@@ -332,7 +332,7 @@ Cause: the psrr bench started ``vpump`` and ``vout`` at 4.02 V by ``.ic`` and st
 
 Fix: the bench now starts from the settled regulated cycle of the mismatch bench, whose state it includes, and starts the tone 5 us plus ``tone_phase`` of an event period later. The event periods are 29.25 us at tt, 20.33 us at ss_cold and 31.75 us at ff_hot, the mean spacing of the events (29 or 30, 20 or 21 and 31 or 32 clock periods) in 150 us runs of the same start without the tone (a scratch deck through ``signoff sim`` at each corner, extracted core). ``make psrr-phases`` runs the bench at eight phases a period, at each corner and both tone frequencies, and writes the psrr phase record with every figure and the worst. The bench in CI starts the tone at the worst phase of that record for the corner and the tone frequency, picked by ``vdd`` and ``tone_hz``.
 
-The record on the circuit of commit 35029c1 (extracted core) holds six phases a period at 10 kHz and four at 100 kHz, because the whole grid did not fit the time at hand. Its worst figures, and the phases that the bench now uses, are these:
+The record on the circuit of commit 35029c1 (extracted core) holds seven phases a period at 10 kHz (all but 0.875) and four at 100 kHz (0, 0.25, 0.5 and 0.75), because the whole grid did not fit the time at hand. Its worst figures, and the phases that the bench now uses, are these:
 
 .. list-table::
    :header-rows: 1
@@ -341,12 +341,12 @@ The record on the circuit of commit 35029c1 (extracted core) holds six phases a 
      - tt
      - ss_cold
      - ff_hot
-   * - 10 kHz, worst of 6 phases
-     - 45.9 dB at 0.75
+   * - 10 kHz, worst of 7 phases
+     - 45.5 dB at 0.375
      - 48.5 dB at 0.75
      - 43.3 dB at 0.25
    * - 10 kHz, spread over the phases
-     - 45.9 to 47.5 dB
+     - 45.5 to 47.5 dB
      - 48.5 to 49.8 dB
      - 43.3 to 45.2 dB
    * - 100 kHz, worst of 4 phases
@@ -358,4 +358,4 @@ The record on the circuit of commit 35029c1 (extracted core) holds six phases a 
      - 76.1 to 85.5 dB
      - 75.8 to 94.2 dB
 
-At 10 kHz the spread over the phases is 1.6 to 1.9 dB a corner, so the 6 dB of the earlier bench came mostly from its unsettled start. Every figure clears its row, at 10 kHz by 3.3 dB at ff_hot. At 100 kHz the tone at ``vout`` is 1 to 8 uV, close to what one event moves within the fit, so the figure swings by up to 18 dB with the phase. One 10 kHz pair from the settled start took 10.4 to 12.4 CPU minutes at tt, 10.3 to 13.6 at ss_cold and 9.2 to 12.8 at ff_hot, and one 100 kHz pair 1.4 to 2.9 minutes (``ps`` times of each ngspice run, three record runs beside about five others on 8 cores).
+At 10 kHz the spread over the phases is 1.3 to 2.0 dB a corner, so the 6 dB of the earlier bench came mostly from its unsettled start. Every figure clears its row, at 10 kHz by 3.3 dB at ff_hot. At 100 kHz the tone at ``vout`` is 1 to 8 uV, close to what one event moves within the fit, so the figure swings by up to 18 dB with the phase. One 10 kHz pair from the settled start took 10.4 to 12.4 CPU minutes at tt, 10.3 to 13.6 at ss_cold and 9.2 to 12.8 at ff_hot, and one 100 kHz pair 1.4 to 2.9 minutes (``ps`` times of each ngspice run, three record runs beside about five others on 8 cores).

@@ -13,7 +13,7 @@ Each run is the psrr bench from the settled regulated cycle with the tone starte
 | 0.000 | 5.00 us | 45.9 (42.5) | 5.00 us | 49.8 (53.1) | 5.00 us | 44.3 (35.0) |
 | 0.125 | 8.66 us | 47.0 (44.4) | 7.54 us | 48.5 (52.9) | 8.97 us | 44.9 (36.5) |
 | 0.250 | 12.31 us | 46.6 (45.6) | 10.08 us | 48.6 (53.7) | 12.94 us | 43.3 (37.2) |
-| 0.375 |  | not run |  | not run |  | not run |
+| 0.375 | 15.97 us | 45.5 (43.9) | 12.62 us | 49.7 (54.2) | 16.91 us | 45.1 (38.5) |
 | 0.500 | 19.62 us | 45.9 (43.5) | 15.16 us | 48.8 (53.8) | 20.88 us | 44.8 (38.1) |
 | 0.625 | 23.28 us | 47.5 (43.7) | 17.71 us | 49.8 (53.7) | 24.84 us | 45.2 (38.8) |
 | 0.750 | 26.94 us | 45.9 (42.5) | 20.25 us | 48.5 (52.7) | 28.81 us | 44.0 (37.2) |
@@ -21,9 +21,9 @@ Each run is the psrr bench from the settled regulated cycle with the tone starte
 
 | corner | runs | worst | at phase | margin |
 |---|---|---|---|---|
-| tt | 6 of 8 | 45.9 dB | 0.750 | +5.9 dB |
-| ss_cold | 6 of 8 | 48.5 dB | 0.750 | +8.5 dB |
-| ff_hot | 6 of 8 | 43.3 dB | 0.250 | +3.3 dB |
+| tt | 7 of 8 | 45.5 dB | 0.375 | +5.5 dB |
+| ss_cold | 7 of 8 | 48.5 dB | 0.750 | +8.5 dB |
+| ff_hot | 7 of 8 | 43.3 dB | 0.250 | +3.3 dB |
 
 ## 100 kHz tone (row psrr_100k, at least 60 dB)
 
@@ -46,11 +46,8 @@ Each run is the psrr bench from the settled regulated cycle with the tone starte
 
 ## Runs missing or failed
 
-- tt, 10 kHz, phase 0.375: not run
 - tt, 10 kHz, phase 0.875: not run
-- ss_cold, 10 kHz, phase 0.375: not run
 - ss_cold, 10 kHz, phase 0.875: not run
-- ff_hot, 10 kHz, phase 0.375: not run
 - ff_hot, 10 kHz, phase 0.875: not run
 - tt, 100 kHz, phase 0.125: not run
 - tt, 100 kHz, phase 0.375: not run
