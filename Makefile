@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout wells crossings mismatch-long open-loop clean
+.PHONY: all sim test layout wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
@@ -58,10 +58,34 @@ OPEN_LOOP_COPY ?= build/open_loop
 open-loop: ctrl layout
 	rm -rf $(OPEN_LOOP_COPY) && mkdir -p $(OPEN_LOOP_COPY)/build build/records
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(OPEN_LOOP_COPY)
-	cp build/pump_ctrl.spice build/pump_chain.gds build/pump_chain_extracted.spice $(OPEN_LOOP_COPY)/build/
+	cp build/pump_ctrl.spice build/pump_chain.gds $(OPEN_LOOP_COPY)/build/
 	cd $(OPEN_LOOP_COPY) && patch -p1 < tests/faults/open_loop.patch
 	cd $(OPEN_LOOP_COPY) && $(SIGNOFF) sim signoff/records/open_loop.toml open_loop --corner ff_hot \
 	  2>&1 | tee $(CURDIR)/build/records/open_loop.log
+
+# supply rejection with the tone started at eight points of the event cycle, at each corner and
+# tone frequency, once, outside CI. runs add up in build/records/psrr_phases, so a part of the
+# grid can be rerun alone; remove that folder to start a new record. signoff's exit status is
+# logged and not acted on, because a run under 40 dB is a figure of the record, and the record
+# script fails on any run that is missing or broken.
+PSRR_TONES ?= 10000 100000
+PSRR_PHASES ?= 0,0.125,0.25,0.375,0.5,0.625,0.75,0.875
+PSRR_RECORD = build/records/psrr_phases
+PSRR_NOTE ?=
+PSRR_CIRCUIT = design rtl flow layout bench/stimulus.inc bench/mismatch_state.inc
+comma = ,
+
+psrr-phases: ctrl layout
+	mkdir -p $(PSRR_RECORD)
+	for tone in $(PSRR_TONES); do \
+	  log=$(PSRR_RECORD)/$$tone-$(subst $(comma),-,$(PSRR_PHASES)).log; \
+	  echo "circuit: commit $$(git log -1 --format=%h -- $(PSRR_CIRCUIT))$$(git diff --quiet HEAD -- $(PSRR_CIRCUIT) || echo ' with changes')" > $$log; \
+	  $(SIGNOFF) sim signoff/records/psrr_phases.toml psrr --corner tt,ss_cold,ff_hot -j 3 \
+	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1 \
+	    || echo "signoff sim exited with status $$?" >> $$log; \
+	done
+	$(PYTHON) model/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
+	  --log signoff/records/psrr_phases.log --note "$(PSRR_NOTE)"
 
 clean:
 	rm -rf build

@@ -465,3 +465,38 @@ The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner t
 The ``well_forward`` and ``well_forward_stress`` rows now hold at tt and ff_hot. The loop bench was not run at ss_cold or ff_hot on this circuit. The other loop figures at tt moved little (``vout_v`` 4.0024 V, ``ripple_mv`` 1.10 mV, ``settle_us`` 60.15 us, ``idd_ua`` 22.92 uA, ``handover_mv`` -0.9 mV). The unregulated output at ss_cold fell by 0.33 V (one chain alone by 0.30 V), most of it with the junction capacitors, and keeps more than 3.2 V of margin. The loop bench took 26.8 CPU minutes at tt, the stress bench 16.7 at ff_hot and the unreg bench 7.0 at ss_cold.
 
 Tried, in a 30 us copy of the stress bench at tt with the chain's schematic and before the junction capacitors: a start-up diode from ``vdd`` to each of ``n2`` to ``n6`` (nfet_g5v0d10v5, 20/0.5 um, in the substrate) holds the disabled nodes near ``vdd``, cut the lowest node at the first fall of ``clkb`` from -1.04 to -0.36 V and kept every node above ground after 6 us. The worst well rose from 323 to 534 mV in that run, which lacked the junction capacitance, so the trial says nothing about the wells now, and the diodes were not kept. A start that keeps the stage nodes above ground is still open.
+
+Supply rejection against the tone's start
+-----------------------------------------
+
+Cause: the psrr bench started ``vpump`` and ``vout`` at 4.02 V by ``.ic`` and started the tone at 30 us, before the loop had settled. The tone moves the timing of the regulated events, and what a two-period fit keeps of that depends on where the tone starts in the event cycle. Runs of the circuit of commit 630d958 from enable, with the tone from 550 us and the same two-run fit, gave 46.8 dB at tt, 49.2 dB at ss_cold and 43.4 dB at ff_hot, against the bench's 46.1, 54.0 and 49.9 dB, so the bench could read up to 6 dB better than another start.
+
+Fix: the bench now starts from the settled regulated cycle of the mismatch bench, whose state it includes, and starts the tone 5 us plus ``tone_phase`` of an event period later. The event periods are 29.25 us at tt, 20.33 us at ss_cold and 31.75 us at ff_hot, the mean spacing of the events (29 or 30, 20 or 21 and 31 or 32 clock periods) in 150 us runs of the same start without the tone (a scratch deck through ``signoff sim`` at each corner, extracted core). ``make psrr-phases`` runs the bench at eight phases a period, at each corner and both tone frequencies, and writes the psrr phase record with every figure and the worst. The bench in CI starts the tone at the worst phase of that record for the corner and the tone frequency, picked by ``vdd`` and ``tone_hz``.
+
+The record on the circuit of commit 35029c1 (extracted core) holds seven phases a period at 10 kHz (all but 0.875) and four at 100 kHz (0, 0.25, 0.5 and 0.75), because the whole grid did not fit the time at hand. Its worst figures, and the phases that the bench now uses, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 kHz, worst of 7 phases
+     - 45.5 dB at 0.375
+     - 48.5 dB at 0.75
+     - 43.3 dB at 0.25
+   * - 10 kHz, spread over the phases
+     - 45.5 to 47.5 dB
+     - 48.5 to 49.8 dB
+     - 43.3 to 45.2 dB
+   * - 100 kHz, worst of 4 phases
+     - 78.1 dB at 0
+     - 76.1 dB at 0
+     - 75.8 dB at 0
+   * - 100 kHz, spread over the phases
+     - 78.1 to 94.4 dB
+     - 76.1 to 85.5 dB
+     - 75.8 to 94.2 dB
+
+At 10 kHz the spread over the phases is 1.3 to 2.0 dB a corner, so the 6 dB of the earlier bench came mostly from its unsettled start. Every figure clears its row, at 10 kHz by 3.3 dB at ff_hot. At 100 kHz the tone at ``vout`` is 1 to 8 uV, close to what one event moves within the fit, so the figure swings by up to 18 dB with the phase. One 10 kHz pair from the settled start took 10.4 to 12.4 CPU minutes at tt, 10.3 to 13.6 at ss_cold and 9.2 to 12.8 at ff_hot, and one 100 kHz pair 1.4 to 2.9 minutes (``ps`` times of each ngspice run, three record runs beside about five others on 8 cores).
