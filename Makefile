@@ -72,6 +72,7 @@ PSRR_TONES ?= 10000 100000
 PSRR_PHASES ?= 0,0.125,0.25,0.375,0.5,0.625,0.75,0.875
 PSRR_RECORD = build/records/psrr_phases
 PSRR_NOTE ?=
+PSRR_JOBS ?= 3
 PSRR_CIRCUIT = design rtl flow layout bench/stimulus.inc bench/mismatch_state.inc
 comma = ,
 
@@ -80,7 +81,7 @@ psrr-phases: ctrl layout
 	for tone in $(PSRR_TONES); do \
 	  log=$(PSRR_RECORD)/$$tone-$(subst $(comma),-,$(PSRR_PHASES)).log; \
 	  echo "circuit: commit $$(git log -1 --format=%h -- $(PSRR_CIRCUIT))$$(git diff --quiet HEAD -- $(PSRR_CIRCUIT) || echo ' with changes')" > $$log; \
-	  $(SIGNOFF) sim signoff/records/psrr_phases.toml psrr --corner tt,ss_cold,ff_hot -j 3 \
+	  $(SIGNOFF) sim signoff/records/psrr_phases.toml psrr --corner tt,ss_cold,ff_hot -j $(PSRR_JOBS) \
 	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1 \
 	    || echo "signoff sim exited with status $$?" >> $$log; \
 	done
