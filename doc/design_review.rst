@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work (rows 1 to 8), and the first whole circuit was run, read and reviewed again (rows 9 to 16). The changed design (the last stage's gate drive, the comparator's preamplifier and the compensated divider) was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own (rows 17 to 20). Each fault below was fixed in the architecture or the circuit, or is listed as open. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
+The plan was reviewed against the specification before design work (rows 1 to 8), and the first whole circuit was run, read and reviewed again (rows 9 to 16). The changed design (the last stage's gate drive, the comparator's preamplifier and the compensated divider) was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own (rows 17 to 20). The landing with the extracted core was run whole on a clean clone and its netlists read again, which gave rows 21 to 26. Each fault below was fixed in the architecture or the circuit, or is listed as open. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,33 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - hazard (substrate injection beside the deep n-wells and the logic)
      - Fixed. S1's gate is driven from ``clka`` through two inverters, so S1 turns off 0.30 to 0.36 ns after ``clka`` falls, once node 6 has fallen and several nanoseconds before SG releases the gate of S2 (the clock driver's gap, 5.0 ns at ff_hot), and turns on 0.23 to 0.60 ns after ``clka`` rises. C7's plate and the gate of S2 now dip to -0.21 to -0.28 V and -0.22 to -0.34 V for about 50 ps on the schematic (-0.08 to -0.09 V and -0.15 to -0.19 V on the extracted core), and the forward charge of S1's and SG's drain junctions fell from 0.96 and 0.011 fC a cycle to under 0.001 fC at tt, and from 4.7 and 4.5 fC to under 0.001 fC at ff_hot.
      - ``stress`` bench ``substrate_forward_mv``; the 40 us block runs on the schematic and the extracted core in the design notes
+   * - 21
+     - ``en`` rises while ``vref`` is 0 V, a reference that is still starting or missing. The comparator's bias comes from ``vref``, so it is unbiased, its second stage is held high and ``cmp`` reads "below the trip" (0.13 mV against 1.98 V with ``vref`` valid, block run at ff_hot with ``vpump`` 0.25 V above the trip). The controller passes every period to both chains with ``byp`` high.
+     - destroys devices and the sensor from a late reference
+     - Fixed. ``comparator_bias`` gives ``bias_ok`` from a replica of its current against a resistor, the comparator holds its second stage low ("stop") until ``bias_ok`` is high, and the controller passes no period while the synchronised ``bias_ok`` is low and starts its count only on a high sample with a valid bias (design notes, Fail-safe start).
+     - ``failsafe`` bench at every corner, ``clock_edges`` (row ``failsafe_edges``, none while ``vref`` is absent) and ``start_us`` (row ``failsafe_start``)
+   * - 22
+     - With the clock never gated one chain reaches 16.41 V in 100 us at ff_hot, past the 16.38 V p-well to deep n-well breakdown, with about 10 V on the gates of S2, SG and SB, 16.2 V across the bypass level shifter, and the regulation tap clamped at 2.57 V through the drain junction of ``xrp`` into the n-well on ``vdd``. Any single failure of the loop ends there.
+     - destroys devices after any single failure of the loop
+     - Fixed. The ``overvoltage`` block compares a tap of its own on the divider string (``sense``) with ``vref`` through a thick-oxide input pair and its own bias branch, and while ``over`` is high the controller passes no period to either chain (design notes, Over-voltage limit). The trip follows ``vref``, so the datasheet bounds ``vref`` from above.
+     - ``overvoltage`` bench ``trip_v`` at every corner with 30 mismatch samples (row ``overvoltage_trip``); ``make open-loop`` (``signoff/records/open_loop.md``), the whole circuit at ff_hot for 150 us with ``cmp`` held low on a patched copy
+   * - 23
+     - While the IP is disabled the deep n-wells on ``vpump`` sit at 2 mV and the p-wells of D1 to D7 at 1.58 down to 0.23 V (loop bench operating point, tt), so the junctions would conduct for as long as the IP is off and at every start (1.5 to 1.7 V in the loop bench).
+     - off-state supply current and substrate injection, latch-up hazard
+     - Fixed. Each stage's deep n-well and n-well ring sit on that stage's own cathode, S2's on node 7 and DB's on the boost node, in the schematic and the drawing (design notes, Deep n-wells on the stage nodes). The stage nodes then carry the deep n-wells below ground at the first clock edges of a start, which ``substrate_forward_mv`` now includes.
+     - ``loop`` bench ``well_forward_mv`` from time 0 (row ``well_forward``) and ``stress`` bench ``well_forward_mv`` (row ``well_forward_stress``); ``stress`` bench ``substrate_forward_mv`` over the deep n-wells (row ``substrate_forward``)
+   * - 24
+     - The pending row for the drawn chain's LVS covered the whole check, so a real layout error would have left CI open. The mismatch came only from well-junction diodes in the drawn cell's schematic, which no extraction of this kit produces.
+     - no LVS gate on the drawn core
+     - Fixed. The junctions stand in ``pump_wells``, a simulation-only cell that the layout script writes from the drawn boxes, with the wells and stage nodes as ports of ``pump_chain``. LVS of Magic's own extraction is a plain check, and a second planted layout fault (a well switch's gate on the wrong node) passes DRC and fails LVS.
+     - ``signoff/pump_chain.toml``: ``lvs`` and the ``[[fault]]`` entries ``layout_dnwell_spacing`` (drc) and ``layout_well_switch_gate`` (lvs); ``tests/test_pump_wells.py`` compares ``design/pump_wells.spice`` with the drawing
+   * - 25
+     - The psrr bench started from a ``.ic`` guess 30 us before the tone, before the loop had settled. From a settled loop the rejection was 46.8, 49.2 and 43.4 dB at tt, ss_cold and ff_hot against the bench's 46.1, 54.0 and 49.9 dB, because the tone moves the event timing and what a two-period fit keeps of it depends on the tone's phase against the event cycle.
+     - false margin on the main figure
+     - Fixed. The bench starts from the settled regulated cycle of the mismatch bench, and the tone starts at a chosen phase of the corner's event period. ``make psrr-phases`` fits eight starts a period at each corner and tone, and the bench in CI uses the worst phase of that record (design notes, Supply rejection against the tone's start).
+     - ``psrr`` bench at every corner (rows ``psrr_10k``, ``psrr_100k``); ``signoff/records/psrr_phases.md``
+   * - 26
+     - In the ``unreg`` bench ``shortfall_mv`` and ``junction_ua`` started at 0 and took a maximum, so they printed 0 when every measurement behind them failed.
+     - false pass
+     - Fixed. Every measure starts from a value that cannot pass, and each figure is printed only when every measure behind it passed, so a failed measure leaves the figure missing and its row fails.
+     - ``unreg`` bench at every corner (row ``unregulated`` and its printed figures)
