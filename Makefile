@@ -36,7 +36,7 @@ test: ctrl layout
 	done
 
 # block benches at the crossings of the ranges, once, outside CI
-CROSSING_BENCHES ?= chain unreg comparator
+CROSSING_BENCHES ?= chain unreg comparator failsafe overvoltage
 CROSSING_CORNERS ?= ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
 crossings: ctrl

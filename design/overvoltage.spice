@@ -26,7 +26,8 @@ Xinput_n out vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 as=1.16 ad=
 Xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xload_right out left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* over high while disabled, and while unbiased, because the load's leakage then lifts out
+* over high while disabled. unbiased, out is left to leakage and stayed low with vpump at 1 V,
+* so the fail-safe start rests on bias_ok, not on this block
 * en's edge kicked out to 2.21 V through the hold device at ff_hot, so out carries a small capacitor
 Xout_hold out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xout_cap out vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -367,7 +367,7 @@ The controller's new flip-flops renumbered the synthesised instances, so the mis
 Over-voltage limit
 ------------------
 
-``overvoltage`` compares a tap of its own on the divider string (``sense``, ratio 0.2528) with ``vref`` in a five-transistor stage whose input pair and tail are nfet_g5v0d10v5, because ``sense`` would reach about 4 V if ``vpump`` ever ran open-loop toward 16 V. The pfet loads and the two output inverters stay under ``vdd``. It has its own reference branch and mirror from ``vref`` (about 0.3 uA each), so it shares no device with the regulation comparator or its bias, and it uses neither the regulation tap nor the start tap. The tap is made by splitting the lower divider resistor next to the regulation tap, so the divider carries no more current than before. The split adds one pair of resistor heads, and the lower piece is 0.05 um short to make up for it. The regulation and start ratios then stay within 2 ppm of their old values at every corner (0.296533 and 0.306757 at tt, an operating point of old and new dividers side by side). While it is disabled, and while it is unbiased, ``over`` is high.
+``overvoltage`` compares a tap of its own on the divider string (``sense``, ratio 0.2528) with ``vref`` in a five-transistor stage whose input pair and tail are nfet_g5v0d10v5, because ``sense`` would reach about 4 V if ``vpump`` ever ran open-loop toward 16 V. The pfet loads and the two output inverters stay under ``vdd``. It has its own reference branch and mirror from ``vref`` (about 0.3 uA each), so it shares no device with the regulation comparator or its bias, and it uses neither the regulation tap nor the start tap. The tap is made by splitting the lower divider resistor next to the regulation tap, so the divider carries no more current than before. The split adds one pair of resistor heads, and the lower piece is 0.05 um short to make up for it. The regulation and start ratios then stay within 2 ppm of their old values at every corner (0.296533 and 0.306757 at tt, an operating point of old and new dividers side by side). While it is disabled ``over`` is high. While it is enabled and unbiased its output is left to leakage: it rose with ``vpump`` at 4.05 V but stayed low with ``vpump`` at 1.0 V in a scratch run at ff_hot with ``vref`` removed, so the fail-safe start rests on ``bias_ok`` alone, which fell in that run.
 
 The ``overvoltage`` bench drives the divider and the detector from a ``vpump`` source through 10 kOhm and 10 pF, 20 mV/us up from 4.3 to 5.2 V and back, and gives ``vpump`` at the rise and the fall of ``over``. ``signoff sim signoff/bias_pump.toml overvoltage`` with 30 mismatch samples a corner gave (schematic, about 1 CPU second a run):
 
