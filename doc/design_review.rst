@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work (rows 1 to 8), and the first whole circuit was run, read and reviewed again (rows 9 to 16). The changed design (the last stage's gate drive, the comparator's preamplifier and the compensated divider) was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own (rows 17 to 20). The landing with the extracted core was run whole on a clean clone and its netlists read again, which gave rows 21 to 26. Each fault below was fixed in the architecture or the circuit, or is listed as open. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
+The plan was reviewed against the specification before design work (rows 1 to 8), and the first whole circuit was run, read and reviewed again (rows 9 to 16). The changed design (the last stage's gate drive, the comparator's preamplifier and the compensated divider) was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own (rows 17 to 20). The landing with the extracted core was run whole on a clean clone and its netlists read again, which gave rows 21 to 26. The design with the fail-safe start, the over-voltage limit and the deep n-wells on the stage nodes was then reviewed from the specification and the netlists alone, with short block runs of the reviewer's own, which gave rows 27 to 32. Each fault below was fixed in the architecture or the circuit, or is listed as open. The last column names the bench and figure, or the open item in ``signoff/pending``, that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,33 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - false pass
      - Fixed. Every measure starts from a value that cannot pass, and each figure is printed only when every measure behind it passed, so a failed measure leaves the figure missing and its row fails.
      - ``unreg`` bench at every corner (row ``unregulated`` and its printed figures)
+   * - 27
+     - The well-junction cards in ``pump_wells`` run with no area, and a kit junction card with no area carries no current at all in ngspice (0 A from 0.3 to 1.1 V forward on the deep n-well card, against 0.18 mA at 0.5 V with an area of 1 um2), so no bench can show a well junction conducting.
+     - verification gap (hides any forward-biased well junction)
+     - None in the circuit. The cards with their drawn areas stall the transient (design notes, Well junctions that ngspice cannot step, and Deep n-wells on the stage nodes), so the benches watch the junction voltages instead (``well_forward_mv``, ``substrate_forward_mv``), and ``pump_wells`` carries each junction's zero-bias capacitance as a capacitor.
+     - open: ``well_junction_forward`` in ``signoff/pending``; ``loop`` and ``stress`` benches ``well_forward_mv`` and ``substrate_forward_mv``
+   * - 28
+     - With the deep n-wells on the stage nodes, the first fall of ``clkb`` after enable takes node 5 to -1.10 V at ff_hot, -1.04 V at tt and -1.00 V at ss_cold, and nodes 3, 4 and 6 to -0.45 to -0.74 V (one chain from the disabled state with the reservoir and the divider as load), so the substrate to deep n-well junctions are forward-biased at every start. Given an area, the junction clamps node 5 at -0.74 V with a model peak of 25 mA.
+     - substrate injection at every start, latch-up hazard
+     - See the design notes, Stage nodes below ground at start-up.
+     - ``stress`` bench ``substrate_forward_mv`` over the deep n-wells (row ``substrate_forward``)
+   * - 29
+     - On every falling anode edge the p-wells of D6, D7, Dout and DB stand 0.66 to 0.76 V above their anodes for 1.3 to 2.7 ns at ff_hot, with ``vpump`` held at 4.75 V (one chain, schematic). The same run with the deep n-wells on ``vpump`` gives 0.66 to 0.82 V and wider well switches 0.62 to 0.78 V, so the stage node's edge rate sets it. The MOS junction's current is simulated, but the lateral and vertical npn that it would turn on are not modelled.
+     - possible charge loss from each stage node, not confirmed
+     - None yet. A slower fall of the stage nodes or a well bootstrapped to the anode are the remedies if the npn current proves significant.
+     - open: ``well_to_anode`` in ``signoff/pending``
+   * - 30
+     - The controller's only reset is ``en`` low, so with ``en`` high while ``vdd`` ramps its flip-flops come up arbitrary. With ``ready`` up the start mode is skipped with ``vpump`` at 0 V and the bypass open, and settling takes about 160 us plus 4.6 filter time constants, far past 300 us. With the ``bias_ok`` synchroniser up, up to two periods can pass before the bias is valid. Found from the netlist, not simulated, because a flip-flop's power-up state in ngspice is not a property of the circuit.
+     - breaks settling and the fail-safe start after a power-up with ``en`` high
+     - None in the circuit. The pin ``en`` must be held low until ``vdd`` is within its range, which the datasheet states.
+     - open: ``power_on_reset`` in ``signoff/pending``
+   * - 31
+     - The comment of the over-voltage block said that ``over`` is high while the block is unbiased, but with ``vpump`` at 1.0 V, ``en`` high and ``vref`` removed ``over`` stayed low at ff_hot, while ``bias_ok`` fell and stopped the pump.
+     - wrong documentation of a safety path
+     - Fixed in the comment and the design notes. The fail-safe start rests on ``bias_ok``, not on ``over``.
+     - ``failsafe`` bench at every corner
+   * - 32
+     - At ff_hot the comparator's preamplifier outputs reach 2.07 to 2.08 V on the edges of ``vref`` and ``en``, the over-voltage block's output 2.07 V and -0.20 V on the edges of ``vref``, and both reference drains 2.04 V.
+     - hazard (1.8 V devices near their rating)
+     - None. Each stays under the ``thin_oxide`` row's 2.1 V.
+     - ``stress`` bench ``thin_oxide_v`` at ff_hot (row ``thin_oxide``, open at 2.155 V from the boost plate's inverter)
