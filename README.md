@@ -1,6 +1,8 @@
 # multistage-bias-pump
 
-A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that puts its two last capacitors in series on the clock-A-low phase, charge a 400 pF reservoir. The last stage's series switch is driven from a boost node, so the two capacitors stack fully. A res_xhigh_po divider, compensated by MIM capacitors at its regulation tap, and a hysteretic comparator with a preamplifier compare the reservoir with a 1.2 V reference, and a small controller passes or skips whole clock periods. An RC filter takes the reservoir to the sensor node. During start-up both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap. In regulation one chain runs and a passed period always blocks the next. The main figure is the rejection of supply ripple at the sensor node.
+A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that puts its two last capacitors in series on the clock-A-low phase, charge a 400 pF reservoir. The last stage's series switch is driven from a boost node, so the two capacitors stack fully. Each stage diode sits in its own p-well, whose deep n-well is tied to that stage's own cathode. A res_xhigh_po divider, compensated by MIM capacitors at its regulation tap, and a hysteretic comparator with a preamplifier compare the reservoir with a 1.2 V reference, and a small controller passes or skips whole clock periods. An RC filter takes the reservoir to the sensor node. During start-up both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap. In regulation one chain runs and a passed period always blocks the next. The main figure is the rejection of supply ripple at the sensor node.
+
+Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased comparator reads "stop". An over-voltage limit with a divider tap, an input pair and a bias branch of its own stops both chains when `vpump` passes 4.5 to 5.0 V, whatever the regulation loop does. The clock drivers rest with both phases low while the IP is disabled and start with a reduced swing, so no stage node, and so no deep n-well, is pulled below ground at a start.
 
 ```
  clk ──►┌───────────┐ clk_a  ┌────────────────┐ clka,clkb ┌──────────────┐ vpump ┌───────────────┐ vout
@@ -9,11 +11,14 @@ A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip,
         │           ├───────►│ clock_driver B ├──────────►│ pump_chain B ├──┤    ┌───────────────┐  │
         └─┬──┬──┬─▲─┘        └────────────────┘           └──────────────┘  ├───►│ bypass_switch ├──┘
     ready◄┘  │  │ │ cmp     ┌────────────┐ tap ┌─────────────────────┐       │    └───────▲───────┘
-         byp ├──┼─┼─────────┤ comparator │◄────┤ divider (two taps)  │◄──────┘         byp │
+         byp ├──┼─┼─────────┤ comparator │◄────┤ divider (three taps)│◄──────┘         byp │
              │  │ └─────────┤            │     │ byp selects the tap │
              │  └──cmp_en──►└─────▲──────┘     └─────────────────────┘
              └────────────────────┼──────────────────────────────────────────────────────┘
                   vref ──► comparator_bias (ibias)
+
+ comparator_bias ── bias_ok ──► comparator, pump_ctrl
+ divider (sense tap), vref ──► overvoltage ── over ──► pump_ctrl
 ```
 
 ## Results
@@ -56,10 +61,13 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
 ## Use
 
     make sim            # the loop bench at tt, through signoff sim
-    make layout         # the drawn pump core and its extracted netlist
+    make layout         # the drawn pump core (GDS)
+    make wells          # design/pump_wells.spice, typed out from the drawn wells
     make test           # pytest, then signoff run on every configuration in signoff/ with -j 8
     make crossings      # block benches at the crossings of the ranges, outside CI
     make mismatch-long  # two ss_cold mismatch samples run to 1.5 ms, outside CI
+    make open-loop      # the whole circuit at ff_hot with cmp held low on a patched copy, outside CI
+    make psrr-phases    # supply rejection from eight tone starts a corner and tone, outside CI
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
@@ -72,11 +80,11 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `design/` | one SPICE subcircuit a block, and the top level `bias_pump.spice` |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
-| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `stage` for the stage diode, `chain` for one drawn chain, and `mismatch_long` for the 1.5 ms record |
-| `model/` | measurement code (raw-file reader, tone fit, ripple, settling) and the benches' post scripts |
-| `layout/` | the gdstk script of the drawn pump core, its extraction with the well junctions, and its picture |
-| `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI |
-| `tests/` | pytest tests of the measurement code, with their cases in `tests/cases/` |
+| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
+| `model/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
+| `layout/` | the gdstk script of the drawn pump core, which also types out `design/pump_wells.spice`, and its picture |
+| `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI with their results |
+| `tests/` | pytest tests of the measurement code and of `pump_wells` against the drawing, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | design review table, design notes, the record of the crossings runs and the picture of the drawn core |
 
 The measurement code reads ngspice raw files with its own small reader in `model/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.
