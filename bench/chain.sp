@@ -10,7 +10,7 @@ vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
 
 * the driver's own output resistance and edges reach the chain
-xdriver vdd 0 clk clka clkb clock_driver
+xdriver vdd 0 clk vdd clka clkb clock_driver
 xchain vdd clka clkb vpump 0 n1 n2 n3 n4 n5 n6 n7 b7 boost
 + well1 well2 well3 well4 well5 well6 well7 well_out well_boost pump_chain
 xwells n1 n2 n3 n4 n5 n6 n7 b7 boost vpump

@@ -9,8 +9,8 @@ rsupply supply vdd 1
 vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
 
-xdrva vdd 0 clk clka_a clkb_a clock_driver
-xdrvb vdd 0 clk clka_b clkb_b clock_driver
+xdrva vdd 0 clk vdd clka_a clkb_a clock_driver
+xdrvb vdd 0 clk vdd clka_b clkb_b clock_driver
 xchaina vdd clka_a clkb_a vpump 0 n1_a n2_a n3_a n4_a n5_a n6_a n7_a b7_a boost_a
 + well1_a well2_a well3_a well4_a well5_a well6_a well7_a well_out_a well_boost_a pump_chain
 xwellsa n1_a n2_a n3_a n4_a n5_a n6_a n7_a b7_a boost_a vpump

@@ -6,8 +6,8 @@
 xctrl vdd vss clk en cmp over bias_ok clk_a clk_b cmp_en byp ready pump_ctrl
 
 * two equal chains, each with its own two-phase driver
-xdrva vdd vss clk_a clka_a clkb_a clock_driver
-xdrvb vdd vss clk_b clka_b clkb_b clock_driver
+xdrva vdd vss clk_a en clka_a clkb_a clock_driver
+xdrvb vdd vss clk_b en clka_b clkb_b clock_driver
 xchaina vdd clka_a clkb_a vpump vss n1_a n2_a n3_a n4_a n5_a n6_a n7_a b7_a boost_a
 + well1_a well2_a well3_a well4_a well5_a well6_a well7_a well_out_a well_boost_a pump_chain
 xchainb vdd clka_b clkb_b vpump vss n1_b n2_b n3_b n4_b n5_b n6_b n7_b b7_b boost_b

@@ -1,4 +1,4 @@
-.subckt clock_driver vdd vss clk_gated clka clkb
+.subckt clock_driver vdd vss clk_gated en clka clkb
 
 * input buffer
 * minimum devices, so clk_gated sees about 2 fF of gate
@@ -14,8 +14,26 @@ Xnorapa nora_mid in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.48
 Xnorapb a0 hold_a nora_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 Xnorbna b0 in_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xnorbnb b0 hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xnorbpa norb_mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+Xnorbnc b0 waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* third series device twice as wide, so the b edge keeps its timing
+Xnorbpc norb_top waiting vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 as=0.9744 ad=0.4872 ps=7.88 pd=3.94
+Xnorbpa norb_mid in_p norb_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 Xnorbpb b0 hold_b norb_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
+* start latch
+* While en is low the b phase rests low with the a phase, and it is released only by the
+* first high period of clk_gated. Every stage node then first moves up from the staircase
+* that the disabled chain leaks to, instead of falling a whole swing below it.
+Xenn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xstartna started en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xstartnb started waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xstartpa start_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+Xstartpb started waiting start_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+Xwaitna waiting in_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xwaitnb waiting started vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xwaitpa wait_mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+Xwaitpb waiting started wait_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * phase a chain, taper of about 4 a stage
 * p/n near 3 because the rising edge sets the 20 ns limit at ss
@@ -77,6 +95,9 @@ cw_hold_a hold_a vss 2f
 cw_hold_b hold_b vss 2f
 cw_clkb_low clkb_low vss 2f
 cw_clka_low clka_low vss 2f
+cw_en_n en_n vss 2f
+cw_started started vss 2f
+cw_waiting waiting vss 3f
 cw_clka clka vss 40f
 cw_clkb clkb vss 40f
 .ends
