@@ -35,6 +35,18 @@ Xwaitnb waiting started vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.
 Xwaitpa wait_mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 Xwaitpb waiting started wait_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
+* soft start
+* For the first tens of microseconds after the first a period the outputs swing only to a
+* threshold below vdd, through the follower, because a full swing drains the stage nodes
+* below ground while the reservoir is still low. The supply switch then turns on slowly, as
+* its gate discharges through the resistor, so the swing grows over several periods.
+Xrsoft waiting soft vss sky130_fd_pr__res_xhigh_po w=0.69 l=3726
+Xcsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* twice the output device, so the edges lose little to it
+Xsupply drive soft vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 as=95.7 ad=92.8 ps=698.2 pd=677.2
+* low threshold, for a swing near 1.4 V at ff_hot while soft
+Xfollow vdd vdd drive vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 as=6.96 ad=5.8 ps=56.8 pd=46.4
+
 * phase a chain, taper of about 4 a stage
 * p/n near 3 because the rising edge sets the 20 ns limit at ss
 Xa1n a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -46,7 +58,7 @@ Xa3p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 as=12.18 ad=10.44 p
 * output stage sized for the 232 pF plate load, not for delay
 * l=0.18 cuts its off-state leakage at ff_hot from 10 uA to under 4 uA
 Xa4n clka a3 vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.18 nf=24 as=15.08 ad=13.92 ps=111.5 pd=103
-Xa4p clka a3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 as=47.85 ad=46.4 ps=349.1 pd=338.6
+Xa4p clka a3 drive vdd sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 as=47.85 ad=46.4 ps=349.1 pd=338.6
 
 * phase b chain, same sizes
 Xb1n b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -56,7 +68,7 @@ Xb2p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 as=3.48 ad=3.48 ps=2
 Xb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 as=4.64 ad=3.48 ps=34.32 pd=25.74
 Xb3p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 as=12.18 ad=10.44 ps=88.06 pd=75.48
 Xb4n clkb b3 vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.18 nf=24 as=15.08 ad=13.92 ps=111.5 pd=103
-Xb4p clkb b3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 as=47.85 ad=46.4 ps=349.1 pd=338.6
+Xb4p clkb b3 drive vdd sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 as=47.85 ad=46.4 ps=349.1 pd=338.6
 
 * feedback from the outputs
 * A phase may rise only once the other output is near ground. The sense
@@ -98,6 +110,8 @@ cw_clka_low clka_low vss 2f
 cw_en_n en_n vss 2f
 cw_started started vss 2f
 cw_waiting waiting vss 3f
+cw_soft soft vss 20f
+cw_drive drive vss 100f
 cw_clka clka vss 40f
 cw_clkb clkb vss 40f
 .ends

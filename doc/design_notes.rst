@@ -465,3 +465,54 @@ The figures below come from ``signoff sim signoff/bias_pump.toml loop --corner t
 The ``well_forward`` and ``well_forward_stress`` rows now hold at tt and ff_hot. The loop bench was not run at ss_cold or ff_hot on this circuit. The other loop figures at tt moved little (``vout_v`` 4.0024 V, ``ripple_mv`` 1.10 mV, ``settle_us`` 60.15 us, ``idd_ua`` 22.92 uA, ``handover_mv`` -0.9 mV). The unregulated output at ss_cold fell by 0.33 V (one chain alone by 0.30 V), most of it with the junction capacitors, and keeps more than 3.2 V of margin. The loop bench took 26.8 CPU minutes at tt, the stress bench 16.7 at ff_hot and the unreg bench 7.0 at ss_cold.
 
 Tried, in a 30 us copy of the stress bench at tt with the chain's schematic and before the junction capacitors: a start-up diode from ``vdd`` to each of ``n2`` to ``n6`` (nfet_g5v0d10v5, 20/0.5 um, in the substrate) holds the disabled nodes near ``vdd``, cut the lowest node at the first fall of ``clkb`` from -1.04 to -0.36 V and kept every node above ground after 6 us. The worst well rose from 323 to 534 mV in that run, which lacked the junction capacitance, so the trial says nothing about the wells now, and the diodes were not kept. A start that keeps the stage nodes above ground is still open.
+
+Stage nodes below ground at start-up
+------------------------------------
+
+Each clock driver has an ``en`` input, a start latch and a soft start. While ``en`` is low the latch holds the b phase low with the a phase, and only the first high period of ``clk_gated`` releases it, so the first edge after enable is the rise of ``clka`` and every stage node first moves up from the staircase that the disabled chain leaks to. The failsafe bench sees no edge until the first period. In regulation the latch stays released, so an idle chain rests with ``clkb`` high as before. The output devices of both phases take their source from ``drive``. A 640 um pfet connects ``drive`` to ``vdd``, and an nfet_01v8_lvt follower holds it a threshold below ``vdd`` while that switch is off. The switch's gate discharges from the latch's ``waiting`` node through 3726 um of res_xhigh_po into an 8 pF capacitor, so the plates swing to about 1.56 V at ff_hot and 1.24 V at tt for the first tens of microseconds and reach the full swing over several periods while ``vpump`` rises. When ``en`` falls the gate recharges through the same resistor.
+
+Cause. A stage node dips at each fall of its plate to its level at the end of its high period less the swing. While ``vpump`` is low the reservoir draws each node's charge faster than the chain refills it, so the nodes near the output end their high periods below a full swing. ``n5`` carries the charge of both ``n6`` and the bottom plate of C7 and dips the most. The first fall of ``clkb`` from rest was the deepest case (-1.08 V at ff_hot). With the latch alone the dips that remain come from this drain in the first 10 us. A lower swing while ``vpump`` is low cuts the drain.
+
+Holding ``clkb`` low by ``en`` alone was not simulated, because it raises ``clkb`` at enable, an edge that the failsafe bench counts (``failsafe_edges`` allows none).
+
+Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post.py`` on copies of the stress bench (60 us, whole circuit, pump chains extracted, ``signoff sim`` on a scratch configuration), or the lowest stage node of a scratch deck that holds one extracted chain, its driver and its share of the load (335 pF and 10 MOhm) from the disabled state to 25 us (80 us for the last row).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_hot
+     - tt
+     - CPU time
+   * - none (deep n-wells on the stage nodes), stress bench
+     - 1083 mV
+     - -1.04 V (loop)
+     - 16.7 min
+   * - start latch, 60 us stress copy
+     - 380 mV (``n6_b``, 6.0 us, and ``n5`` -0.377 V at 6.5 us)
+     - 232 mV
+     - 10.7 and 15.0 min
+   * - start latch, scratch deck
+     - -0.44 V (``n5``)
+     - not run
+     - 0.5 min
+   * - start latch, ideal 1.5 V and 1.2 V driver supply, scratch deck
+     - -0.10 and +0.12 V (``n5``)
+     - not run
+     - 0.5 min each
+   * - soft start stepped at about 16 us (nfet_01v8 follower, buffered 29 us RC), scratch deck to 45 us
+     - -0.31 V (``n5``, 17.5 us, after the step)
+     - -0.16 V
+     - 0.8 min each
+   * - soft start with the switch's gate on the RC, 1242 um resistor, lvt follower, scratch deck to 45 us
+     - -0.37 V (``n5``, 12.5 us)
+     - -0.05 V
+     - 0.8 min each
+   * - the same with 3726 um, scratch deck to 80 us
+     - -0.05 V (``n5``)
+     - +0.10 V (``n6``)
+     - 1.4 min each
+   * - the same, 60 us stress copy
+     - see below
+     - 158 mV (``g2`` of chain a, the gate of S2; no stage node lower)
+     - 15.7 min
