@@ -44,7 +44,9 @@ Xrsoft waiting soft vss sky130_fd_pr__res_xhigh_po w=0.69 l=3726
 Xcsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * twice the output device, so the edges lose little to it
 Xsupply drive soft vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 as=95.7 ad=92.8 ps=698.2 pd=677.2
-* low threshold, for a swing near 1.4 V at ff_hot while soft
+* keeps the plates' overshoot from lifting drive (2.14 V at ff_hot) while the switch is partly on
+Xcdrive drive vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* low threshold, for a swing near 1.5 V at ff_hot while soft
 Xfollow vdd vdd drive vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 as=6.96 ad=5.8 ps=56.8 pd=46.4
 
 * phase a chain, taper of about 4 a stage

@@ -513,6 +513,12 @@ Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post
      - +0.10 V (``n6``)
      - 1.4 min each
    * - the same, 60 us stress copy
-     - see below
-     - 158 mV (``g2`` of chain a, the gate of S2; no stage node lower)
+     - not run
+     - 158 mV (``g2`` of chain a, the gate of S2, and every stage node higher)
      - 15.7 min
+   * - the same, stress bench (350 us)
+     - 180.9 mV (``g2`` of chain a at 36 us, and every stage node higher)
+     - not run
+     - 26.8 min
+
+On the stress bench at ff_hot the soft start also holds ``well_forward_mv`` at 91.6 mV (141 mV before) and ``max_pair_v`` at 4.99 V. ``thin_oxide_v`` reads 2.158 V (2.149 V in the 60 us copy with the latch alone), now on the output pfet of the b phase in chain b at 26 us, while the switch turns on. The cause is ``drive`` itself, which the plates' overshoot lifts to 2.14 V while the switch is only partly on (scratch deck, ff_hot). A 20 pF capacitor on ``drive`` holds it at 2.00 V there and leaves the lowest stage node at -0.044 V, so it was added. The failsafe bench at tt still counts no edge and starts 2.40 us after the reference (4.9 CPU min). The start latch's ``waiting`` node is kicked 0.19 V below ground through the gates it drives (1.99 V across the pfet above it at tt). The unreg bench at ss_cold gives 7.908 V (7.912 V before, 9.6 CPU min).
