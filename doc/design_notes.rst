@@ -520,5 +520,9 @@ Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post
      - 180.9 mV (``g2`` of chain a at 36 us, and every stage node higher)
      - not run
      - 26.8 min
+   * - the same with 20 pF on ``drive``, 60 us stress copy
+     - 179.6 mV (``g2`` of chain b at 43 us, and every stage node higher)
+     - not run
+     - 12.3 min
 
-On the stress bench at ff_hot the soft start also holds ``well_forward_mv`` at 91.6 mV (141 mV before) and ``max_pair_v`` at 4.99 V. ``thin_oxide_v`` reads 2.158 V (2.149 V in the 60 us copy with the latch alone), now on the output pfet of the b phase in chain b at 26 us, while the switch turns on. The cause is ``drive`` itself, which the plates' overshoot lifts to 2.14 V while the switch is only partly on (scratch deck, ff_hot). A 20 pF capacitor on ``drive`` holds it at 2.00 V there and leaves the lowest stage node at -0.044 V, so it was added. The failsafe bench at tt still counts no edge and starts 2.40 us after the reference (4.9 CPU min). The start latch's ``waiting`` node is kicked 0.19 V below ground through the gates it drives (1.99 V across the pfet above it at tt). The unreg bench at ss_cold gives 7.908 V (7.912 V before, 9.6 CPU min).
+On the stress bench at ff_hot the soft start also holds ``well_forward_mv`` at 91.6 mV (141 mV before) and ``max_pair_v`` at 4.99 V. ``thin_oxide_v`` reads 2.158 V (2.149 V in the 60 us copy with the latch alone), now on the output pfet of the b phase in chain b at 26 us, while the switch turns on. The cause is ``drive`` itself, which the plates' overshoot lifts to 2.14 V while the switch is only partly on (scratch deck, ff_hot). A 20 pF capacitor on ``drive`` holds it at 2.00 V there and leaves the lowest stage node at -0.044 V, so it was added. The failsafe bench at tt still counts no edge and starts 2.40 us after the reference (4.9 CPU min). With the capacitor the 60 us copy at ff_hot gives ``thin_oxide_v`` 2.130 V and ``well_forward_mv`` 114 mV. The thin oxide figure is then set by the start latch, whose ``waiting`` node is kicked below ground through the gates it drives (2.13 V across the pfet above it at 51.5 us, and 1.99 V at tt), so a capacitor on ``waiting`` is the next thing to try for the ``thin_oxide`` row. Before the capacitor on ``drive``, the unreg bench gave 7.908 V at ss_cold (7.912 V before, 9.6 CPU min). With it, one chain alone gives 7.660 V at ss_cold (7.665 V before, ``signoff sim signoff/pump_chain.toml chain``, 3.8 CPU min). Settling at ss_cold with the soft start was not measured. The soft start lasts about 55 us at tt in the scratch deck, against 101 us of settling and a 300 us limit.
