@@ -500,3 +500,64 @@ The record on the circuit of commit 35029c1 (extracted core) holds seven phases 
      - 75.8 to 94.2 dB
 
 At 10 kHz the spread over the phases is 1.3 to 2.0 dB a corner, so the 6 dB of the earlier bench came mostly from its unsettled start. Every figure clears its row, at 10 kHz by 3.3 dB at ff_hot. At 100 kHz the tone at ``vout`` is 1 to 8 uV, close to what one event moves within the fit, so the figure swings by up to 18 dB with the phase. One 10 kHz pair from the settled start took 10.4 to 12.4 CPU minutes at tt, 10.3 to 13.6 at ss_cold and 9.2 to 12.8 at ff_hot, and one 100 kHz pair 1.4 to 2.9 minutes (``ps`` times of each ngspice run, three record runs beside about five others on 8 cores).
+
+Stage nodes below ground at start-up
+------------------------------------
+
+Each clock driver has an ``en`` input, a start latch and a soft start. While ``en`` is low the latch holds the b phase low with the a phase, and only the first high period of ``clk_gated`` releases it, so the first edge after enable is the rise of ``clka`` and every stage node first moves up from the staircase that the disabled chain leaks to. The failsafe bench sees no edge until the first period. In regulation the latch stays released, so an idle chain rests with ``clkb`` high as before. The output devices of both phases take their source from ``drive``. A 640 um pfet connects ``drive`` to ``vdd``, and an nfet_01v8_lvt follower holds it a threshold below ``vdd`` while that switch is off. The switch's gate discharges from the latch's ``waiting`` node through 3726 um of res_xhigh_po into an 8 pF capacitor, so the plates swing to about 1.56 V at ff_hot and 1.24 V at tt for the first tens of microseconds and reach the full swing over several periods while ``vpump`` rises. When ``en`` falls the gate recharges through the same resistor.
+
+Cause. A stage node dips at each fall of its plate to its level at the end of its high period less the swing. While ``vpump`` is low the reservoir draws each node's charge faster than the chain refills it, so the nodes near the output end their high periods below a full swing. ``n5`` carries the charge of both ``n6`` and the bottom plate of C7 and dips the most. The first fall of ``clkb`` from rest was the deepest case (-1.08 V at ff_hot). With the latch alone the dips that remain come from this drain in the first 10 us. A lower swing while ``vpump`` is low cuts the drain.
+
+Holding ``clkb`` low by ``en`` alone was not simulated, because it raises ``clkb`` at enable, an edge that the failsafe bench counts (``failsafe_edges`` allows none).
+
+Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post.py`` on copies of the stress bench (60 us, whole circuit, pump chains extracted, ``signoff sim`` on a scratch configuration), or the lowest stage node of a scratch deck that holds one extracted chain, its driver and its share of the load (335 pF and 10 MOhm) from the disabled state to 25 us, or to the time given in the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_hot
+     - tt
+     - CPU time
+   * - none (deep n-wells on the stage nodes), stress bench
+     - 1083 mV
+     - -1.04 V (loop)
+     - 16.7 min
+   * - start latch, 60 us stress copy
+     - 380 mV (``n6_b``, 6.0 us, and ``n5`` -0.377 V at 6.5 us)
+     - 232 mV
+     - 10.7 and 15.0 min
+   * - start latch, scratch deck
+     - -0.44 V (``n5``)
+     - not run
+     - 0.5 min
+   * - start latch, ideal 1.5 V and 1.2 V driver supply, scratch deck
+     - -0.10 and +0.12 V (``n5``)
+     - not run
+     - 0.5 min each
+   * - soft start stepped at about 16 us (nfet_01v8 follower, buffered 29 us RC), scratch deck to 45 us
+     - -0.31 V (``n5``, 17.5 us, after the step)
+     - -0.16 V
+     - 0.8 min each
+   * - soft start with the switch's gate on the RC, 1242 um resistor, lvt follower, scratch deck to 45 us
+     - -0.37 V (``n5``, 12.5 us)
+     - -0.05 V
+     - 0.8 min each
+   * - the same with 3726 um, scratch deck to 80 us
+     - -0.05 V (``n5``)
+     - +0.10 V (``n6``)
+     - 1.4 min each
+   * - the same, 60 us stress copy
+     - not run
+     - 158 mV (``g2`` of chain a, the gate of S2, and every stage node higher)
+     - 15.7 min
+   * - the same, stress bench (350 us)
+     - 180.9 mV (``g2`` of chain a at 36 us, and every stage node higher)
+     - not run
+     - 26.8 min
+   * - the same with 20 pF on ``drive``, 60 us stress copy
+     - 179.6 mV (``g2`` of chain b at 43 us, and every stage node higher)
+     - not run
+     - 12.3 min
+
+On the stress bench at ff_hot the soft start also holds ``well_forward_mv`` at 91.6 mV (141 mV before) and ``max_pair_v`` at 4.99 V. ``thin_oxide_v`` reads 2.158 V (2.149 V in the 60 us copy with the latch alone), now on the output pfet of the b phase in chain b at 26 us, while the switch turns on. The cause is ``drive`` itself, which the plates' overshoot lifts to 2.14 V while the switch is only partly on (scratch deck, ff_hot). A 20 pF capacitor on ``drive`` holds it at 2.00 V there and leaves the lowest stage node at -0.044 V, so it was added. The failsafe bench at tt still counts no edge and starts 2.40 us after the reference (4.9 CPU min). With the capacitor the 60 us copy at ff_hot gives ``thin_oxide_v`` 2.130 V and ``well_forward_mv`` 114 mV. The thin oxide figure is then set by the start latch, whose ``waiting`` node is kicked below ground through the gates it drives (2.13 V across the pfet above it at 51.5 us, and 1.99 V at tt), so a capacitor on ``waiting`` is the next thing to try for the ``thin_oxide`` row. Before the capacitor on ``drive``, the unreg bench gave 7.908 V at ss_cold (7.912 V before, 9.6 CPU min). With it, one chain alone gives 7.660 V at ss_cold (7.665 V before, ``signoff sim signoff/pump_chain.toml chain``, 3.8 CPU min). Settling at ss_cold with the soft start was not measured. The soft start lasts about 55 us at tt in the scratch deck, against 101 us of settling and a 300 us limit.
