@@ -40,3 +40,8 @@
 .ic v(xdut.n7_a)={chain_n7} v(xdut.b7_a)={chain_n6} v(xdut.well7_a)={chain_n6}
 .ic v(xdut.boost_a)={chain_boost} v(xdut.xchaina.g2)={chain_boost}
 .ic v(xdut.well1_a)={chain_well1} v(xdut.well_out_a)={vpump_start}
+
+* both drivers' start latches released and their soft start over, as in regulation. with en high
+* from the start the latch is bistable at the operating point.
+.ic v(xdut.xdrva.waiting)=0 v(xdut.xdrva.started)={vdd} v(xdut.xdrva.soft)=0
+.ic v(xdut.xdrvb.waiting)=0 v(xdut.xdrvb.started)={vdd} v(xdut.xdrvb.soft)=0
