@@ -561,3 +561,8 @@ Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post
      - 12.3 min
 
 On the stress bench at ff_hot the soft start also holds ``well_forward_mv`` at 91.6 mV (141 mV before) and ``max_pair_v`` at 4.99 V. ``thin_oxide_v`` reads 2.158 V (2.149 V in the 60 us copy with the latch alone), now on the output pfet of the b phase in chain b at 26 us, while the switch turns on. The cause is ``drive`` itself, which the plates' overshoot lifts to 2.14 V while the switch is only partly on (scratch deck, ff_hot). A 20 pF capacitor on ``drive`` holds it at 2.00 V there and leaves the lowest stage node at -0.044 V, so it was added. The failsafe bench at tt still counts no edge and starts 2.40 us after the reference (4.9 CPU min). With the capacitor the 60 us copy at ff_hot gives ``thin_oxide_v`` 2.130 V and ``well_forward_mv`` 114 mV. The thin oxide figure is then set by the start latch, whose ``waiting`` node is kicked below ground through the gates it drives (2.13 V across the pfet above it at 51.5 us, and 1.99 V at tt), so a capacitor on ``waiting`` is the next thing to try for the ``thin_oxide`` row. Before the capacitor on ``drive``, the unreg bench gave 7.908 V at ss_cold (7.912 V before, 9.6 CPU min). With it, one chain alone gives 7.660 V at ss_cold (7.665 V before, ``signoff sim signoff/pump_chain.toml chain``, 3.8 CPU min). Settling at ss_cold with the soft start was not measured. The soft start lasts about 55 us at tt in the scratch deck, against 101 us of settling and a 300 us limit.
+
+Start latch in the regulated start state
+----------------------------------------
+
+The mismatch and psrr benches start in a settled regulated cycle with ``en`` high from time 0. The clock drivers' start latch is then bistable at the operating point, because ``en`` never falls and ``clk_gated`` is low, so ``bench/mismatch_state.inc`` sets both latches released and their soft start over, as they are in regulation. ``signoff sim signoff/bias_pump.toml mismatch --corner tt --samples 0`` gave 4.0020 V with and without these initial conditions (2.5 CPU minutes each), because the operating point had picked the released state at tt. With the soft start held on, the first events would run with a reduced swing.
