@@ -4,7 +4,7 @@
 
     signoff sim signoff/records/open_loop.toml open_loop --corner ff_hot
 
-The bench is the whole circuit from the rise of `en` at 2 us to 150 us, every node saved, with `model/stress_post.py` as its post script. With `cmp` low the controller never leaves the start mode, so both chains pump with the bypass closed until the over-voltage limit stops them. The run below was made on the commit that added this file (schematic blocks, extracted chains, ngspice 14.7 CPU minutes).
+The bench is the whole circuit from the rise of `en` at 2 us to 150 us, every node saved, with `model/stress_post.py` as its post script. With `cmp` low the controller never leaves the start mode, so both chains pump with the bypass closed until the over-voltage limit stops them. The run below was made on the commit that added this file (schematic blocks, extracted chains, ngspice 14.7 CPU minutes). That circuit had every deep n-well on `vpump` and the clock drivers without their start latch and soft start. The record was not run again on the final circuit, where each deep n-well sits on its own stage node, so the deep n-well of D7 and the well of S2 take node 7's 5.79 V to the substrate.
 
 | Figure | Value |
 |---|---|
