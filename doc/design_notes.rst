@@ -404,7 +404,7 @@ Cause of a kick at enable: the detector's output node, held at ``vdd`` by a mini
 Open-loop record
 ----------------
 
-``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse.
+``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse. The record ran on the circuit with every deep n-well on ``vpump``, before the deep n-wells moved to the stage nodes and before the clock driver's soft start, and was not run again. On the final circuit node 7's 5.79 V stands on the deep n-well junctions of D7 and of S2's well, which ``signoff/pending`` lists (``open_loop_stress``).
 
 Thin oxide at enable, third attempt
 -----------------------------------
