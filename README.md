@@ -23,38 +23,39 @@ Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased 
 
 ## Results
 
-Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. The figures come from `signoff sim signoff/bias_pump.toml BENCH --corner tt,ss_cold,ff_hot`, one thread a run, on the circuit of the commit that brought this table (the loop, stress and mismatch runs in a worktree whose circuit, bench and configuration files differ from it only in one comment, the psrr, unreg and chain runs on the commit's own sources). The comparator bench, which holds the divider and the comparator alone and has not changed since, ran with 30 mismatch samples a corner for the offset. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from 30 us in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event. The 30-sample accuracy figure is printed by CI's `signoff run`.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit 1c1cd70 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8`, one thread a run), read from its run folders while it was still running, on a machine that also ran four psrr record runs for its first 45 minutes. Its stress, failsafe, overvoltage, unreg and psrr 10 kHz runs and the ss_cold loop had not finished when this table was written, so those figures come from the block runs named in the design notes (marked notes), on the circuit before the clock driver's start latch and soft start unless the notes say otherwise. Commits after 1c1cd70 change only documents, records and the psrr bench's tone phases at ss_cold and ff_hot. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench (run) |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | 3.983 V | 4.022 V | loop |
-| accuracy, without mismatch | 3.92 to 4.08 V | 4.003 V | 3.984 V | 4.021 V | mismatch |
-| comparator offset sigma, 30 samples (project) | at most 1.2 mV | 0.80 mV | 0.78 mV | 0.82 mV | comparator |
-| unregulated | at least 4.4 V at ss_cold | 12.31 V | 8.24 V | 16.12 V | unreg |
-| psrr_10k | at least 40 dB | 46.1 dB | 54.0 dB | 49.9 dB | psrr |
-| psrr_10k, one run alone | | 41.7 dB | 57.6 dB | 31.0 dB | psrr |
-| psrr_100k (stretch) | at least 60 dB | 77.6 dB | 63.5 dB | 95.2 dB | psrr |
-| ripple | at most 5 mV | 1.24 mV | 0.71 mV | 2.78 mV | loop |
-| ripple_1mv (stretch) | at most 1 mV | 1.24 mV | 0.71 mV | 2.78 mV | loop |
-| settling | at most 300 us at ss_cold | 60.1 us | 101.1 us | 127.0 us | loop |
-| stress | at most 5.5 V at ff_hot | | | 5.01 V | stress |
-| supply_current | at most 60 uA at tt | 22.9 uA | 21.1 uA | 35.7 uA | loop |
-| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop |
-| event_step (project) | at most 75 mV | 38.1 mV | 16.9 mV | 59.0 mV | loop |
-| comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator |
-| comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.001 mV | 0.0005 mV | comparator |
-| well_forward (project) | at most 300 mV | 1591 mV | 1513 mV | 1738 mV | loop |
-| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.28 V | stress |
-| substrate_forward (project) | at most 300 mV at ff_hot | | | 192 mV | stress |
-| pulses per regulated event | | 1 | 1 | 1 | loop |
-| drift of `vout` across the window | | -0.12 mV | 0.42 mV | -0.30 mV | loop |
-| hand-over step at `vout` | | 23.4 mV | -9.5 mV | 72.0 mV | loop |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | | 4.022 V | loop (CI) |
+| accuracy, 30 samples, 3 sigma span | 3.92 to 4.08 V | 3.992 to 4.012 V | 3.974 to 3.994 V | 4.011 to 4.030 V | mismatch (CI) |
+| comparator hysteresis (project) | | 2.44 mV | 1.31 mV | 3.14 mV | comparator (CI) |
+| comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator (CI) |
+| comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator (CI) |
+| unregulated | at least 4.4 V at ss_cold | | 7.91 V | | unreg (notes) |
+| chain_unregulated, one drawn chain | at least 4.4 V | 11.54 V | 7.66 V | 15.16 V | chain (notes) |
+| psrr_10k, worst of the phase record | at least 40 dB | 45.8 dB | 48.7 dB | 43.8 dB | psrr phase record (notes) |
+| psrr_100k (stretch), one start | at least 60 dB | 78.0 dB | 75.9 dB | 75.8 dB | psrr (CI) |
+| ripple | at most 5 mV | 1.15 mV | | 2.36 mV | loop (CI) |
+| ripple_1mv (stretch) | at most 1 mV | 1.15 mV | | 2.36 mV | loop (CI) |
+| settling | at most 300 us at ss_cold | 88.1 us | | 82.6 us | loop (CI) |
+| stress | at most 5.5 V at ff_hot | | | 4.99 V | stress (notes) |
+| supply_current | at most 60 uA at tt | 24.1 uA | | 37.5 uA | loop (CI) |
+| divider_current | at most 1.1 uA | 0.78 uA | | 0.92 uA | loop (CI) |
+| event_step (project) | at most 75 mV | 37.4 mV | | 58.3 mV | loop (CI) |
+| well_forward (project) | at most 300 mV | 121 mV | | 114 mV | loop (CI) |
+| well_forward_stress (project) | at most 300 mV at ff_hot | | | 91.6 mV | stress (notes) |
+| substrate_forward (project) | at most 300 mV at ff_hot | | | 180.9 mV | stress (notes) |
+| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.158 V, open | stress (notes) |
+| failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (notes) |
+| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (notes) |
+| pulses per regulated event | | 1 | | 1 | loop (CI) |
+| drift of `vout` across the window | | -0.08 mV | | -0.37 mV | loop (CI) |
+| hand-over step at `vout` | | 5.1 mV | | 48.3 mV | loop (CI) |
 
-The loop bench and the mismatch bench without mismatch agree within 0.7, 0.8 and 1.1 mV at tt, ss_cold and ff_hot. The `thin_oxide` figure is set at start-up, by the comparator's latch tail at enable (design notes, thin oxide and substrate junctions over the whole run). One drawn chain alone gives 12.00 V at tt, 7.96 V at ss_cold and 15.78 V at ff_hot unregulated on its extracted netlist (`signoff sim signoff/pump_chain.toml chain`, row chain_unregulated at least 4.4 V). The drawn core is 1140.0 by 227.5 um a chain. Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`, from the circuit before the clock driver's and the last stage's repairs. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) settle at 3.9844 and 3.9863 V, within 0.01 and 0.66 mV of the mismatch bench's figures for the same samples, on the circuit before those repairs.
+Settling at tt rose from 60.1 to 88.1 us with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, before the clock driver's `en` input, which the chain bench ties high). Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`, from an earlier circuit, and were not run again. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
-Each bench's run time at one corner, one thread, extracted core, on a machine running six to eight such runs: loop 27 min (tt), 35 min (ss_cold), 26 min (ff_hot); psrr 13 min at 10 kHz and 4 min at 100 kHz (tt), 16 and 5.3 min (ss_cold), 13 and 3.4 min (ff_hot); stress 17 min (ff_hot); unreg 5 to 6 min; mismatch 1.1 to 1.4 min a sample; comparator 10 s; chain about 2.5 min; the drawn core's drc, lvs, pex and planted fault about 3 min together.
-
-The last whole `.ci/run` before this table, on a clean clone of commit 60b0918 with an empty HOME, passed in 44.5 minutes, with the loop bench at 450 us.
+Each bench's CPU time at one corner, one thread, extracted core, on a machine running eight to twelve simulations on eight cores: loop about 60 min (tt, ff_hot 46 min); psrr about 18 to 21 min a run at 10 kHz and 2 to 3 min at 100 kHz; stress 27 min (ff_hot); unreg 7 to 10 min; mismatch 1.5 to 2.5 min a sample; failsafe 3 to 5 min; overvoltage about 1 s a sample; comparator 10 s; chain about 4 min; the drawn core's drc, lvs, pex and planted faults about 3 min together. The CI run of 1c1cd70 had not finished when this was written; the last whole `.ci/run` before it, of commit 630d958, passed in 40.7 minutes.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
