@@ -55,7 +55,7 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 
 Settling at tt rose from 60.1 to 88.1 us with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, before the clock driver's `en` input, which the chain bench ties high). Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`, from an earlier circuit, and were not run again. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
-Each bench's CPU time at one corner, one thread, extracted core, on a machine running eight to twelve simulations on eight cores: loop about 60 min (tt, ff_hot 46 min); psrr about 18 to 21 min a run at 10 kHz and 2 to 3 min at 100 kHz; stress 27 min (ff_hot); unreg 7 to 10 min; mismatch 1.5 to 2.5 min a sample; failsafe 3 to 5 min; overvoltage about 1 s a sample; comparator 10 s; chain about 4 min; the drawn core's drc, lvs, pex and planted faults about 3 min together. The CI run of 1c1cd70 had not finished when this was written; the last whole `.ci/run` before it, of commit 630d958, passed in 40.7 minutes.
+Each bench's CPU time at one corner, one thread, extracted core, on a machine running eight to twelve simulations on eight cores: loop about 58 min at tt and 46 min at ff_hot; psrr about 18 to 21 min a run at 10 kHz and 2 to 3 min at 100 kHz; stress 27 min (ff_hot); unreg 7 to 10 min; mismatch 1.5 to 2.5 min a sample; failsafe 3 to 5 min; overvoltage about 1 s a sample; comparator 10 s; chain about 4 min; the drawn core's drc, lvs, pex and planted faults about 3 min together. The CI run of 1c1cd70 had not finished when this was written; the last whole `.ci/run` before it, of commit 630d958, passed in 40.7 minutes.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
