@@ -23,7 +23,7 @@ Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased 
 
 ## Results
 
-Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit 1c1cd70 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8`, one thread a run), read from its run folders while it was still running, on a machine that also ran four psrr record runs for its first 45 minutes. Its stress, failsafe, overvoltage, unreg and psrr 10 kHz runs and the ss_cold loop had not finished when this table was written, so those figures come from the block runs named in the design notes (marked notes), on the circuit before the clock driver's start latch and soft start unless the notes say otherwise. Commits after 1c1cd70 change only documents, records and the psrr bench's tone phases at ss_cold and ff_hot. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit 1c1cd70 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8`, one thread a run), read from its run folders while it was still running, on a machine that also ran four psrr record runs for its first 45 minutes. Its stress run, the ss_cold loop and psrr runs, and the overvoltage samples at ss_cold and ff_hot had not finished when this table was written, so those figures come from the block runs named in the design notes (marked notes), on the circuit before the clock driver's start latch and soft start unless the notes say otherwise. Commits after 1c1cd70 change only documents, records and the psrr bench's tone phases at ss_cold and ff_hot. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (run) |
 |---|---|---|---|---|---|
@@ -32,9 +32,10 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | comparator hysteresis (project) | | 2.44 mV | 1.31 mV | 3.14 mV | comparator (CI) |
 | comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator (CI) |
 | comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator (CI) |
-| unregulated | at least 4.4 V at ss_cold | | 7.91 V | | unreg (notes) |
+| unregulated | at least 4.4 V at ss_cold | | 7.908 V | | unreg (CI) |
 | chain_unregulated, one drawn chain | at least 4.4 V | 11.54 V | 7.66 V | 15.16 V | chain (notes) |
 | psrr_10k, worst of the phase record | at least 40 dB | 45.8 dB | 48.7 dB | 43.8 dB | psrr phase record (notes) |
+| psrr_10k, at the CI bench's start | at least 40 dB | 45.8 dB | | 46.4 dB | psrr (CI) |
 | psrr_100k (stretch), one start | at least 60 dB | 78.0 dB | 75.9 dB | 75.8 dB | psrr (CI) |
 | ripple | at most 5 mV | 1.15 mV | | 2.36 mV | loop (CI) |
 | ripple_1mv (stretch) | at most 1 mV | 1.15 mV | | 2.36 mV | loop (CI) |
@@ -47,8 +48,8 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | well_forward_stress (project) | at most 300 mV at ff_hot | | | 91.6 mV | stress (notes) |
 | substrate_forward (project) | at most 300 mV at ff_hot | | | 180.9 mV | stress (notes) |
 | thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.158 V, open | stress (notes) |
-| failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (notes) |
-| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (notes) |
+| failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (CI) |
+| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI at tt, notes elsewhere) |
 | pulses per regulated event | | 1 | | 1 | loop (CI) |
 | drift of `vout` across the window | | -0.08 mV | | -0.37 mV | loop (CI) |
 | hand-over step at `vout` | | 5.1 mV | | 48.3 mV | loop (CI) |
