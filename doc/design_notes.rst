@@ -568,3 +568,9 @@ Start latch in the regulated start state
 The mismatch and psrr benches start in a settled regulated cycle with ``en`` high from time 0. The clock drivers' start latch is then bistable at the operating point, because ``en`` never falls and ``clk_gated`` is low, so ``bench/mismatch_state.inc`` sets both latches released and their soft start over, as they are in regulation. ``signoff sim signoff/bias_pump.toml mismatch --corner tt --samples 0`` gave 4.0020 V with and without these initial conditions (2.5 CPU minutes each), because the operating point had picked the released state at tt. With the soft start held on, the first events would run with a reduced swing.
 
 The record was run again on the circuit with the fail-safe start, the over-voltage limit and the deep n-wells on the stage nodes (commit 21cd2a9, before the clock driver's start latch and soft start, which act only at start-up). Its ``signoff sim`` was stopped after 20 of the 24 starts at 10 kHz to free the machine for CI, so the log lines of the finished runs were written from their own ``post.log``, and the 100 kHz grid was not run on this circuit (the 100 kHz figures above, 75.8 dB at worst, are from the earlier circuit). A 10 kHz pair took 17 to 21 CPU minutes on a machine running twelve simulations on eight cores. The worst figures were 45.8 dB at phase 0.25 at tt (8 of 8 starts, 45.8 to 47.4 dB), 48.7 dB at 0.25 at ss_cold (8 of 8, 48.7 to 50.0 dB) and 43.8 dB at 0.375 at ff_hot (4 of 8, 43.8 to 46.4 dB), so every start cleared the psrr_10k row by at least 3.8 dB. The bench in CI now starts the tone at these phases. The CI run of the commit before this change still used 0.75 at ss_cold and 0.25 at ff_hot, the earlier record's worst.
+
+Loop bench run time
+-------------------
+
+In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt and 46 at ff_hot, and more than 66 at ss_cold, against 27, 26 and 35 minutes before the fail-safe start, the over-voltage limit, the well junction capacitors and the clock driver's start latch and soft start (eight to twelve simulations on eight cores, so some of the rise is the load). A wall time near the bench's 90-minute limit was possible at ss_cold, so the limit is now 110 minutes. Which of the additions costs the most time steps was not measured.
+
