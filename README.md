@@ -79,7 +79,7 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block, and the top level `bias_pump.spice` |
+| `design/` | one SPICE subcircuit a block, the top level `bias_pump.spice`, and `pump_wells.spice`, which the layout script types out from the drawn wells |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
 | `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
