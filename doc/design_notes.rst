@@ -404,7 +404,7 @@ Cause of a kick at enable: the detector's output node, held at ``vdd`` by a mini
 Open-loop record
 ----------------
 
-``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse. The record ran on the circuit with every deep n-well on ``vpump``, before the deep n-wells moved to the stage nodes and before the clock driver's soft start, and was not run again. On the final circuit node 7's 5.79 V stands on the deep n-well junctions of D7 and of S2's well, which ``signoff/pending`` lists (``open_loop_stress``).
+``make open-loop`` runs the whole circuit at ff_hot for 150 us on a copy whose controller sees ``cmp`` tied low (a deliberate test bug applied by the target), so both chains pump in the start mode until the over-voltage limit stops them. The figures and the command are in ``signoff/records/open_loop.md``. ``over`` first rose at 54.8 us with ``vpump`` at 4.726 V, and ``vpump`` peaked at 4.897 V, 0.171 V above that level, because the chains' last pulses arrive during the two synchroniser periods and the sample. No ``clk_a`` pulse followed, and ``vpump`` drooped to 4.756 V by 150 us. The taps stayed at or below 1.50 V (start tap), 1.45 V (regulation tap) and 1.24 V (``sense``), against 2.57 V on the regulation tap without the limit. Every kit device stayed under 5.5 V (5.14 V on the boost node's deep n-well junction, 5.08 V across SB), and the stress post script's ``max_pair_v`` read 5.79 V on the extracted wiring capacitance from node 7 to the substrate, because node 7 tops ``vpump`` by about 1 V at each pulse. That run was on the circuit with every deep n-well on ``vpump``, before the deep n-wells moved to the stage nodes and before the clock driver's soft start. The record was run again on the circuit of commit ab10c46 (``make open-loop``). The soft start delays the climb, so ``over`` first rose at 61.3 us with ``vpump`` at 4.767 V, two more pulses of both chains passed through the flops of ``over``, and ``vpump`` peaked at 4.939 V at 68.0 us, 0.172 V above its level at the trip, then drooped to 4.810 V by 150 us with no pulse. Every transistor of the blocks designed here stayed under 5.5 V, the highest 4.939 V from ``vpump`` to the bypass switch's gate, and the taps at or below 1.52 V (``tap`` on its start ratio) and 1.25 V (``sense``). Node 7 now carries the deep n-wells of D7 and of S2's well, so their junctions to the substrate see its 5.824 V at the top of a pulse, and about 5.2 to 5.5 V with the clocks stopped. The kit's deep n-well to substrate breakdown is 16.95 V, so nothing breaks down there, but the specification bounds every device at 5.5 V and this record does not meet that, so ``open_loop_stress`` stays in ``signoff/pending`` with these figures. Keeping node 7 under 5.5 V in this fault would take a trip under about 4.43 V (5.5 V less node 7's 0.9 V over ``vpump`` at the top of a pulse and the 0.17 V overshoot), below the 4.5 V floor of ``overvoltage_trip``. The other way is where node 7's deep n-wells sit, which the architecture puts on each stage's cathode; D7's p-well follows the lower of nodes 6 and 7, so a deep n-well on node 6 would also never stand below it, but that was not tried.
 
 Thin oxide at enable, third attempt
 -----------------------------------
@@ -572,5 +572,5 @@ The record was run again on the circuit with the fail-safe start, the over-volta
 Loop bench run time
 -------------------
 
-In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt and 46 at ff_hot, and more than 66 at ss_cold, against 27, 26 and 35 minutes before the fail-safe start, the over-voltage limit, the well junction capacitors and the clock driver's start latch and soft start (eight to twelve simulations on eight cores, so some of the rise is the load). A wall time near the bench's 90-minute limit was possible at ss_cold, so the limit is now 110 minutes. Which of the additions costs the most time steps was not measured.
+In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt and 46 at ff_hot, and more than 66 at ss_cold, against 27, 26 and 35 minutes before the fail-safe start, the over-voltage limit, the well junction capacitors and the clock driver's start latch and soft start (eight to twelve simulations on eight cores, so some of the rise is the load). A wall time near the bench's 90-minute limit was possible at ss_cold, so the limit is now 110 minutes. The first 150 us of the tt loop bench (enable, both chains pumping, the hand-over and the first regulated events) were then run alone, four copies at once on an otherwise idle machine (``signoff sim signoff/bias_pump.toml loop --corner tt`` on scratch copies with the ``.tran`` cut to 150 us, ngspice's ``rusage``). The circuit of commit ab10c46 took 1922 CPU seconds: 119,031 accepted and 41,568 rejected time points, 498,463 Newton iterations, 4,404 equations and 2.64 ms of matrix load an iteration. The circuit of commit 630d958, before this issue's changes, took 963 s: 86,710 and 28,978 points, 365,848 iterations, 3,481 equations and 1.82 ms an iteration. Both pump at about 1,200 accepted points a microsecond; the new circuit pumps for about 90 us against 60 us, because the soft start opens the driver's supply over about 55 us, and each iteration costs 45% more, from the added devices and nodes. The soft start's 3726 um res_xhigh_po replaced by an ideal 11.75 MOhm resistor saved 5% (1826 s), and the well junction diodes of ``pump_wells`` removed, their capacitors kept, saved nothing (1934 s). The simulator settings stay as they are (see Simulator settings), so the loop bench keeps its 110-minute limit.
 
