@@ -10,7 +10,7 @@
 * the tone starts tone_phase of an event period after the first 5 us. the phase is the worst that
 * make psrr-phases found at the corner and tone frequency, because a two-period fit depends on
 * where the tone falls in the event cycle.
-.param tone_phase={tone_hz < 50k ? (vdd < 1.71 ? 0.25 : vdd < 1.89 ? 0.25 : 0.375) : 0}
+.param tone_phase={tone_hz < 50k ? (vdd < 1.71 ? 0.25 : vdd < 1.89 ? 0.25 : 0.375) : (vdd < 1.71 ? 0.875 : vdd < 1.89 ? 0.875 : 0.625)}
 .param tone_start={5u+tone_phase*event_period}
 .csparam tone_begin={tone_start}
 

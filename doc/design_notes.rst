@@ -569,6 +569,8 @@ The mismatch and psrr benches start in a settled regulated cycle with ``en`` hig
 
 The record was run again on the circuit with the fail-safe start, the over-voltage limit and the deep n-wells on the stage nodes (commit 21cd2a9, before the clock driver's start latch and soft start, which act only at start-up). Its ``signoff sim`` was stopped after 20 of the 24 starts at 10 kHz to free the machine for CI, so the log lines of the finished runs were written from their own ``post.log``, and the 100 kHz grid was not run on this circuit (the 100 kHz figures above, 75.8 dB at worst, are from the earlier circuit). A 10 kHz pair took 17 to 21 CPU minutes on a machine running twelve simulations on eight cores. The worst figures were 45.8 dB at phase 0.25 at tt (8 of 8 starts, 45.8 to 47.4 dB), 48.7 dB at 0.25 at ss_cold (8 of 8, 48.7 to 50.0 dB) and 43.8 dB at 0.375 at ff_hot (4 of 8, 43.8 to 46.4 dB), so every start cleared the psrr_10k row by at least 3.8 dB. The bench in CI now starts the tone at these phases. The CI run of the commit before this change still used 0.75 at ss_cold and 0.25 at ff_hot, the earlier record's worst.
 
+The whole record was then run on the final circuit (commit 1c1cd70, with the clock drivers' start latch and soft start; ``make psrr-phases`` in two parts, ``PSRR_TONES=10000 PSRR_JOBS=6`` and ``PSRR_TONES=100000 PSRR_JOBS=2``, beside the crossings and open-loop records on eight cores), all 48 starts, and ``signoff/records/psrr_phases.md`` now holds it. At 10 kHz the worst starts are 45.8 dB at phase 0.25 at tt (45.8 to 47.4 dB), 49.1 dB at 0.25 at ss_cold (49.1 to 50.0 dB) and 43.8 dB at 0.375 at ff_hot (43.8 to 46.4 dB), so every start clears the psrr_10k row, by 3.8 dB at the worst, and the bench's 10 kHz phases stay. Against the record on the circuit without the start latch and soft start, ff_hot reads the same to 0.1 dB at the four phases that both ran, tt at seven of eight (46.9 against 46.1 dB at 0.375), and ss_cold moves by up to 0.5 dB either way at four of eight. At 100 kHz the worst starts are 69.2 dB at 0.875 at tt (69.2 to 96.4 dB), 67.3 dB at 0.875 at ss_cold (67.3 to 91.5 dB) and 71.1 dB at 0.625 at ff_hot (71.1 to 95.4 dB), every start above the 60 dB stretch row. The bench in CI had started the 100 kHz tone at phase 0, which reads 78.0, 75.9 and 75.8 dB, so it now starts at these worst phases too. A 10 kHz pair took about 20 minutes of wall time with six to nine simulations on the eight cores (ff_hot at phase 0: 09:10 to 09:30), and a 100 kHz pair 2 to 4 minutes.
+
 Loop bench run time
 -------------------
 
