@@ -23,40 +23,40 @@ Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased 
 
 ## Results
 
-Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit 1c1cd70 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8`, one thread a run), read from its run folders while it was still running, on a machine that also ran four psrr record runs for its first 45 minutes. Its stress run, the ss_cold loop and psrr runs, and the overvoltage samples at ss_cold and ff_hot had not finished when this table was written, so those figures come from the block runs named in the design notes (marked notes), on the circuit before the clock driver's start latch and soft start unless the notes say otherwise. Commits after 1c1cd70 change only documents, records and the psrr bench's tone phases at ss_cold and ff_hot. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, and the mismatch bench runs from a settled regulated cycle to the second event.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit fca11f9 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8` and `signoff run signoff/pump_chain.toml -j 8`, one thread a run), which passed in 86.8 minutes with `bias_pump` OPEN on the rows of `signoff/pending` alone and `pump_chain` at SIGNOFF PASS. The overvoltage row then ran at tt alone; it now runs its 30 samples at every corner, and the ss_cold and ff_hot spans come from `signoff sim signoff/bias_pump.toml overvoltage --corner tt,ss_cold,ff_hot --samples 30` on the next commit (marked sim). The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, starting the tone at the worst phase of the psrr phase record, and the mismatch bench runs from a settled regulated cycle to the second event.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (run) |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | | 4.022 V | loop (CI) |
+| regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | 3.984 V | 4.022 V | loop (CI) |
 | accuracy, 30 samples, 3 sigma span | 3.92 to 4.08 V | 3.992 to 4.012 V | 3.974 to 3.994 V | 4.011 to 4.030 V | mismatch (CI) |
+| comparator_offset, sigma of 30 samples | at most 1.2 mV | | | 0.78 mV at worst | comparator (CI) |
 | comparator hysteresis (project) | | 2.44 mV | 1.31 mV | 3.14 mV | comparator (CI) |
 | comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator (CI) |
 | comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator (CI) |
 | unregulated | at least 4.4 V at ss_cold | | 7.908 V | | unreg (CI) |
-| chain_unregulated, one drawn chain | at least 4.4 V | 11.54 V | 7.66 V | 15.16 V | chain (notes) |
-| psrr_10k, worst of the phase record | at least 40 dB | 45.8 dB | 48.7 dB | 43.8 dB | psrr phase record (notes) |
-| psrr_10k, at the CI bench's start | at least 40 dB | 45.8 dB | | 46.4 dB | psrr (CI) |
-| psrr_100k (stretch), one start | at least 60 dB | 78.0 dB | 75.9 dB | 75.8 dB | psrr (CI) |
-| ripple | at most 5 mV | 1.15 mV | | 2.36 mV | loop (CI) |
-| ripple_1mv (stretch) | at most 1 mV | 1.15 mV | | 2.36 mV | loop (CI) |
-| settling | at most 300 us at ss_cold | 88.1 us | | 82.6 us | loop (CI) |
-| stress | at most 5.5 V at ff_hot | | | 4.99 V | stress (notes) |
-| supply_current | at most 60 uA at tt | 24.1 uA | | 37.5 uA | loop (CI) |
-| divider_current | at most 1.1 uA | 0.78 uA | | 0.92 uA | loop (CI) |
-| event_step (project) | at most 75 mV | 37.4 mV | | 58.3 mV | loop (CI) |
-| well_forward (project) | at most 300 mV | 121 mV | | 114 mV | loop (CI) |
-| well_forward_stress (project) | at most 300 mV at ff_hot | | | 91.6 mV | stress (notes) |
-| substrate_forward (project) | at most 300 mV at ff_hot | | | 180.9 mV | stress (notes) |
-| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.158 V, open | stress (notes) |
+| chain_unregulated, one drawn chain | at least 4.4 V | 11.54 V | 7.66 V | 15.16 V | chain (CI) |
+| psrr_10k, worst start of the phase record, and CI | at least 40 dB | 45.8 dB | 49.1 dB | 43.8 dB | psrr (CI, and the record) |
+| psrr_100k (stretch), worst start | at least 60 dB | 69.2 dB | 67.3 dB | 71.1 dB | psrr (CI, and the record) |
+| ripple | at most 5 mV | 1.15 mV | 0.43 mV | 2.36 mV | loop (CI) |
+| ripple_1mv (stretch) | at most 1 mV | 1.15 mV | 0.43 mV | 2.36 mV | loop (CI) |
+| settling | at most 300 us at ss_cold | 88.1 us | 202.5 us | 82.6 us | loop (CI) |
+| stress | at most 5.5 V at ff_hot | | | 4.97 V | stress (CI) |
+| supply_current | at most 60 uA at tt | 24.1 uA | 21.9 uA | 37.5 uA | loop (CI) |
+| divider_current | at most 1.1 uA | 0.78 uA | 0.68 uA | 0.92 uA | loop (CI) |
+| event_step (project) | at most 75 mV | 37.4 mV | 16.1 mV | 58.3 mV | loop (CI) |
+| well_forward (project) | at most 300 mV | 121 mV | 180 mV | 114 mV | loop (CI) |
+| well_forward_stress (project) | at most 300 mV at ff_hot | | | 114 mV | stress (CI) |
+| substrate_forward (project) | at most 300 mV at ff_hot | | | 180 mV | stress (CI) |
+| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.131 V, open | stress (CI) |
 | failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (CI) |
-| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI at tt, notes elsewhere) |
-| pulses per regulated event | | 1 | | 1 | loop (CI) |
-| drift of `vout` across the window | | -0.08 mV | | -0.37 mV | loop (CI) |
-| hand-over step at `vout` | | 5.1 mV | | 48.3 mV | loop (CI) |
+| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI at tt, sim) |
+| pulses per regulated event | | 1 | 1 | 1 | loop (CI) |
+| drift of `vout` across the window | | -0.08 mV | 0.17 mV | -0.37 mV | loop (CI) |
+| hand-over step at `vout` | | 5.1 mV | -2.1 mV | 48.3 mV | loop (CI) |
 
-Settling at tt rose from 60.1 to 88.1 us with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, before the clock driver's `en` input, which the chain bench ties high). Block benches at the crossings of the operating ranges are recorded in `doc/crossings.rst`, from an earlier circuit, and were not run again. Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
+Settling rose with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period: from 60.1 to 88.1 us at tt, and to 202.5 us at ss_cold, against the 300 us row. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, CI). Block benches at the crossings of the operating ranges (`make crossings`, `doc/crossings.rst`), the supply-rejection phase record (`make psrr-phases`, `signoff/records/psrr_phases.md`, 48 starts) and the open-loop record (`make open-loop`, `signoff/records/open_loop.md`) ran on the final circuit; every crossing met its limits, and the open-loop record holds `vpump` 0.172 V above its trip with every transistor under 5.5 V, but node 7's deep n-well junctions reach 5.82 V (listed in `signoff/pending`). Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
-Each bench's CPU time at one corner, one thread, extracted core, on a machine running eight to twelve simulations on eight cores: loop about 58 min at tt and 46 min at ff_hot; psrr about 18 to 21 min a run at 10 kHz and 2 to 3 min at 100 kHz; stress 27 min (ff_hot); unreg 7 to 10 min; mismatch 1.5 to 2.5 min a sample; failsafe 3 to 5 min; overvoltage about 1 s a sample; comparator 10 s; chain about 4 min; the drawn core's drc, lvs, pex and planted faults about 3 min together. The CI run of 1c1cd70 had not finished when this was written; the last whole `.ci/run` before it, of commit 630d958, passed in 40.7 minutes.
+Each bench's time at one corner in the CI run of fca11f9, one thread a run, eight runs on eight cores, extracted core: loop 48.8 min at tt, 82.3 min at ss_cold and 39.4 min at ff_hot; psrr 21 to 23 min a pair at 10 kHz and 5 to 6 min at 100 kHz; stress 30.2 min (ff_hot); unreg 9.7 min (ss_cold); mismatch 1.5 to 3.0 min a sample; failsafe 3.2 to 4.2 min; comparator about 10 s a sample; overvoltage about 1 s a sample; the drawn core's configuration, chain bench, drc, lvs, pex and planted faults about 4 min together. The ss_cold loop is CI's longest path: it runs alone for its last 25 minutes.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
