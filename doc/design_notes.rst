@@ -578,5 +578,5 @@ Loop bench run time
 
 In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt and 46 at ff_hot, and more than 66 at ss_cold, against 27, 26 and 35 minutes before the fail-safe start, the over-voltage limit, the well junction capacitors and the clock driver's start latch and soft start (eight to twelve simulations on eight cores, so some of the rise is the load). A wall time near the bench's 90-minute limit was possible at ss_cold, so the limit is now 110 minutes. The first 150 us of the tt loop bench (enable, both chains pumping, the hand-over and the first regulated events) were then run alone, four copies at once on an otherwise idle machine (``signoff sim signoff/bias_pump.toml loop --corner tt`` on scratch copies with the ``.tran`` cut to 150 us, ngspice's ``rusage``). The circuit of commit ab10c46 took 1922 CPU seconds: 119,031 accepted and 41,568 rejected time points, 498,463 Newton iterations, 4,404 equations and 2.64 ms of matrix load an iteration. The circuit of commit 630d958, before this issue's changes, took 963 s: 86,710 and 28,978 points, 365,848 iterations, 3,481 equations and 1.82 ms an iteration. Both pump at about 1,200 accepted points a microsecond; the new circuit pumps for about 90 us against 60 us, because the soft start opens the driver's supply over about 55 us, and each iteration costs 45% more, from the added devices and nodes. The soft start's 3726 um res_xhigh_po replaced by an ideal 11.75 MOhm resistor saved 5% (1826 s), and the well junction diodes of ``pump_wells`` removed, their capacitors kept, saved nothing (1934 s). The simulator settings stay as they are (see Simulator settings), so the loop bench keeps its 110-minute limit.
 
-In the CI run of commit fca11f9 (clean clone, eight runs on eight cores) the loop bench took 48.8 minutes at tt, 82.3 at ss_cold and 39.4 at ff_hot, and the whole ``.ci/run`` 86.8 minutes, of which the ss_cold loop ran alone for about the last 25. The same run gave ``settle_us`` 202.5 us at ss_cold, the first ss_cold settling figure with the soft start, against 300 us; the soft start's reduced swing lasts longer at ss_cold, where the pump is weakest. The stress bench gave ``thin_oxide_v`` 2.131 V at ff_hot, across the pfet above the start latch's ``waiting`` node of chain a's driver at 327.5 us, so the latch sets the figure in regulation as well as at start-up.
+In the CI run of commit fca11f9 (clean clone, eight runs on eight cores) the loop bench took 48.8 minutes at tt, 82.3 at ss_cold and 39.4 at ff_hot, and the whole ``.ci/run`` 86.8 minutes, of which the ss_cold loop ran alone for about the last 25. The same run gave ``settle_us`` 202.5 us at ss_cold, the first ss_cold settling figure with the soft start, against 300 us; which part of the rise the soft start's reduced swing causes at ss_cold was not measured. The stress bench gave ``thin_oxide_v`` 2.131 V at ff_hot, across the pfet above the start latch's ``waiting`` node of chain a's driver at 327.5 us, so the latch sets the figure in regulation as well as at start-up.
 
