@@ -85,7 +85,7 @@ psrr-phases: ctrl layout
 	    --at tone_hz=$$tone --at tone_phase=$(PSRR_PHASES) --out $${log%.log} >> $$log 2>&1 \
 	    || echo "signoff sim exited with status $$?" >> $$log; \
 	done
-	$(PYTHON) model/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
+	$(PYTHON) measure/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
 	  --log signoff/records/psrr_phases.log --note "$(PSRR_NOTE)"
 
 clean:

@@ -512,7 +512,7 @@ Cause. A stage node dips at each fall of its plate to its level at the end of it
 
 Holding ``clkb`` low by ``en`` alone was not simulated, because it raises ``clkb`` at enable, an edge that the failsafe bench counts (``failsafe_edges`` allows none).
 
-Figures are ``substrate_forward_mv`` and the worst node from ``model/stress_post.py`` on copies of the stress bench (60 us, whole circuit, pump chains extracted, ``signoff sim`` on a scratch configuration), or the lowest stage node of a scratch deck that holds one extracted chain, its driver and its share of the load (335 pF and 10 MOhm) from the disabled state to 25 us, or to the time given in the row.
+Figures are ``substrate_forward_mv`` and the worst node from ``measure/stress_post.py`` on copies of the stress bench (60 us, whole circuit, pump chains extracted, ``signoff sim`` on a scratch configuration), or the lowest stage node of a scratch deck that holds one extracted chain, its driver and its share of the load (335 pF and 10 MOhm) from the disabled state to 25 us, or to the time given in the row.
 
 .. list-table::
    :header-rows: 1

@@ -9,9 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stress"
-STRESS_POST = ROOT / "model" / "stress_post.py"
+STRESS_POST = ROOT / "measure" / "stress_post.py"
 
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 import stress_post  # noqa: E402
 from measure import read_raw  # noqa: E402
 

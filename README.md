@@ -83,10 +83,10 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
 | `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
-| `model/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
+| `measure/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
 | `layout/` | the gdstk script of the drawn pump core, which also types out `design/pump_wells.spice`, and its picture |
 | `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI with their results |
 | `tests/` | pytest tests of the measurement code and of `pump_wells` against the drawing, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `doc/` | design review table, design notes, the record of the crossings runs and the picture of the drawn core |
 
-The measurement code reads ngspice raw files with its own small reader in `model/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.
+The measurement code reads ngspice raw files with its own small reader in `measure/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.

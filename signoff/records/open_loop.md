@@ -4,7 +4,7 @@
 
     signoff sim signoff/records/open_loop.toml open_loop --corner ff_hot
 
-The bench is the whole circuit from the rise of `en` at 2 us to 150 us, every node saved, with `model/stress_post.py` as its post script. With `cmp` low the controller never leaves the start mode, so both chains pump with the bypass closed until the over-voltage limit stops them. The run below was made on the circuit of commit ab10c46, with each deep n-well on its own stage node and the clock drivers with their start latch and soft start (schematic blocks, extracted chains, 28.5 minutes of wall time on a machine running eight to ten simulations on eight cores). The device figures were read from its raw file with `model/stress_post.py`'s own functions, block by block. The first record, on the commit that added this file (every deep n-well on `vpump`, no start latch or soft start), is kept below it.
+The bench is the whole circuit from the rise of `en` at 2 us to 150 us, every node saved, with `measure/stress_post.py` as its post script. With `cmp` low the controller never leaves the start mode, so both chains pump with the bypass closed until the over-voltage limit stops them. The run below was made on the circuit of commit ab10c46, with each deep n-well on its own stage node and the clock drivers with their start latch and soft start (schematic blocks, extracted chains, 28.5 minutes of wall time on a machine running eight to ten simulations on eight cores). The device figures were read from its raw file with `measure/stress_post.py`'s own functions, block by block. The first record, on the commit that added this file (every deep n-well on `vpump`, no start latch or soft start), is kept below it.
 
 | Figure | Value |
 |---|---|
