@@ -4,13 +4,25 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim loop budget test layout wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
-# loop bench at the typical corner
-sim: ctrl
-	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner tt
+# start-up from enable and the first regulated events at tt: the loop deck cut to 140 us
+SIM_STOP ?= 140u
+
+sim: ctrl layout
+	mkdir -p build/sim
+	sed -e 's|^\.include \.\./|.include ../../|' -e 's|^\.include stimulus|.include ../../bench/stimulus|' \
+	  -e 's|^\.tran 10n 650u |.tran 10n $(SIM_STOP) |' bench/loop.sp > build/sim/start.sp
+	grep -q '^\.tran 10n $(SIM_STOP) ' build/sim/start.sp
+	$(SIGNOFF) sim signoff/records/sim.toml start --corner tt
+
+# the loop bench at one corner, as CI runs it
+LOOP_CORNER ?= tt
+
+loop: ctrl layout
+	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner $(LOOP_CORNER)
 
 # drawn pump core; signoff extracts it with Magic
 layout: build/pump_chain.gds
@@ -26,6 +38,12 @@ wells:
 # the picture in doc/ needs the klayout module, which the kit's Python has
 doc/pump_chain_layout.png: build/pump_chain.gds layout/plot_pump_chain.py
 	$(PYTHON_EXE) layout/plot_pump_chain.py $< $@
+
+# divider ratios and the filter's drop at every corner, for doc/error_budget.rst, outside CI
+budget:
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/records/budget.toml budget --corner tt,ss_cold,ff_hot -j 3 \
+	  2>&1 | tee build/records/budget.log
 
 # unit tests, then every configuration in signoff/, whole
 test: ctrl layout
