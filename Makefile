@@ -4,13 +4,23 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim test layout logic flow wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
 # loop bench at the typical corner
 sim: ctrl
 	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner tt
+
+# controller testbench in Icarus, on the RTL and on the synthesised netlist
+logic: ctrl
+	$(PYTHON) measure/logic_bench.py
+
+# stock OpenROAD flow on the synthesised controller, run in build/flow
+NUM_CORES ?= 2
+
+flow: ctrl
+	NUM_CORES=$(NUM_CORES) flow/run_flow.sh
 
 # drawn pump core; signoff extracts it with Magic
 layout: build/pump_chain.gds

@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - ``cmp`` sampled at the end of a passed period still sees ``vpump`` before that period's charge, so every regulation event is two pulses, which breaks ripple, PSRR and accuracy at ff_hot.
      - blocks ripple, psrr_10k, accuracy
      - In regulation a passed period blocks the next one.
-     - ``loop`` bench, ``pulses_per_event`` at every corner; the logic bench case is open (``bias_pump:spec:logic_bench`` in ``signoff/pending``)
+     - ``loop`` bench, ``pulses_per_event`` at every corner; ``logic`` bench, one ``clk_a`` pulse per regulated event and no pass right after a passed period, with the planted fault ``logic_passed_from_b``
    * - 3
      - With one divider tap the hand-over drops ``vout`` by the filter drop and settling becomes 325 to 397 us.
      - blocks settling

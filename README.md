@@ -60,6 +60,43 @@ Each bench's time at one corner in the CI run of fca11f9, one thread a run, eigh
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
+## Controller
+
+`bench/pump_ctrl_tb.sv` is a self-checking testbench for Icarus around a behavioural model of the loop. Each `clk_a` or `clk_b` pulse adds 0.95% of the gap to a 12 V open-circuit level to `vpump` 30 ns after it falls (75 mV at 4.1 V), a load drains 8 mV/us, the comparator trips at 4.00 V while `byp` is high and at 4.10 V after the hand-over, with 7 mV of hysteresis and 70 ns of delay, and the over-voltage detector rises above 4.75 V and falls below 4.73 V. The clock is 1 MHz. The test drives `en`, `bias_ok`, the level that a disabled or unbiased comparator reads, and a stuck-low comparator that lets the pump climb to the over-voltage trip. The same testbench runs on `rtl/pump_ctrl.sv` and on the synthesised `build/pump_ctrl.v` with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), and `measure/logic_bench.py` adds up the counts of both runs. Because `over` and `bias_ok` pass a two-flop synchroniser, a period that is already decided may still pass within two periods of their change, and the checks allow that.
+
+| Check | Failure counted |
+|---|---|
+| reset_values | after 2.8 us of `en` low from unknown flop states with the clock running, and again at the end, any output other than `clk_a`, `clk_b`, `cmp_en` low and `byp` high |
+| start_pass | in the start state, with `en`, `bias_ok` and `over` settled, a period after a low `cmp` sample not passed to both chains |
+| skipped | any period passed after a high `cmp` sample |
+| handover | `ready` not rising, and `byp` not falling, exactly sixteen periods after the first high sample with a valid bias, `ready` falling while enabled, or `byp` other than the inverse of `ready` |
+| one_pulse | a regulated event (from one fall of `cmp` to the next, while nothing else changes) with other than one `clk_a` pulse |
+| blocked_period | in regulation, a `clk_a` pulse in the period right after a passed one |
+| regulation_pass | in regulation, a requested period (low sample, previous period not passed) not passed |
+| clk_b_low | a `clk_b` pulse in regulation |
+| whole_periods | a pulse that does not start within 20 ns of a rising `clk` edge and end within 20 ns of the next falling one, unless `en` cut it |
+| rest_low | `clk_a` or `clk_b` high after a falling `clk` edge |
+| enable | `cmp_en` not following `en`, or an output not at rest while `en` is low |
+| bias_hold, over_hold | a pulse more than two periods after `bias_ok` fell or `over` rose, in the start state, the count or regulation |
+| resume | no `clk_a` pulse within four periods after `over` falls or `bias_ok` returns while charge is requested, or within six after `en` rises |
+| coverage | a state in which `bias_ok` was never low or `over` never high, or fewer than five regulated events checked |
+
+`unknown_outputs` counts the outputs that were X or Z at any 10 ns sample after the reset. The reset requires `en` low for at least one clock period with the clock running, because the clock gates' latches have no reset and are cleared by the low half of the clock.
+
+`flow/run_flow.sh` takes `build/pump_ctrl.v` through the stock OpenROAD flow (`$FLOW_HOME`, sky130hd) in `build/flow`, with `flow/config.mk` and `flow/pump_ctrl.sdc`: a 1 MHz clock with 5 ns edges, the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty views as its two corners, and a derate of 0.95 early and 1.05 late. Synthesis is skipped, so the placed cells are those of the netlist that the loop benches simulate, and the netlist's clock input buffer is kept. The flow then adds what a stock flow adds: a clock tree (clkbuf_8), hold delay cells (clkdlybuf4s15_1, dlygate4sd3_1), a buffer on the reset net, resized port buffers, and tap and fill cells. The routed netlist runs through the same testbench, and the script fails unless it counts exactly what the synthesised netlist counts. `measure/flow_figures.py` then reads the routing DRC count, the antenna check after detailed routing and the max slew, capacitance and fanout counts from the flow's own reports, and times the routed design with each corner's Liberty loaded alone.
+
+| Figure | Value | Row |
+|---|---|---|
+| logic failures, RTL and netlist | 4 | logic_bench, missed |
+| unknown outputs after reset, RTL and netlist | 0 | logic_reset, met |
+| flow violations | 1 | flow_violations, missed |
+| worst slack at the slow corner | 0.573 ns (hold; setup 494.7 ns) | slack_slow, met |
+| worst slack at the fast corner | 0.188 ns (hold; setup 498.2 ns) | slack_fast, met |
+
+The four logic failures are one case counted twice in each view. While `clk_a` passes a period, `en` falls 150 ns after the rising `clk` edge and rises 100 ns later. `clk_a` falls with `en` and rises again with it, 250 ns after the `clk` edge, and stays high until `clk` falls, because the clock gate's latch still holds the enable of the period. The controller thus passes a part of a period before its release synchroniser has run. The row stays missed until the controller is changed.
+
+The one flow violation is max slew at the input of the clock input buffer (`clock_input/A`), where the 5 ns edge that the benches feed to `clk` stands against the library's 1.5 ns limit. Routing DRC, antennas, capacitance and fanout are clean. The logic bench takes about 1 s, and the flow bench about 60 s of wall time and 78 s of CPU time on two cores (`signoff sim`).
+
 ## Use
 
     make sim            # the loop bench at tt, through signoff sim
@@ -70,10 +107,12 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
     make mismatch-long  # two ss_cold mismatch samples run to 1.5 ms, outside CI
     make open-loop      # the whole circuit at ff_hot with cmp held low on a patched copy, outside CI
     make psrr-phases    # supply rejection from eight tone starts a corner and tone, outside CI
+    make logic          # the controller's testbench in Icarus, RTL and netlist
+    make flow           # the stock OpenROAD flow on the controller, in build/flow (NUM_CORES=2)
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
-The project needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice, Yosys, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The command's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout script's gdstk comes from PyPI.
+The project needs the `signoff` command, the project's sign-off tool, installed on the machine with ngspice, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. The command's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The layout script's gdstk comes from PyPI.
 
 ## Layout of the repository
 
@@ -81,9 +120,9 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 |---|---|
 | `design/` | one SPICE subcircuit a block, the top level `bias_pump.spice`, and `pump_wells.spice`, which the layout script types out from the drawn wells |
 | `rtl/` | the controller in SystemVerilog |
-| `flow/` | synthesis script and the netlist writer |
-| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
-| `measure/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
+| `flow/` | synthesis script, the netlist writer, and the stock flow's script, configuration and constraints |
+| `bench/` | the controller's SystemVerilog testbench `pump_ctrl_tb.sv`, and ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
+| `measure/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts, the psrr phase record's writer, the logic bench's runner and the reader of the flow's reports |
 | `layout/` | the gdstk script of the drawn pump core, which also types out `design/pump_wells.spice`, and its picture |
 | `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI with their results |
 | `tests/` | pytest tests of the measurement code and of `pump_wells` against the drawing, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
