@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim loop budget test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim loop logic flow budget test layout wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
@@ -23,6 +23,16 @@ LOOP_CORNER ?= tt
 
 loop: ctrl layout
 	$(SIGNOFF) sim signoff/bias_pump.toml loop --corner $(LOOP_CORNER)
+
+# controller testbench in Icarus, on the RTL and on the synthesised netlist
+logic: ctrl
+	$(PYTHON) measure/logic_bench.py
+
+# stock OpenROAD flow on the synthesised controller, run in build/flow
+NUM_CORES ?= 2
+
+flow: ctrl
+	NUM_CORES=$(NUM_CORES) flow/run_flow.sh
 
 # drawn pump core; signoff extracts it with Magic
 layout: build/pump_chain.gds
