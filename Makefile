@@ -8,8 +8,8 @@ include flow/Makefile.inc
 
 all: ctrl layout
 
-# start-up from enable and the first regulated events at tt: the loop deck cut to 140 us
-SIM_STOP ?= 140u
+# start-up from enable and the first regulated events at tt: the loop deck cut to 200 us
+SIM_STOP ?= 200u
 
 sim: ctrl layout
 	mkdir -p build/sim

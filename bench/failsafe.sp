@@ -10,7 +10,7 @@ venable enable_source 0 pwl(0 0 2u 0 2.005u {vdd})
 renable enable_source en 1k
 
 * clock through its source impedance, reference rising at 30 us
-vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_source clk 1k
 vreference reference_source 0 pwl(0 0 30u 0 30.1u 1.2)
 rreference reference_source vref 10k

@@ -1,5 +1,5 @@
 * clock and reference through their source impedances, the ip and its sensor load
-vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_source clk 1k
 vreference reference_source 0 1.2
 rreference reference_source vref 10k

@@ -580,3 +580,17 @@ In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt a
 
 In the CI run of commit fca11f9 (clean clone, eight runs on eight cores) the loop bench took 48.8 minutes at tt, 82.3 at ss_cold and 39.4 at ff_hot, and the whole ``.ci/run`` 86.8 minutes, of which the ss_cold loop ran alone for about the last 25. The same run gave ``settle_us`` 202.5 us at ss_cold, the first ss_cold settling figure with the soft start, against 300 us; which part of the rise the soft start's reduced swing causes at ss_cold was not measured. The stress bench gave ``thin_oxide_v`` 2.131 V at ff_hot, across the pfet above the start latch's ``waiting`` node of chain a's driver at 327.5 us, so the latch sets the figure in regulation as well as at start-up.
 
+
+Controller outputs after a short disable
+----------------------------------------
+
+Cause: the controller's testbench (``bench/pump_ctrl_tb.sv``, ``signoff sim signoff/bias_pump.toml logic``) let ``en`` fall 150 ns after a rising ``clk`` edge while ``clk_a`` passed a period, and rise again 100 ns later. ``clk_a`` fell with ``en`` and rose again with it, and stayed high until ``clk`` fell, a 250 ns pulse before the release synchroniser had run. The outputs were ``gclk_a & en``, and the clock gate's latch still held its enable through the high half of ``clk``. The bench counted four failures, the start and the end of that pulse on the RTL and on the synthesised netlist.
+
+Fix: the outputs are gated by ``run``, the synchroniser's output, which ``en`` clears at once and which stays low for two rising edges after ``en`` returns. A gate's enable is taken while ``clk`` is low and ``run`` is already high, so ``run`` never opens a gate in the middle of a period. The logic bench then gave no failure and no unknown output. The synthesised netlist kept every instance name, so the mismatch bench's initial state still applies.
+
+Clock input edge
+----------------
+
+Cause: the benches fed ``clk`` with 5 ns edges, and the controller took it through one clock buffer of the kit. The stock flow (``signoff sim signoff/bias_pump.toml flow``) reported a slew violation at that buffer's input, 5 ns against the 1.5 ns limit of the kit's Liberty, and with 1.5 ns in the constraints it still reported the same pin at the limit.
+
+Fix: ``clk`` is specified with edges of at most 1 ns, as the core's clock tree gives. The constraints carry 1 ns, and the benches that feed the controller's ``clk`` (``bench/stimulus.inc``, ``bench/failsafe.sp``) now use 1 ns edges through the same 1 kOhm. The flow then reported no violation, with 0.571 ns of hold slack at the slow corner and 0.187 ns at the fast corner. The unreg and chain benches drive the clock drivers directly, as the controller does, and keep their 5 ns edges. The records under ``signoff/records`` were made with the 5 ns edges.

@@ -1,7 +1,7 @@
 current_design pump_ctrl
 
 create_clock -name clk -period 1000 [get_ports clk]
-set_input_transition 5 [get_ports clk]
+set_input_transition 1 [get_ports clk]
 
 # cmp settles within 300 ns of the falling edge that ends a passed period
 set_input_delay -clock clk -clock_fall -max 300 [get_ports cmp]

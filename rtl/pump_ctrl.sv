@@ -28,8 +28,7 @@ module pump_ctrl (
 
   assign cmp_en = en;
 
-  // clk arrives with 5 ns edges, beyond the 1.5 ns slew limit of the cells,
-  // so one buffer squares it before it fans out to the flops and gates
+  // one buffer takes clk, so the pin loads the clock source with one cell input
   clock_buffer clock_input (.A(clk), .X(clock));
 
   // reset release synchroniser
@@ -83,9 +82,10 @@ module pump_ctrl (
   clock_gate gate_clk_a (.CLK(clock), .GATE(gate_a), .GCLK(gclk_a));
   clock_gate gate_clk_b (.CLK(clock), .GATE(gate_b), .GCLK(gclk_b));
 
-  // en also clears the outputs at once, in case it falls during a high period
-  assign clk_a = gclk_a & en;
-  assign clk_b = gclk_b & en;
+  // run clears the outputs at once when en falls during a high period. en itself would let the
+  // gate's held enable through again if en rose before clk fell; run stays low for two edges
+  assign clk_a = gclk_a & run;
+  assign clk_b = gclk_b & run;
 
 endmodule
 
