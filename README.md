@@ -83,19 +83,17 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
 
 `unknown_outputs` counts the outputs that were X or Z at any 10 ns sample after the reset. The reset requires `en` low for at least one clock period with the clock running, because the clock gates' latches have no reset and are cleared by the low half of the clock.
 
-`flow/run_flow.sh` takes `build/pump_ctrl.v` through the stock OpenROAD flow (`$FLOW_HOME`, sky130hd) in `build/flow`, with `flow/config.mk` and `flow/pump_ctrl.sdc`: a 1 MHz clock with 5 ns edges, the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty views as its two corners, and a derate of 0.95 early and 1.05 late. Synthesis is skipped, so the placed cells are those of the netlist that the loop benches simulate, and the netlist's clock input buffer is kept. The flow then adds what a stock flow adds: a clock tree (clkbuf_8), hold delay cells (clkdlybuf4s15_1, dlygate4sd3_1), a buffer on the reset net, resized port buffers, and tap and fill cells. The routed netlist runs through the same testbench, and the script fails unless it counts exactly what the synthesised netlist counts. `measure/flow_figures.py` then reads the routing DRC count, the antenna check after detailed routing and the max slew, capacitance and fanout counts from the flow's own reports, and times the routed design with each corner's Liberty loaded alone.
+`flow/run_flow.sh` takes `build/pump_ctrl.v` through the stock OpenROAD flow (`$FLOW_HOME`, sky130hd) in `build/flow`, with `flow/config.mk` and `flow/pump_ctrl.sdc`: a 1 MHz clock with 1 ns edges, the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty views as its two corners, and a derate of 0.95 early and 1.05 late. Synthesis is skipped, so the placed cells are those of the netlist that the loop benches simulate, and the netlist's clock input buffer is kept. The flow then adds what a stock flow adds: a clock tree (clkbuf_8), hold delay cells (clkdlybuf4s15_1, dlygate4sd3_1), a buffer on the reset net, resized port buffers, and tap and fill cells. The routed netlist runs through the same testbench, and the script fails unless it counts exactly what the synthesised netlist counts. `measure/flow_figures.py` then reads the routing DRC count, the antenna check after detailed routing and the max slew, capacitance and fanout counts from the flow's own reports, and times the routed design with each corner's Liberty loaded alone.
 
 | Figure | Value | Row |
 |---|---|---|
-| logic failures, RTL and netlist | 4 | logic_bench, missed |
+| logic failures, RTL and netlist | 0 | logic_bench, met |
 | unknown outputs after reset, RTL and netlist | 0 | logic_reset, met |
-| flow violations | 1 | flow_violations, missed |
-| worst slack at the slow corner | 0.573 ns (hold; setup 494.7 ns) | slack_slow, met |
-| worst slack at the fast corner | 0.188 ns (hold; setup 498.2 ns) | slack_fast, met |
+| flow violations | 0 | flow_violations, met |
+| worst slack at the slow corner | 0.571 ns (hold) | slack_slow, met |
+| worst slack at the fast corner | 0.187 ns (hold) | slack_fast, met |
 
-The four logic failures are one case counted twice in each view. While `clk_a` passes a period, `en` falls 150 ns after the rising `clk` edge and rises 100 ns later. `clk_a` falls with `en` and rises again with it, 250 ns after the `clk` edge, and stays high until `clk` falls, because the clock gate's latch still holds the enable of the period. The controller thus passes a part of a period before its release synchroniser has run. The row stays missed until the controller is changed.
-
-The one flow violation is max slew at the input of the clock input buffer (`clock_input/A`), where the 5 ns edge that the benches feed to `clk` stands against the library's 1.5 ns limit. Routing DRC, antennas, capacitance and fanout are clean. The logic bench takes about 1 s, and the flow bench about 60 s of wall time and 78 s of CPU time on two cores (`signoff sim`).
+These figures are from `signoff sim signoff/bias_pump.toml logic` and `... flow` on commit 468126d. The bench first found the controller passing part of a period when `en` fell and rose again within one high half of `clk`, and the flow found the 5 ns clock edge of the earlier benches beyond the cells' 1.5 ns slew limit. Both were mended (see the design notes, Controller outputs after a short disable and Clock input edge). The logic bench takes about 2 s, and the flow bench about 60 s of wall time and 75 s of CPU time on two cores.
 
 ## Use
 
