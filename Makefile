@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim loop logic flow budget test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim regulation loop logic flow budget test layout wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
@@ -17,6 +17,10 @@ sim: ctrl layout
 	  -e 's|^\.tran 10n 650u |.tran 10n $(SIM_STOP) |' bench/loop.sp > build/sim/start.sp
 	grep -q '^\.tran 10n $(SIM_STOP) ' build/sim/start.sp
 	$(SIGNOFF) sim signoff/records/sim.toml start --corner tt
+
+# the whole circuit from a settled regulated cycle to its second event at tt: the mismatch bench's nominal sample
+regulation: ctrl layout
+	$(SIGNOFF) sim signoff/bias_pump.toml mismatch --corner tt --samples 0
 
 # the loop bench at one corner, as CI runs it
 LOOP_CORNER ?= tt

@@ -594,3 +594,8 @@ Clock input edge
 Cause: the benches fed ``clk`` with 5 ns edges, and the controller took it through one clock buffer of the kit. The stock flow (``signoff sim signoff/bias_pump.toml flow``) reported a slew violation at that buffer's input, 5 ns against the 1.5 ns limit of the kit's Liberty, and with 1.5 ns in the constraints it still reported the same pin at the limit.
 
 Fix: ``clk`` is specified with edges of at most 1 ns, as the core's clock tree gives. The constraints carry 1 ns, and the benches that feed the controller's ``clk`` (``bench/stimulus.inc``, ``bench/failsafe.sp``) now use 1 ns edges through the same 1 kOhm. The flow then reported no violation, with 0.571 ns of hold slack at the slow corner and 0.187 ns at the fast corner. The unreg and chain benches drive the clock drivers directly, as the controller does, and keep their 5 ns edges. The records under ``signoff/records`` were made with the 5 ns edges.
+
+Thin oxide at the start latch, fourth attempt
+---------------------------------------------
+
+A 5 by 5 um MIM capacitor (about 50 fF) from the clock driver's ``waiting`` node to ground was tried on commit 468126d, in a 60 us copy of the stress bench at ff_hot (``signoff sim`` on a scratch configuration, extracted core, about 10 CPU minutes). ``thin_oxide_v`` read 2.1305 V, against 2.130 V without it, still across the pfet above ``waiting`` in chain a's driver, with ``waiting`` about 0.15 V below ground at 39.5 us. The kick therefore does not come through the gates that ``waiting`` drives alone, and the capacitor was not kept. The ``thin_oxide`` row stays in ``signoff/pending``.

@@ -1,0 +1,257 @@
+multistage-bias-pump datasheet
+==============================
+
+The IP generates a regulated 4.0 V bias for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that stacks its last two pumping capacitors on one clock phase, charge a 400 pF reservoir (``vpump``). An RC filter of about 600 kOhm and 250 pF takes the reservoir to the sensor node (``vout``). A res_xhigh_po divider and a hysteretic comparator compare the reservoir with the 1.2 V reference, and a small controller passes or skips whole periods of the 1 MHz clock to the chains' clock drivers. There is no linear regulator in the path, so the output's rejection of the supply is set by the charge of one pump pulse against the reservoir and by the filter.
+
+At enable both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap, which brings ``vout`` up quickly. Sixteen periods after the comparator first reads "above", the controller enters regulation: the bypass opens, ``ready`` rises, one chain runs, and each passed period blocks the next until the comparator has seen its charge. Nothing pumps until the comparator's bias is valid, and an independent over-voltage limit stops both chains if ``vpump`` passes 4.5 to 5.0 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 66
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+     - core rail and ground
+   * - ``clk``
+     - input
+     - ``vdd``
+     - 1 MHz clock, 50 % duty cycle, edges of at most 1 ns
+   * - ``en``
+     - input
+     - ``vdd``
+     - enable, active high, asynchronous; low resets the controller and stops both chains
+   * - ``vref``
+     - input
+     - 1.2 V
+     - reference, draws no DC current; nothing pumps while it is absent
+   * - ``vout``
+     - output
+     - 4.0 V
+     - sensor bias, after the filter
+   * - ``vpump``
+     - output
+     - about 4.06 V
+     - reservoir, for test only; do not load
+   * - ``ready``
+     - output
+     - ``vdd``
+     - high once the controller has entered regulation
+
+``en`` must be held low until ``vdd`` is within 1.62 to 1.98 V, and for at least one period of a running ``clk``. The controller's only reset is ``en`` low, and its clock gates' latches are cleared by the low half of ``clk``, so an ``en`` that is high while ``vdd`` ramps leaves the controller's state undefined.
+
+``vref`` should be at 1.2 V, from a source of at most 10 kOhm, before ``en`` rises. The IP tolerates a late reference: while ``vref`` is absent the bias detector holds ``bias_ok`` low and no clock edge reaches either chain, and the first pump pulse follows within 10 us of ``vref`` reaching 1.2 V. A reference other than 1.2 V moves ``vout`` in proportion (3.33 V of ``vout`` per volt of ``vref``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply ``vdd``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock frequency
+     - 
+     - 1 MHz
+     - 
+   * - Clock edges (10 to 90 %)
+     - 
+     - 
+     - 1 ns
+   * - Reference ``vref``
+     - 
+     - 1.2 V
+     - 
+   * - Sensor load on ``vout``
+     - 
+     - 20 pF, 40 MOhm (100 nA)
+     - 
+
+The corners of the tables below are tt (typical process, 1.8 V, 27 C), ss_cold (slow process, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast process, 1.98 V, 85 C, low resistors and capacitors).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - Disabled
+     - ``en`` low
+     - Both clock drivers rest with both phases low, the comparator and its bias are off, ``ready`` is low and ``byp`` high. ``vpump`` discharges through the divider (5.2 MOhm) and ``vout`` through the sensor.
+   * - Waiting for the bias
+     - ``en`` high, ``bias_ok`` low
+     - No period is passed to either chain.
+   * - Start
+     - ``en`` and ``bias_ok`` high
+     - Both chains pump every period while the comparator reads "below" at the start tap, and the bypass switch shorts the filter resistor. The clock drivers swing at a reduced level for the first tens of microseconds (soft start), so no stage node falls below ground.
+   * - Regulation
+     - sixteen periods after the comparator first reads "above"
+     - ``ready`` high, bypass open, the regulation tap selected. One chain pumps one period when the comparator reads "below", and each passed period blocks the next. The other chain's clock is held low.
+   * - Over-voltage hold
+     - ``vpump`` above 4.5 to 5.0 V
+     - No period is passed to either chain, in any mode, until ``vpump`` has fallen below the trip.
+
+Electrical characteristics
+--------------------------
+
+Whole-circuit figures simulate both pump chains from the drawn core's extraction and the other blocks from their schematics, with the controller as the kit's transistor netlists of its cells (marked extracted). Block figures are schematic, and model figures come from the Python model with its parameters from block runs at the same corner. Unless a row says otherwise, the figures are from the CI run of commit fca11f9 (``.ci/run`` on a clean clone, ``signoff run signoff/bias_pump.toml``). Rows marked 468126d are from ``signoff sim`` of that commit, which has the controller's mended outputs and 1 ns clock edges. The limits are the specification's, or the project's own where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 13 13 13 9 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Kind
+     - Bench
+   * - Output voltage ``vout``
+     - 3.92 to 4.08 V
+     - 4.003 V
+     - 3.984 V
+     - 4.022 V
+     - extracted
+     - loop
+   * - Output, 3 sigma span of 30 mismatch samples
+     - 3.92 to 4.08 V
+     - 3.992 to 4.012 V
+     - 3.974 to 3.994 V
+     - 4.011 to 4.030 V
+     - extracted
+     - mismatch
+   * - Output with the kit's temperature coefficient of R_f, nominal sample
+     - 3.92 to 4.08 V
+     - 4.002 V
+     - 3.971 V
+     - 4.028 V
+     - extracted and model
+     - error budget
+   * - Ripple at ``vout``, peak to peak
+     - at most 5 mV (1 mV stretch)
+     - 1.15 mV
+     - 0.43 mV
+     - 2.36 mV
+     - extracted
+     - loop
+   * - Rejection of a 50 mV, 10 kHz supply tone at ``vout``, worst tone start
+     - at least 40 dB
+     - 45.8 dB
+     - 49.1 dB
+     - 43.8 dB
+     - extracted
+     - psrr record
+   * - Rejection at 100 kHz, worst tone start
+     - at least 60 dB (stretch)
+     - 69.2 dB
+     - 67.3 dB
+     - 71.1 dB
+     - extracted
+     - psrr record
+   * - Settling of ``vout`` to 1 % after ``en`` rises
+     - at most 300 us at ss_cold
+     - 88.1 us
+     - 202.5 us
+     - 82.6 us
+     - extracted
+     - loop
+   * - Supply current, regulated
+     - at most 60 uA at tt
+     - 24.1 uA
+     - 21.9 uA
+     - 37.5 uA
+     - extracted
+     - loop
+   * - Divider current
+     - at most 1.1 uA
+     - 0.78 uA
+     - 0.68 uA
+     - 0.92 uA
+     - extracted
+     - loop
+   * - Unregulated ``vpump``, both chains, 1.2 uA load
+     - at least 4.4 V at ss_cold
+     - 
+     - 7.908 V
+     - 
+     - extracted
+     - unreg
+   * - Unregulated output of one drawn chain
+     - at least 4.4 V
+     - 11.54 V
+     - 7.66 V
+     - 15.16 V
+     - extracted
+     - chain
+   * - Largest ``vpump`` step of one regulated event (project)
+     - at most 75 mV
+     - 37.4 mV
+     - 16.1 mV
+     - 58.3 mV
+     - extracted
+     - loop
+   * - Highest voltage on any terminal pair, start-up and regulation
+     - at most 5.5 V at ff_hot
+     - 
+     - 
+     - 4.97 V
+     - extracted
+     - stress
+   * - Over-voltage trip of ``vpump``, 30 mismatch samples (project)
+     - 4.5 to 5.0 V
+     - 4.670 to 4.800 V
+     - 4.686 to 4.819 V
+     - 4.651 to 4.777 V
+     - schematic
+     - overvoltage
+   * - First pump pulse after a late ``vref`` (project)
+     - at most 10 us
+     - 2.40 us
+     - 2.40 us
+     - 2.40 us
+     - extracted
+     - failsafe
+   * - Comparator offset, sigma of 30 samples, at the tap
+     - at most 1.2 mV
+     - 0.77 mV
+     - 0.76 mV
+     - 0.78 mV
+     - schematic
+     - comparator
+   * - Comparator hysteresis at the tap
+     - 
+     - 2.44 mV
+     - 1.31 mV
+     - 3.14 mV
+     - schematic
+     - comparator
+   * - Comparator delay, rise and fall, 5 mV overdrive (project)
+     - at most 300 ns
+     - 63 and 69 ns
+     - 72 and 79 ns
+     - 58 and 63 ns
+     - schematic
+     - comparator
