@@ -580,3 +580,84 @@ In the CI run of commit 1c1cd70 the loop bench took about 58 CPU minutes at tt a
 
 In the CI run of commit fca11f9 (clean clone, eight runs on eight cores) the loop bench took 48.8 minutes at tt, 82.3 at ss_cold and 39.4 at ff_hot, and the whole ``.ci/run`` 86.8 minutes, of which the ss_cold loop ran alone for about the last 25. The same run gave ``settle_us`` 202.5 us at ss_cold, the first ss_cold settling figure with the soft start, against 300 us; which part of the rise the soft start's reduced swing causes at ss_cold was not measured. The stress bench gave ``thin_oxide_v`` 2.131 V at ff_hot, across the pfet above the start latch's ``waiting`` node of chain a's driver at 327.5 us, so the latch sets the figure in regulation as well as at start-up.
 
+
+Start-up from every power-up state
+----------------------------------
+
+Two benches start the self-biased and regenerative blocks from every state that power-up allows. ``startup`` holds the divider, ``comparator_bias``, the comparator and the over-voltage limit, with the controller's synchroniser and sample flip-flops as loads and ``vpump`` held through 10 kOhm and 10 pF. It makes 108 runs: the supply ramped from 0 V in 1 us or in 100 us, or already up; the comparator's latch, the bias detector's node and the limit's output each set high or low by ``.ic`` (for a ramp from 0 V this is charge left on the node); ``en`` low until 20 us after the ramp, or following the supply; ``vref`` present, arriving 10 us after the ramp, or absent; ``vpump`` at 1.5 V (below both trips), 4.3 V (between them) and 5.2 V (above both). The outputs are judged at the end of three windows (after the ramp, after ``vref`` arrives and after ``en`` rises) against the states the inputs call for, listed below, and no output may read "go" (``bias_ok`` high or ``cmp`` low) while the bias is not valid, later than 2 us after the supply is valid. Each run checks that its operating point holds the set states and a true divider ratio, because a failed operating point would silently become a transient one.
+
+``startup_clock`` holds one clock driver with its extracted chain, the chain's wells, the divider, the filter and the sensor, fed through the controller's own clock gate cell. It makes 12 runs: the three supply starts, the start latch set waiting or released, and ``en`` low until 5 us after the ramp or following the supply. The gate opens 10 us after the ramp. The latch must wait with no edge on either phase until then (from 0.5 us after the supply is valid), be released within the first high period of ``clk_gated``, and ``clkb`` must first rise after ``clka``. With the supply up and ``en`` high from time 0 the set state is the latch's history, and it must hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs
+     - ``bias_ok``
+     - ``cmp``
+     - ``over``
+   * - ``en`` low
+     - low
+     - high (stop)
+     - high
+   * - ``en`` high, ``vref`` absent
+     - low
+     - high (stop)
+     - not specified, left to leakage
+   * - ``en`` high, ``vref`` valid
+     - high
+     - high above the regulation trip, else low
+     - high above the limit's trip, else low
+
+The start bound is 2 us, because the controller passes its first period 2.4 us after the bias is valid (``failsafe_start``). The start latch's bound is the first high period of ``clk_gated``, 0.5 us.
+
+``signoff sim signoff/bias_pump.toml startup`` and ``startup_clock`` at each corner gave these figures (schematic blocks, extracted chain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``startup.wrong_states``
+     - 12
+     - 20
+     - 8
+   * - ``startup.start_us``
+     - 9.98 us
+     - 10.0 us
+     - 9.98 us
+   * - ``startup_clock.wrong_states``
+     - 4
+     - 4
+     - 4
+   * - ``startup_clock.release_ns``
+     - 1.2 ns
+     - 2.1 ns
+     - 0.8 ns
+   * - CPU time, ``startup``
+     - 3.4 min
+     - 3.3 min
+     - 3.4 min
+   * - CPU time, ``startup_clock``
+     - 2.7 min
+     - 2.4 min
+     - 2.7 min
+
+The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state.
+
+Edges at the phases are counted at a quarter of the supply, and the order of the phases is taken on the NOR outputs ahead of the output chains, because at ss_cold the soft start holds ``drive`` at 0.94 V and the first pulses of ``clkb`` into an empty chain reach only 0.23, 0.31, 0.36 and 0.42 V, and 0.60 V after 17 us (a scratch copy of the bench, one run). ``clka`` reaches 0.89 V. A first version of the bench, judging both at 0.9 V, read that as a missing ``clkb`` edge. How much the weak first ``clkb`` pulses add to the settling time at ss_cold was not measured.
+
+Divider taps after a supply loss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the reservoir holds ``vpump`` for milliseconds after the supply is lost (5.2 MOhm of divider across 400 pF). With ``vdd`` at 0 V the p+ regions of the tap's transmission gate clamp ``start``, ``reg`` and ``tap`` to about a diode drop above ``vdd`` through the gate's n-well, and the compensation capacitors (about 11 pF on ``reg``) discharge to that level. After a 1 us ramp they recover through the divider's 1.1 MOhm with a time constant of 15 to 20 us. In a scratch copy of the bench at ss_cold (``vpump`` at 4.3 V, ``en`` low until 20 us after the ramp) ``reg`` stood at 0.86 V at the end of the ramp against 1.27 V, at 1.14 V when ``en`` rose, and ``cmp`` read "go" until about 35 us after the ramp, 15 us after ``en`` rose. ``sense`` follows the same way, so the over-voltage limit reads below its trip over the same time. With ``en`` high through the ramp this fails at every corner for ``vpump`` at 4.3 and 5.2 V, and at ss_cold also with ``en`` rising 20 us after the ramp. In the loop both chains would then pump from a ``vpump`` that is already regulated, with the limit blind.
+
+Fix, not made: keep the controller from passing any period until the taps have settled, for example by a power-on delay of at least 100 us (five time constants at ss_cold) after ``vdd`` is valid, which would also give the controller the power-on reset that it lacks. The failing runs stay in the bench, and the rows ``startup_wrong_states`` and ``startup_time`` are not met.
+
+Start latch with ``en`` high through the ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: only ``en`` low sets the start latch waiting. With ``en`` high through a 1 us or a 100 us ramp, the latch came up released when its ``started`` node carried charge at the start of the ramp, so ``clkb`` rests high from power-up and its first fall comes without the start sequence that the latch exists to give. It came up waiting from the other state. Each case counts twice in ``startup_clock.wrong_states``: released before the gate opens, and no release in the first high period. With ``en`` low through the ramp every run waited and released as designed.
+
+Fix, not made: the same power-on reset, taken into the latch beside ``en``, or a datasheet rule that ``en`` stays low until ``vdd`` is within its range. The row ``startup_clock_wrong_states`` is not met.

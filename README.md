@@ -82,7 +82,7 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `design/` | one SPICE subcircuit a block, the top level `bias_pump.spice`, and `pump_wells.spice`, which the layout script types out from the drawn wells |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
-| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
+| `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `startup` and `startup_clock` for start-up from every power-up state, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
 | `measure/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
 | `layout/` | the gdstk script of the drawn pump core, which also types out `design/pump_wells.spice`, and its picture |
 | `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI with their results |
