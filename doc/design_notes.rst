@@ -661,3 +661,40 @@ Start latch with ``en`` high through the ramp
 Cause: only ``en`` low sets the start latch waiting. With ``en`` high through a 1 us or a 100 us ramp, the latch came up released when its ``started`` node carried charge at the start of the ramp, so ``clkb`` rests high from power-up and its first fall comes without the start sequence that the latch exists to give. It came up waiting from the other state. Each case counts twice in ``startup_clock.wrong_states``: released before the gate opens, and no release in the first high period. With ``en`` low through the ramp every run waited and released as designed.
 
 Fix, not made: the same power-on reset, taken into the latch beside ``en``, or a datasheet rule that ``en`` stays low until ``vdd`` is within its range. The row ``startup_clock_wrong_states`` is not met.
+
+Output noise estimate
+---------------------
+
+``model/noise.py`` runs .noise from 20 Hz to 20 kHz at the corner that signoff names: the output filter with ``vpump`` held and the sensor leak as a current source, and the divider with the comparator and its bias in regulation (``vpump`` at 1.2 V over the regulation ratio). The tap's noise is read at ``tap``, the regulation ratio from the operating point, and the trip point's noise as the input noise of the preamplifier's differential output referred to ``vref``. The loop follows the trip point within its event rate, 20 to 32 us a period, which lies above the band, so the trip point's noise divided by the regulation ratio stands at ``vpump`` and reaches ``vout`` through the filter. The pump's switching noise is not in the estimate, because ngspice has no periodic noise analysis.
+
+Cause of a silent divider: the kit's res_xhigh_po body is a resistor whose value depends on its own voltage, which ngspice turns into a behavioural resistor without noise. Only the two heads of each resistor made noise, and the tap read 1.7 uV rms at tt, almost all of it from the transmission gate. ngspice makes such resistors noisy when ``enable_noisy_r`` is set before the netlist is read, so the script writes it into a ``.spiceinit`` in its run folder. It then checks that every res_xhigh_po of the three runs shows thermal noise in its body, and fails otherwise. Without the setting, every divider resistor was listed as silent.
+
+``signoff sim signoff/bias_pump.toml noise`` gave (schematic, estimate, about 2 CPU seconds a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, uV rms, 20 Hz to 20 kHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``noise_uv``, at ``vout``
+     - 28.3
+     - 25.0
+     - 31.8
+   * - ``filter_uv``, the filter's own at ``vout``
+     - 3.8
+     - 3.2
+     - 4.4
+   * - ``divider_tap_uv``, at ``tap``
+     - 15.0
+     - 13.1
+     - 16.2
+   * - ``comparator_input_uv``, input-referred
+     - 11.3
+     - 10.6
+     - 11.9
+   * - ``trip_vout_uv``, trip point at ``vout``
+     - 28.1
+     - 24.8
+     - 31.5
