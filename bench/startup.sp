@@ -149,6 +149,7 @@ foreach start 0 1 2
           end
 
           * three windows, each judged at its end: after the ramp, after vref's arrival, after en's rise
+          let run_start = 0
           let half = v(vdd)/2
           let ok_high = v(bias_ok) gt half
           let cmp_high = v(cmp) gt half
@@ -197,6 +198,9 @@ foreach start 0 1 2
               if took > start_us
                 let start_us = took
               end
+              if took > run_start
+                let run_start = took
+              end
             end
           end
 
@@ -215,6 +219,7 @@ foreach start 0 1 2
             let wrong_states = wrong_states + 1
             echo "unbiased go: start $start, state $state, early en $early, reference $reference, vpump $level"
           end
+          echo "run $&runs took $&run_start us: start $start, state $state, early en $early, reference $reference, vpump $level"
           destroy all
         end
       end

@@ -644,14 +644,14 @@ The start bound is 2 us, because the controller passes its first period 2.4 us a
      - 2.4 min
      - 2.7 min
 
-The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state.
+The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state. The deck echoes each run's own start time, and apart from the 1 us ramps with ``vpump`` at 4.3 or 5.2 V every run reached its states within 0.74 us at tt and 1.07 us at ss_cold.
 
 Edges at the phases are counted at a quarter of the supply, and the order of the phases is taken on the NOR outputs ahead of the output chains, because at ss_cold the soft start holds ``drive`` at 0.94 V and the first pulses of ``clkb`` into an empty chain reach only 0.23, 0.31, 0.36 and 0.42 V, and 0.60 V after 17 us (a scratch copy of the bench, one run). ``clka`` reaches 0.89 V. A first version of the bench, judging both at 0.9 V, read that as a missing ``clkb`` edge. How much the weak first ``clkb`` pulses add to the settling time at ss_cold was not measured.
 
 Divider taps after a supply loss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Cause: the reservoir holds ``vpump`` for milliseconds after the supply is lost (5.2 MOhm of divider across 400 pF). With ``vdd`` at 0 V the p+ regions of the tap's transmission gate clamp ``start``, ``reg`` and ``tap`` to about a diode drop above ``vdd`` through the gate's n-well, and the compensation capacitors (about 11 pF on ``reg``) discharge to that level. After a 1 us ramp they recover through the divider's 1.1 MOhm with a time constant of 15 to 20 us. In a scratch copy of the bench at ss_cold (``vpump`` at 4.3 V, ``en`` low until 20 us after the ramp) ``reg`` stood at 0.86 V at the end of the ramp against 1.27 V, at 1.14 V when ``en`` rose, and ``cmp`` read "go" until about 35 us after the ramp, 15 us after ``en`` rose. ``sense`` follows the same way, so the over-voltage limit reads below its trip over the same time. With ``en`` high through the ramp this fails at every corner for ``vpump`` at 4.3 and 5.2 V, and at ss_cold also with ``en`` rising 20 us after the ramp. In the loop both chains would then pump from a ``vpump`` that is already regulated, with the limit blind.
+Cause: the reservoir holds ``vpump`` for milliseconds after the supply is lost (5.2 MOhm of divider across 400 pF). With ``vdd`` at 0 V the p+ regions of the tap's transmission gate clamp ``start``, ``reg`` and ``tap`` to about a diode drop above ``vdd`` through the gate's n-well, and the compensation capacitors (about 11 pF on ``reg``) discharge to that level. After a 1 us ramp they recover through the divider's 1.1 MOhm with a time constant of 15 to 20 us. In a scratch copy of the bench at ss_cold (``vpump`` at 4.3 V, ``en`` low until 20 us after the ramp) ``reg`` stood at 0.86 V at the end of the ramp against 1.27 V, at 1.14 V when ``en`` rose, and ``cmp`` read "go" until about 35 us after the ramp, 15 us after ``en`` rose. ``sense`` follows the same way, so the over-voltage limit reads below its trip over the same time. With ``en`` high through the ramp this fails at every corner for ``vpump`` at 4.3 and 5.2 V, and at ss_cold also with ``en`` rising 20 us after the ramp. At tt, with ``en`` rising 20 us after the ramp, ``cmp`` still read "go" for 7.4 us after ``en`` with ``vpump`` at 4.3 V and 4.2 us at 5.2 V, which ``startup_time`` counts. In the loop both chains would then pump from a ``vpump`` that is already regulated, with the limit blind.
 
 Fix, not made: keep the controller from passing any period until the taps have settled, for example by a power-on delay of at least 100 us (five time constants at ss_cold) after ``vdd`` is valid, which would also give the controller the power-on reset that it lacks. The failing runs stay in the bench, and the rows ``startup_wrong_states`` and ``startup_time`` are not met.
 
