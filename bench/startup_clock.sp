@@ -117,7 +117,6 @@ foreach start 0 1 2
       * before the gate opens: waiting while en is low, and after a ramp, since no period has passed;
       * with the supply up and en high the set state is the history and holds
       let hold_state = ($early gt 0)*(supply_start gt 0)*$state
-      let before_gate = (time ge ramp)*(time le t_gate - 0.4u)
       let gate_end = (time ge t_gate - 0.45u)*(time le t_gate - 0.4u)
       if vecmax(gate_end*(abs(released - hold_state) gt 0.5)) > 0
         let wrong_states = wrong_states + 1
