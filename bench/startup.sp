@@ -2,13 +2,13 @@
 
 .param v_start={vdd} t_up=1u enable_early=0 reference_early=1.2 reference_late=1.2
 .param level=1.5 left_start=0 right_start=0 sense_start=0 limit_start=0
-.param t_late={t_up + 10u} t_enable={t_up + 20u}
+.param t_late={t_up + 10u} t_enable={t_up + 100u}
 
 * supply ramp through its source impedance
 vsupply supply 0 pwl(0 {v_start} {t_up} {vdd})
 rsupply supply vdd 1
 
-* en follows the supply or stays low, and rises 20 us after the ramp
+* en follows the supply or stays low, and rises 100 us after the ramp, as the datasheet requires
 venable enable_source 0 pwl(0 {enable_early*v_start} {t_up} {enable_early*vdd} {t_enable} {enable_early*vdd} {t_enable + 5n} {vdd})
 renable enable_source en 1k
 
@@ -75,6 +75,8 @@ let limit_trip = 4.74
 * the controller passes its first period 2.4 us after the bias is valid, so every output must hold its state by then
 let start_bound = 2u
 let wrong_states = 0
+let wrong_en_high = 0
+let start_en_high_us = 0
 let failed_ops = 0
 let runs = 0
 let start_us = 0
@@ -88,6 +90,14 @@ foreach start 0 1 2
         foreach level 1.5 4.3 5.2
           let ramp = 1u
           let supply_start = 0
+
+          * en high while the supply ramps is outside the datasheet's conditions, counted apart
+          let outside = 0
+          if $early = 1
+            if $start < 2
+              let outside = 1
+            end
+          end
           if $start = 1
             let ramp = 100u
           end
@@ -122,8 +132,8 @@ foreach start 0 1 2
           alterparam limit_start = $&limit
           reset
           let t_late = ramp + 10u
-          let t_enable = ramp + 20u
-          let t_end = ramp + 30u
+          let t_enable = ramp + 100u
+          let t_end = ramp + 110u
           tran 10n $&t_end 0 50n
           let runs = runs + 1
 
@@ -187,7 +197,11 @@ foreach start 0 1 2
             let wrong = (abs(ok_high - want_ok) gt 0.5) + (abs(cmp_high - want_cmp) gt 0.5) + judge_over*(abs(over_high - want_over) gt 0.5)
             let at_end = wrong*(time ge window_end - 50n)*(time le window_end)
             if vecmax(at_end) > 0
-              let wrong_states = wrong_states + 1
+              if outside > 0
+                let wrong_en_high = wrong_en_high + 1
+              else
+                let wrong_states = wrong_states + 1
+              end
               echo "wrong state: start $start, state $state, early en $early, reference $reference, vpump $level, window $window"
             end
 
@@ -195,8 +209,14 @@ foreach start 0 1 2
             let late_wrong = vecmax(time*(wrong gt 0)*inside)
             if late_wrong > window_start
               let took = (late_wrong - window_start)*1e6
-              if took > start_us
-                let start_us = took
+              if outside > 0
+                if took > start_en_high_us
+                  let start_en_high_us = took
+                end
+              else
+                if took > start_us
+                  let start_us = took
+                end
               end
               if took > run_start
                 let run_start = took
@@ -211,12 +231,22 @@ foreach start 0 1 2
           let last_go = vecmax(time*go*unbiased*valid_supply)
           if last_go > t_valid
             let took = (last_go - t_valid)*1e6
-            if took > start_us
-              let start_us = took
+            if outside > 0
+              if took > start_en_high_us
+                let start_en_high_us = took
+              end
+            else
+              if took > start_us
+                let start_us = took
+              end
             end
           end
           if last_go > t_valid + start_bound
-            let wrong_states = wrong_states + 1
+            if outside > 0
+              let wrong_en_high = wrong_en_high + 1
+            else
+              let wrong_states = wrong_states + 1
+            end
             echo "unbiased go: start $start, state $state, early en $early, reference $reference, vpump $level"
           end
           echo "run $&runs took $&run_start us: start $start, state $state, early en $early, reference $reference, vpump $level"
@@ -228,7 +258,7 @@ foreach start 0 1 2
 end
 
 if failed_ops = 0 & runs = 108
-  print wrong_states start_us
+  print wrong_states start_us wrong_en_high start_en_high_us
 else
   echo "error: $&failed_ops failed operating points in $&runs runs"
 end

@@ -51,6 +51,7 @@ let t_enable = 0
 let t_gate = 0
 let t_end = 0
 let wrong_states = 0
+let wrong_en_high = 0
 let failed_ops = 0
 let runs = 0
 let release_ns = 0
@@ -69,6 +70,15 @@ foreach start 0 1 2
     foreach early 0 1
       let ramp = 1u
       let supply_start = 0
+      let run_wrong = 0
+
+      * en high while the supply ramps is outside the datasheet's conditions, counted apart
+      let outside = 0
+      if $early = 1
+        if $start < 2
+          let outside = 1
+        end
+      end
       if $start = 1
         let ramp = 100u
       end
@@ -119,7 +129,7 @@ foreach start 0 1 2
       let hold_state = ($early gt 0)*(supply_start gt 0)*$state
       let gate_end = (time ge t_gate - 0.45u)*(time le t_gate - 0.4u)
       if vecmax(gate_end*(abs(released - hold_state) gt 0.5)) > 0
-        let wrong_states = wrong_states + 1
+        let run_wrong = run_wrong + 1
         echo "wrong latch state before the gate opens: start $start, state $state, early en $early"
       end
 
@@ -130,7 +140,7 @@ foreach start 0 1 2
       let edges = mean(abs(a_high[1,last] - a_high[0,last-1])*quiet[1,last])*last
       let edges = edges + mean(abs(b_high[1,last] - b_high[0,last-1])*quiet[1,last])*last
       if edges > 0
-        let wrong_states = wrong_states + 1
+        let run_wrong = run_wrong + 1
         echo "clock edges while the latch waits: start $start, state $state, early en $early"
       end
 
@@ -144,22 +154,27 @@ foreach start 0 1 2
       meas tran t_b when v(xdriver.b0)=$&logic_threshold rise=1 from=$&t_gate > /dev/null
       let after = (time ge t_end - 0.1u)
       if vecmax(after*released) < 0.5 | t_a < 0 | t_b < 0
-        let wrong_states = wrong_states + 1
+        let run_wrong = run_wrong + 1
         echo "latch not released or a phase idle after four periods: start $start, state $state, early en $early"
       end
       if hold_state = 0
         if t_release < t_first_gate | t_release > t_first_fall
-          let wrong_states = wrong_states + 1
+          let run_wrong = run_wrong + 1
           echo "latch released outside the first high period: start $start, state $state, early en $early"
         end
         let took = (t_release - t_first_gate)*1e9
-        if took > release_ns
+        if took > release_ns & outside = 0
           let release_ns = took
         end
         if t_b < t_a
-          let wrong_states = wrong_states + 1
+          let run_wrong = run_wrong + 1
           echo "clkb rose before clka: start $start, state $state, early en $early"
         end
+      end
+      if outside > 0
+        let wrong_en_high = wrong_en_high + run_wrong
+      else
+        let wrong_states = wrong_states + run_wrong
       end
       destroy all
     end
@@ -167,7 +182,7 @@ foreach start 0 1 2
 end
 
 if failed_ops = 0 & runs = 12
-  print wrong_states release_ns
+  print wrong_states release_ns wrong_en_high
 else
   echo "error: $&failed_ops failed operating points in $&runs runs"
 end

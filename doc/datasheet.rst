@@ -45,7 +45,7 @@ Pins
      - ``vdd``
      - high once the controller has entered regulation
 
-``en`` must be held low until ``vdd`` is within 1.62 to 1.98 V, and for at least one period of a running ``clk``. The controller's only reset is ``en`` low, and its clock gates' latches are cleared by the low half of ``clk``, so an ``en`` that is high while ``vdd`` ramps leaves the controller's state undefined.
+``en`` must be held low while ``vdd`` ramps, after every loss of ``vdd``, and for at least 100 us after ``vdd`` is within 1.62 to 1.98 V, with ``clk`` running for at least one period of that time. The controller's only reset is ``en`` low, and its clock gates' latches are cleared by the low half of ``clk``, so an ``en`` that is high while ``vdd`` ramps leaves the controller and the clock drivers' start latches in an undefined state. The reservoir holds ``vpump`` for milliseconds after ``vdd`` is lost, and the divider's taps then take up to about 35 us at ss_cold to recover from the clamp of their switches' wells, so the comparator and the over-voltage limit misread ``vpump`` for that time.
 
 ``vref`` should be at 1.2 V, from a source of at most 10 kOhm, before ``en`` rises. The IP tolerates a late reference: while ``vref`` is absent the bias detector holds ``bias_ok`` low and no clock edge reaches either chain, and the first pump pulse follows within 10 us of ``vref`` reaching 1.2 V. A reference other than 1.2 V moves ``vout`` in proportion (3.33 V of ``vout`` per volt of ``vref``).
 

@@ -672,14 +672,14 @@ Divider taps after a supply loss
 
 Cause: the reservoir holds ``vpump`` for milliseconds after the supply is lost (5.2 MOhm of divider across 400 pF). With ``vdd`` at 0 V the p+ regions of the tap's transmission gate clamp ``start``, ``reg`` and ``tap`` to about a diode drop above ``vdd`` through the gate's n-well, and the compensation capacitors (about 11 pF on ``reg``) discharge to that level. After a 1 us ramp they recover through the divider's 1.1 MOhm with a time constant of 15 to 20 us. In a scratch copy of the bench at ss_cold (``vpump`` at 4.3 V, ``en`` low until 20 us after the ramp) ``reg`` stood at 0.86 V at the end of the ramp against 1.27 V, at 1.14 V when ``en`` rose, and ``cmp`` read "go" until about 35 us after the ramp, 15 us after ``en`` rose. ``sense`` follows the same way, so the over-voltage limit reads below its trip over the same time. With ``en`` high through the ramp this fails at every corner for ``vpump`` at 4.3 and 5.2 V, and at ss_cold also with ``en`` rising 20 us after the ramp. At tt, with ``en`` rising 20 us after the ramp, ``cmp`` still read "go" for 7.4 us after ``en`` with ``vpump`` at 4.3 V and 4.2 us at 5.2 V, which ``startup_time`` counts. In the loop both chains would then pump from a ``vpump`` that is already regulated, with the limit blind.
 
-Fix, not made: keep the controller from passing any period until the taps have settled, for example by a power-on delay of at least 100 us (five time constants at ss_cold) after ``vdd`` is valid, which would also give the controller the power-on reset that it lacks. The failing runs stay in the bench, and the rows ``startup_wrong_states`` and ``startup_time`` are not met.
+Fix: the datasheet requires ``en`` to be held low while ``vdd`` ramps and for at least 100 us after it is within its range, five time constants of the taps' recovery at ss_cold, after which the tap is within about 2 mV of its level. A tap that has not recovered misreads most when ``vpump`` stands just above a trip, and the start mode would then run both chains with the over-voltage limit blind, so the rule takes the full recovery rather than the 35 us that the 4.3 V case needed. The bench now raises ``en`` 100 us after the ramp, and judges the runs with ``en`` high through the ramp apart (``startup.wrong_en_high``, printed by the stretch row ``startup_en_high`` and listed in ``signoff/pending``), because they lie outside the datasheet's conditions. A power-on delay in the circuit was not built: it would need a supply detector, a new block.
 
 Start latch with ``en`` high through the ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Cause: only ``en`` low sets the start latch waiting. With ``en`` high through a 1 us or a 100 us ramp, the latch came up released when its ``started`` node carried charge at the start of the ramp, so ``clkb`` rests high from power-up and its first fall comes without the start sequence that the latch exists to give. It came up waiting from the other state. Each case counts twice in ``startup_clock.wrong_states``: released before the gate opens, and no release in the first high period. With ``en`` low through the ramp every run waited and released as designed.
 
-Fix, not made: the same power-on reset, taken into the latch beside ``en``, or a datasheet rule that ``en`` stays low until ``vdd`` is within its range. The row ``startup_clock_wrong_states`` is not met.
+Fix: the datasheet's rule above, ``en`` low while ``vdd`` ramps. The runs with ``en`` high through the ramp are counted apart (``startup_clock.wrong_en_high``, the stretch row ``startup_clock_en_high``, listed in ``signoff/pending``).
 
 Output noise estimate
 ---------------------

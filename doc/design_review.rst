@@ -160,8 +160,8 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
    * - 30
      - The controller's only reset is ``en`` low, so with ``en`` high while ``vdd`` ramps its flip-flops come up arbitrary. With ``ready`` up the start mode is skipped with ``vpump`` at 0 V and the bypass open, and settling takes about 160 us plus 4.6 filter time constants, far past 300 us. With the ``bias_ok`` synchroniser up, up to two periods can pass before the bias is valid. Found from the netlist, not simulated, because a flip-flop's power-up state in ngspice is not a property of the circuit.
      - breaks settling and the fail-safe start after a power-up with ``en`` high
-     - None in the circuit. The pin ``en`` must be held low until ``vdd`` is within its range, which the datasheet states.
-     - open: ``power_on_reset`` in ``signoff/pending``
+     - None in the circuit. The datasheet requires ``en`` low while ``vdd`` ramps and for at least 100 us after it is within its range, with ``clk`` running.
+     - ``logic`` bench, ``unknown_outputs`` (reset test from unknown flop states); ``startup`` and ``startup_clock`` benches, whose runs with ``en`` high through the ramp are printed apart as ``wrong_en_high`` and listed in ``signoff/pending``
    * - 31
      - The comment of the over-voltage block said that ``over`` is high while the block is unbiased, but with ``vpump`` at 1.0 V, ``en`` high and ``vref`` removed ``over`` stayed low at ff_hot, while ``bias_ok`` fell and stopped the pump.
      - wrong documentation of a safety path
