@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim regulation loop logic flow budget test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim regulation loop logic flow budget plots test layout wells crossings mismatch-long open-loop psrr-phases clean
 
 all: ctrl layout
 
@@ -58,6 +58,14 @@ budget:
 	mkdir -p build/records
 	$(SIGNOFF) sim signoff/records/budget.toml budget --corner tt,ss_cold,ff_hot -j 3 \
 	  2>&1 | tee build/records/budget.log
+
+# the datasheet's curves, from the raw files of make sim and make regulation and the model's records
+PLOT_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) measure/datasheet_plots.py --commit $(PLOT_COMMIT) \
+	  --start-raw build/signoff/sim.sim.start/spec/start/tt/loop.raw \
+	  --regulation-raw build/signoff/bias_pump.sim.mismatch/spec/mismatch/tt/mismatch.raw
 
 # unit tests, then every configuration in signoff/, whole
 test: ctrl layout

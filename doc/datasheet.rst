@@ -255,3 +255,75 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - 58 and 63 ns
      - schematic
      - comparator
+   * - Output noise at ``vout``, 20 Hz to 20 kHz, estimate
+     - 
+     - 28.3 uV rms
+     - 25.0 uV rms
+     - 31.8 uV rms
+     - schematic, estimate
+     - noise, 468126d
+
+Output noise
+------------
+
+The noise figure is an estimate from .noise of the output filter, the divider and the comparator, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The loop follows the trip point's noise within its event rate (one event every 20 to 32 us), so the divider tap's noise and the comparator's input-referred noise, divided by the regulation ratio, stand at ``vpump`` and reach ``vout`` through the filter. The filter's own resistor adds its noise at ``vout``. The pump's switching is not in the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part, uV rms from 20 Hz to 20 kHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Divider tap
+     - 15.0
+     - 13.1
+     - 16.2
+   * - Comparator, input-referred
+     - 11.3
+     - 10.6
+     - 11.9
+   * - Trip point's noise at ``vout``
+     - 28.1
+     - 24.8
+     - 31.5
+   * - Filter resistor at ``vout``
+     - 3.8
+     - 3.2
+     - 4.4
+   * - Total at ``vout``
+     - 28.3
+     - 25.0
+     - 31.8
+
+These are from ``signoff sim signoff/bias_pump.toml noise`` on commit 468126d (schematic). Every res_xhigh_po resistor of the three runs was checked to make thermal noise.
+
+Stability and start-up
+----------------------
+
+The IP holds no linear feedback amplifier, so it has no loop gain or phase margin to show. The output is regulated by a hysteretic comparator that lets whole clock periods through to the pump, a limit cycle whose shape is one pump pulse per event at every corner (``pulses_per_event`` of the loop bench). The comparator's preamplifier, the over-voltage detector's input pair and the comparator bias's source-degenerated input device run open loop.
+
+The blocks that are self-biased or regenerative each have a start-up bench that starts them from every state that power-up allows, within the datasheet's conditions, and judges their outputs against what their inputs call for:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Block
+     - Regenerative or self-biased part
+     - Bench
+   * - Bias detector (``bias_ok``)
+     - an inverter on a replica of the bias current, whose level holds the detector's output
+     - startup
+   * - Comparator
+     - the cross-coupled load of the first stage (the hysteresis) and the second stage, held low until the bias is valid
+     - startup
+   * - Over-voltage limit
+     - the input pair's mirror load and output, on a reference branch of its own
+     - startup
+   * - Clock driver
+     - start latch and soft start
+     - startup_clock
+
+The runs cover supply ramps of 1 us and 100 us from 0 V and a supply that is already up, each regenerative node set both ways, ``vref`` present, late and absent, and ``vpump`` held at 1.5, 4.3 and 5.2 V. The runs with ``en`` high through the ramp lie outside the conditions above and are counted apart.

@@ -43,7 +43,7 @@ def start_up(raw, out, note):
 
 def ripple(raw, out, start, note):
     vectors = read_raw(raw)
-    time, vout, vpump, clock = need_vectors(vectors, "time", "vout", "vpump", "xdut.clk_a")
+    time, vout, vpump = need_vectors(vectors, "time", "vout", "vpump")
     window = time >= start
     if np.count_nonzero(window) < 10:
         raise ValueError(f"{raw}: fewer than ten points after {start:g} s")
@@ -51,7 +51,7 @@ def ripple(raw, out, start, note):
     upper.plot(time[window] * 1e6, vpump[window] * 1e3 - 4000, lw=0.8, label="vpump")
     upper.set_ylabel("vpump - 4 V (mV)")
     upper.grid(alpha=0.3)
-    upper.set_title("Regulated ripple, tt")
+    upper.set_title("Regulated cycle, tt")
     lower.plot(time[window] * 1e6, (vout[window] - np.mean(vout[window])) * 1e3, lw=1.0,
                color="C1")
     lower.set_ylabel("vout - mean (mV)")
@@ -63,14 +63,16 @@ def ripple(raw, out, start, note):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--start-raw", required=True, help="loop.raw of make sim")
-    parser.add_argument("--window-start", type=float, default=100e-6)
-    parser.add_argument("--run", required=True, help="the run named under each curve")
+    parser.add_argument("--regulation-raw", required=True, help="mismatch.raw of make regulation")
+    parser.add_argument("--window-start", type=float, default=0.0)
+    parser.add_argument("--commit", required=True, help="the commit that the runs simulated")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
 
     out = Path(args.out)
-    start_up(args.start_raw, out / "start_up.png", args.run)
-    ripple(args.start_raw, out / "ripple.png", args.window_start, args.run)
+    made = f"measure/datasheet_plots.py, commit {args.commit}, extracted core"
+    start_up(args.start_raw, out / "start_up.png", f"make sim at tt, {made}")
+    ripple(args.regulation_raw, out / "ripple.png", args.window_start, f"make regulation at tt, {made}")
     return 0
 
 
