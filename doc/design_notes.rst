@@ -717,3 +717,8 @@ Cause of a silent divider: the kit's res_xhigh_po body is a resistor whose value
      - 28.1
      - 24.8
      - 31.5
+
+First run of the README
+-----------------------
+
+``make sim`` was to answer a start-up and regulation run at tt in about 10 minutes. The whole circuit pumps with both chains from the rise of ``en`` until the hand-over, about 105 us at tt, and the first regulated event follows about 40 us later, when ``vpump`` has drooped from the hand-over to its trip. A 20 us copy of the loop deck from enable took 217 CPU seconds with the extracted core and 206 with the schematic core (``signoff sim`` on a scratch configuration, commit aa7acee, an idle machine), so the start mode alone costs more than 20 CPU minutes, and the schematic core does not help. ``make sim`` therefore runs the loop deck cut to 200 us and averages from 140 us. On commit 468126d it took 27 minutes of wall time beside seven other simulations and gave ``vout_v`` 4.0073 V, ``settle_us`` 88.1 us, ``idd_ua`` 25.4 uA and one pulse an event, with the window still drifting by -1.06 mV, so its ``vout_v`` and ``ripple_mv`` (2.38 mV) hold the end of the settling tail and are not the regulated figures of the loop bench. ``make regulation`` starts from a settled regulated cycle and answers in about 2.5 minutes (4.0020 V at tt).

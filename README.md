@@ -97,16 +97,24 @@ These figures are from `signoff sim signoff/bias_pump.toml logic` and `... flow`
 
 ## Use
 
-    make sim            # the loop bench at tt, through signoff sim
-    make layout         # the drawn pump core (GDS)
-    make wells          # design/pump_wells.spice, typed out from the drawn wells
-    make test           # pytest, then signoff run on every configuration in signoff/ with -j 8
-    make crossings      # block benches at the crossings of the ranges, outside CI
-    make mismatch-long  # two ss_cold mismatch samples run to 1.5 ms, outside CI
-    make open-loop      # the whole circuit at ff_hot with cmp held low on a patched copy, outside CI
-    make psrr-phases    # supply rejection from eight tone starts a corner and tone, outside CI
-    make logic          # the controller's testbench in Icarus, RTL and netlist
-    make flow           # the stock OpenROAD flow on the controller, in build/flow (NUM_CORES=2)
+The first command to run is `make sim`: the whole circuit at tt from the rise of `en` through the start mode, the hand-over and the first regulated events, 200 us in all, which prints `vout_v`, `ripple_mv`, `settle_us`, `idd_ua` and the other loop figures. It answers in about 27 minutes rather than about 10, because the start mode runs both chains for about 90 us and the whole circuit costs about 14 CPU seconds a microsecond while they pump (see the design notes, Loop bench run time). `make regulation` answers in about 2.5 minutes from a settled regulated cycle.
+
+| Command | What it runs | Time |
+|---|---|---|
+| `make sim` | start-up and first regulated events at tt, 200 us, through `signoff sim` | about 27 min (468126d, beside seven other runs on eight cores) |
+| `make regulation` | one regulated cycle at tt from the settled state (the mismatch bench's nominal sample) | about 2.5 min |
+| `make loop` | the loop bench as CI runs it, 650 us, at `LOOP_CORNER` (tt) | about 49 min at tt, 82 at ss_cold, 39 at ff_hot (CI of fca11f9) |
+| `make logic` | the controller's testbench in Icarus, RTL and netlist | about 2 s |
+| `make flow` | the stock OpenROAD flow on the controller, in `build/flow` (`NUM_CORES=2`) | about 1 min |
+| `make layout` | the drawn pump core (GDS) | seconds |
+| `make wells` | `design/pump_wells.spice`, typed out from the drawn wells | seconds |
+| `make budget` | divider ratios and filter drop at every corner, for the error budget | about 1 min |
+| `make plots` | the datasheet's curves in `doc/`, from the raw files of `make sim` and `make regulation` | seconds |
+| `make test` | pytest, then `signoff run` on every configuration in `signoff/` with `-j 8`, as CI | about 90 min on eight cores |
+| `make crossings` | block benches at the crossings of the ranges, outside CI | about 61 min with `JOBS=1` |
+| `make mismatch-long` | two ss_cold mismatch samples run to 1.5 ms, outside CI | not timed; about 3 h, estimated from the ss_cold loop bench (82 min for 650 us) |
+| `make open-loop` | the whole circuit at ff_hot with `cmp` held low on a patched copy, outside CI | about 30 min |
+| `make psrr-phases` | supply rejection from eight tone starts a corner and tone, outside CI | about 3 h with `PSRR_JOBS=6` |
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
