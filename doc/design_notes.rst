@@ -603,7 +603,7 @@ A 5 by 5 um MIM capacitor (about 50 fF) from the clock driver's ``waiting`` node
 Start-up from every power-up state
 ----------------------------------
 
-Two benches start the self-biased and regenerative blocks from every state that power-up allows. ``startup`` holds the divider, ``comparator_bias``, the comparator and the over-voltage limit, with the controller's synchroniser and sample flip-flops as loads and ``vpump`` held through 10 kOhm and 10 pF. It makes 108 runs: the supply ramped from 0 V in 1 us or in 100 us, or already up; the comparator's latch, the bias detector's node and the limit's output each set high or low by ``.ic`` (for a ramp from 0 V this is charge left on the node); ``en`` low until 20 us after the ramp, or following the supply; ``vref`` present, arriving 10 us after the ramp, or absent; ``vpump`` at 1.5 V (below both trips), 4.3 V (between them) and 5.2 V (above both). The outputs are judged at the end of three windows (after the ramp, after ``vref`` arrives and after ``en`` rises) against the states the inputs call for, listed below, and no output may read "go" (``bias_ok`` high or ``cmp`` low) while the bias is not valid, later than 2 us after the supply is valid. Each run checks that its operating point holds the set states and a true divider ratio, because a failed operating point would silently become a transient one.
+Two benches start the self-biased and regenerative blocks from every state that power-up allows. ``startup`` holds the divider, ``comparator_bias``, the comparator and the over-voltage limit, with the controller's synchroniser and sample flip-flops as loads and ``vpump`` held through 10 kOhm and 10 pF. It makes 108 runs: the supply ramped from 0 V in 1 us or in 100 us, or already up; the comparator's latch, the bias detector's node and the limit's output each set high or low by ``.ic`` (for a ramp from 0 V this is charge left on the node); ``en`` low until 100 us after the ramp (20 us in the first version, see Divider taps after a supply loss), or following the supply; ``vref`` present, arriving 10 us after the ramp, or absent; ``vpump`` at 1.5 V (below both trips), 4.3 V (between them) and 5.2 V (above both). The outputs are judged at the end of three windows (after the ramp, after ``vref`` arrives and after ``en`` rises) against the states the inputs call for, listed below, and no output may read "go" (``bias_ok`` high or ``cmp`` low) while the bias is not valid, later than 2 us after the supply is valid. Each run checks that its operating point holds the set states and a true divider ratio, because a failed operating point would silently become a transient one.
 
 ``startup_clock`` holds one clock driver with its extracted chain, the chain's wells, the divider, the filter and the sensor, fed through the controller's own clock gate cell. It makes 12 runs: the three supply starts, the start latch set waiting or released, and ``en`` low until 5 us after the ramp or following the supply. The gate opens 10 us after the ramp. The latch must wait with no edge on either phase until then (from 0.5 us after the supply is valid), be released within the first high period of ``clk_gated``, and ``clkb`` must first rise after ``clka``. With the supply up and ``en`` high from time 0 the set state is the latch's history, and it must hold.
 
@@ -663,7 +663,9 @@ The start bound is 2 us, because the controller passes its first period 2.4 us a
      - 2.4 min
      - 2.7 min
 
-The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state. The deck echoes each run's own start time, and apart from the 1 us ramps with ``vpump`` at 4.3 or 5.2 V every run reached its states within 0.74 us at tt and 1.07 us at ss_cold.
+These are the first version's figures, with ``en`` rising 20 us after the ramp and every run counted in ``wrong_states``. The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state. The deck echoes each run's own start time, and apart from the 1 us ramps with ``vpump`` at 4.3 or 5.2 V every run reached its states within 0.74 us at tt and 1.07 us at ss_cold.
+
+With ``en`` rising 100 us after the ramp and the runs with ``en`` high through a ramp counted apart (``signoff sim signoff/bias_pump.toml startup startup_clock --corner tt,ss_cold,ff_hot``, commit 468126d with the change), ``startup.wrong_states`` read 0 at every corner, ``start_us`` 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot, ``startup_clock.wrong_states`` 0 and ``release_ns`` 1.2, 2.1 and 0.8 ns. The runs with ``en`` high through the ramp gave 4 wrong states of 36 in ``startup`` (their states reached by 17.2, 20.9 and 12.2 us) and 4 in ``startup_clock`` at every corner. ``startup`` took about 7 CPU minutes a corner with the longer runs.
 
 Edges at the phases are counted at a quarter of the supply, and the order of the phases is taken on the NOR outputs ahead of the output chains, because at ss_cold the soft start holds ``drive`` at 0.94 V and the first pulses of ``clkb`` into an empty chain reach only 0.23, 0.31, 0.36 and 0.42 V, and 0.60 V after 17 us (a scratch copy of the bench, one run). ``clka`` reaches 0.89 V. A first version of the bench, judging both at 0.9 V, read that as a missing ``clkb`` edge. How much the weak first ``clkb`` pulses add to the settling time at ss_cold was not measured.
 
