@@ -327,3 +327,30 @@ The blocks that are self-biased or regenerative each have a start-up bench that 
      - startup_clock
 
 The runs cover supply ramps of 1 us and 100 us from 0 V and a supply that is already up, each regenerative node set both ways, ``vref`` present, late and absent, and ``vpump`` held at 1.5, 4.3 and 5.2 V. The runs with ``en`` high through the ramp lie outside the conditions above and are counted apart.
+
+The start-up benches gave no wrong state within the conditions above at any corner, with every output in its state within 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot of the supply, ``vref`` or ``en`` reaching its level, and each clock driver's start latch released within 1.2, 2.1 and 0.8 ns of the first high period of its gated clock (``signoff sim signoff/bias_pump.toml startup startup_clock``, commit 468126d, schematic blocks, extracted chain). With ``en`` high while ``vdd`` ramps, outside the conditions, 4 of 36 runs of the regulation blocks and all 4 runs of the start latch ended in a wrong state at every corner.
+
+Controller
+----------
+
+The controller is synthesised by Yosys to sky130_fd_sc_hd cells, and every whole-circuit bench simulates that netlist through the kit's transistor netlists of the cells. Its self-checking testbench in Icarus, around a behavioural model of the loop, passes on the RTL and on the synthesised netlist, and no output is unknown after reset from unknown flop states. Through the kit's stock OpenROAD flow it routes with no violation, with a worst slack of 0.571 ns at the slow corner and 0.187 ns at the fast corner with a 5 % derate, both hold (``signoff sim signoff/bias_pump.toml logic`` and ``flow``, commit 468126d).
+
+Curves
+------
+
+.. figure:: start_up.png
+
+   ``vpump``, ``vout`` and ``byp`` from the rise of ``en`` at tt (``make sim``, extracted core, commit 468126d). Both chains pump through the soft start, ``vout`` follows through the bypass, and the controller enters regulation at about 105 us. The first regulated events come once ``vpump`` has drooped to its trip.
+
+.. figure:: ripple.png
+
+   One regulated cycle at tt from the settled state (``make regulation``, extracted core, commit 468126d): a single pump pulse lifts ``vpump`` by 37 mV. ``vout`` moves by 1.6 mV peak to peak in this run, which starts from set node voltages and still carries a small drift; the loop bench's ripple over its settled window is 1.15 mV.
+
+Layout
+------
+
+One pump chain is drawn, 1140.0 by 227.5 um, and the IP holds two. The other blocks are schematics. The drawn chain has no DRC error in Magic or KLayout, and LVS of Magic's extraction matches its schematic (``signoff run signoff/pump_chain.toml``, CI).
+
+.. figure:: pump_chain_layout.png
+
+   The drawn pump chain, from ``layout/pump_chain.py``.
