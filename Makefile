@@ -4,7 +4,7 @@ JOBS ?= 8
 
 include flow/Makefile.inc
 
-.PHONY: all sim test layout wells crossings mismatch-long open-loop psrr-phases clean
+.PHONY: all sim test layout wells crossings mismatch-long open-loop psrr-phases model-records clean
 
 all: ctrl layout
 
@@ -87,6 +87,21 @@ psrr-phases: ctrl layout
 	done
 	$(PYTHON) measure/psrr_phases.py $(PSRR_RECORD)/*.log --record signoff/records/psrr_phases.md \
 	  --log signoff/records/psrr_phases.log --note "$(PSRR_NOTE)"
+
+# model curves at every corner and transistor points at four loads, once, outside CI. signoff's
+# exit status is not acted on, because the record script reads each corner's line in the log and
+# records a failed run as failed.
+MODEL_RECORD = build/records/model
+MODEL_CIRCUIT = design layout model bench/stimulus.inc
+
+model-records: ctrl layout
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/records/model.toml model_records --corner tt,ss_cold,ff_hot -j 2 \
+	  --out $(MODEL_RECORD) > build/records/model_records.log 2>&1 || true
+	cp build/records/model_records.log signoff/records/model_records.log
+	$(PYTHON) model/record.py $(MODEL_RECORD)/spec/model_records --log signoff/records/model_records.log \
+	  --circuit "commit $$(git log -1 --format=%h -- $(MODEL_CIRCUIT))$$(git diff --quiet HEAD -- $(MODEL_CIRCUIT) || echo ' with changes')" \
+	  --record signoff/records/model.md
 
 clean:
 	rm -rf build

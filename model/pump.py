@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -40,9 +40,43 @@ class DiodeTable:
                              f"{self.current[0]:.3g} to {self.current[-1]:.3g} A")
         return float(np.interp(math.log(current), np.log(self.current), self.drop))
 
+    def current_of(self, drop):
+        """Current at a drop. Above the sweep the table's top current is held, which only
+        lengthens the few nanoseconds that a conduction spends there."""
+        drop = np.asarray(drop, dtype=float)
+        if np.any(drop < self.drop[0]):
+            raise ValueError(f"diode drop under the swept {self.drop[0]:.3f} V")
+        return np.exp(np.interp(drop, self.drop, np.log(self.current)))
+
+    def conduction_drop(self, charge, capacitance, time, points=400):
+        """Drop at the end of a conduction that passes charge through the diode in time, the
+        diode discharging capacitance (the series value of the nodes on either side). The drop
+        falls from end + charge / capacitance to end, so capacitance times the integral of
+        dV / I(V) over that span is the time."""
+        span = charge / capacitance
+
+        def duration(end):
+            drop = np.linspace(end, end + span, points)
+            return capacitance * np.trapezoid(1 / self.current_of(drop), drop) - time
+
+        low, high = self.drop[0], self.drop[-1]
+        if duration(low) < 0 or duration(high) > 0:
+            raise ValueError(f"a conduction of {charge:.3g} C in {time:.3g} s is outside the diode table")
+        return brentq(duration, low, high, xtol=1e-7)
+
+
+def series(*capacitances):
+    return 1 / sum(1 / value for value in capacitances)
+
 
 @dataclass
 class Chain:
+    """One modified chain at one corner. Every node carries C / a in total, and the front
+    diodes D1 to D(k-1) pass, besides the two output charges of each period, the charge
+    that node k-1 spends each period on the parasitics of the series stage (the plate of
+    C7, node k and the wells that it lifts, the boost drive), held as a capacitance per
+    volt of node k-1's low level. Each front diode after D1 also loses turn_off_loss from its
+    cathode when its anode falls, so every later node sits that much lower."""
     vdd: float
     k: int
     frequency: float
@@ -50,47 +84,110 @@ class Chain:
     a: float
     ds: float
     diode: DiodeTable
+    stack_parasitic: float = 0.0
+    load_capacitance: float = 10e-12
+    turn_off_loss: float = 0.0
+
+    @property
+    def node_capacitance(self):
+        return self.capacitance / self.a
+
+    @property
+    def half_period(self):
+        return 0.5 / self.frequency
+
+    def front_charge(self, chain_current, low_level):
+        return 2 * chain_current / self.frequency + self.stack_parasitic * low_level
+
+    def diode_drops(self, chain_current, front):
+        """End-of-conduction drop of D1 to Dout. D1 discharges node 1 alone from the stiff
+        supply; the others sit between two floating nodes; Dout feeds the load capacitance
+        from the series stack."""
+        node = self.node_capacitance
+        q = chain_current / self.frequency
+        drops = [self.diode.conduction_drop(front, node, self.half_period)]
+        drops += [self.diode.conduction_drop(front, node / 2, self.half_period)] * (self.k - 2)
+        drops.append(self.diode.conduction_drop(q, series(node, self.capacitance), self.half_period))
+        stack = series(node, self.capacitance)
+        drops.append(self.diode.conduction_drop(q, series(stack, self.load_capacitance), self.half_period))
+        return drops
+
+    def solve(self, chain_current):
+        """Node k-1's low level, the front charge and the diode drops, consistent with each
+        other (the stack charge follows the low level, the drops follow the charge)."""
+        low = self.vdd + (self.k - 2) * self.a * self.vdd
+        for _ in range(30):
+            front = self.front_charge(chain_current, low)
+            drops = self.diode_drops(chain_current, front)
+            step = self.a * self.vdd - front / self.node_capacitance
+            updated = self.vdd - sum(drops[:self.k - 1]) + (self.k - 2) * (step - self.turn_off_loss)
+            if abs(updated - low) < 1e-7:
+                break
+            low = updated
+        return low, front, drops
 
     def stage_drop(self, chain_current):
-        """Mean drop of the 2k diode passages at the chain's own current. D1 to D(k-1) refill
-        both halves of the series stack, so each carries twice the output charge a period, and
-        every diode conducts for half a period."""
-        front = self.diode.at(4 * chain_current)
-        back = self.diode.at(2 * chain_current)
-        return ((self.k - 1) * front + back) / self.k
+        """Mean drop of the 2k diode passages: the front diodes count twice, because node
+        k-1's level is stacked on itself."""
+        _, _, drops = self.solve(chain_current)
+        return (2 * sum(drops[:self.k - 1]) + drops[-2] + drops[-1]) / (2 * self.k)
+
+    def charge_loss(self, chain_current):
+        """Output lost to the front charge beyond the two output charges: each of the
+        2(k-2) front droops of the ladder grows by that charge over the node capacitance."""
+        _, front, _ = self.solve(chain_current)
+        return 2 * (self.k - 2) * (front - 2 * chain_current / self.frequency) / self.node_capacitance
+
+    @property
+    def front_loss(self):
+        """Turn-off loss of D2 to D(k-1), twice over because node k-1 is stacked on itself."""
+        return 2 * (self.k - 2) * self.turn_off_loss
 
     def open_voltage(self, chain_current):
-        return open_voltage(self.vdd, self.k, self.a, self.stage_drop(chain_current), self.ds)
+        return open_voltage(self.vdd, self.k, self.a, self.stage_drop(chain_current), self.ds) - self.front_loss
 
     @property
     def resistance(self):
         return output_resistance(self.k, self.frequency, self.capacitance)
 
     def output(self, chain_current):
-        return self.open_voltage(chain_current) - self.resistance * chain_current
+        return (self.open_voltage(chain_current) - self.resistance * chain_current
+                - self.charge_loss(chain_current))
 
     def current_at(self, voltage):
         """Chain current at a given output voltage, the inverse of output()."""
-        low, high = self.diode.current[0] / 2, self.diode.current[-1] / 4
+        low, high = 0.1e-6, 100e-6
         if not self.output(low) > voltage > self.output(high):
             raise ValueError(f"output {voltage:.3f} V outside the chain's range")
         return brentq(lambda current: self.output(current) - voltage, low, high, xtol=1e-15)
 
     def node_levels(self, chain_current):
-        """Low level of each stage node (clock at ground) and of node 7's stack, for initial
-        conditions. Node k of the plain part sits k diode drops and k - 1 swings above vdd."""
-        front = self.diode.at(4 * chain_current)
-        back = self.diode.at(2 * chain_current)
-        step = 2 * chain_current / (self.frequency * self.capacitance)
-        levels = [self.vdd + (stage - 1) * self.a * self.vdd - stage * (front + step)
-                  for stage in range(1, self.k)]
-        node6 = levels[-1]
-        stack = node6 + self.a * self.vdd - back - chain_current / (self.frequency * self.capacitance)
-        return levels, stack
+        """Levels of nodes 1 to k-1 at the end of their low halves, node k-1's at the end of
+        its high half, and node k at the end of the stacking half, for initial conditions
+        and for the held nodes of the series stage run."""
+        low6, front, drops = self.solve(chain_current)
+        node = self.node_capacitance
+        step = self.a * self.vdd - front / node
+        levels = [self.vdd - drops[0]]
+        for stage in range(2, self.k):
+            levels.append(levels[-1] + step - drops[stage - 1] - self.turn_off_loss)
+        q = chain_current / self.frequency
+        high6 = levels[-1] + self.a * self.vdd - q / node
+        stack = levels[-1] + high6 - drops[self.k - 1] - q / self.capacitance
+        return levels, high6, stack
+
+
+def with_supply(chain, vdd):
+    return replace(chain, vdd=vdd)
 
 
 def unregulated_output(chain, load, chains=2):
     return chain.output(load / chains)
+
+
+def output_against_load(chain, loads, chains=2):
+    """Unregulated vpump of all chains together against their total load current, A."""
+    return np.array([chain.output(load / chains) for load in loads])
 
 
 # event step, ripple and supply rejection of the regulated loop
@@ -124,15 +221,19 @@ def supply_sensitivity(chain, trip, reservoir, trip_shift, delta=0.01):
     above the trip, so half the step's own change adds."""
     steps = []
     for sign in (1, -1):
-        moved = Chain(chain.vdd + sign * delta, chain.k, chain.frequency, chain.capacitance,
-                      chain.a, chain.ds, chain.diode)
-        steps.append(event_step(moved, trip, reservoir))
+        steps.append(event_step(with_supply(chain, chain.vdd + sign * delta), trip, reservoir))
     step_slope = (steps[0] - steps[1]) / (2 * delta)
     return 0.5 * step_slope + trip_shift
 
 
 def rejection_db(sensitivity, filter_gain):
     return -20 * math.log10(abs(sensitivity * filter_gain))
+
+
+def rejection_against_frequency(sensitivity, response, frequencies):
+    """Supply rejection at the sensor node, dB, for tones slow against the event period:
+    the quasi-static shift of the mean vpump, through the filter."""
+    return np.array([rejection_db(sensitivity, abs(response(f))) for f in frequencies])
 
 
 # ideal outputs of the plain and modified chains for k stages

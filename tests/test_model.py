@@ -5,14 +5,15 @@ import pytest
 
 from model import bench
 from model.pump import (Chain, DiodeTable, dickson_ideal, dickson_stages_for, doubler, event_step,
-                        modified_chain, modified_ideal, open_voltage, output_resistance, rejection_db,
-                        sawtooth_ripple, supply_sensitivity)
+                        modified_chain, modified_ideal, open_voltage, output_against_load,
+                        output_resistance, rejection_against_frequency, rejection_db, sawtooth_ripple,
+                        supply_sensitivity, unregulated_output)
 
 from measure import RawFileError
 
 
 def flat_diode(drop):
-    current = np.logspace(-9, -4, 11)
+    current = np.logspace(-13, -3, 21)
     return DiodeTable(current=current, drop=drop + 1e-6 * np.log10(current / 1e-9))
 
 
@@ -79,14 +80,59 @@ def test_chain_output_and_inverse():
     assert chain.current_at(chain.output(current)) == pytest.approx(current, rel=1e-6)
 
 
-def test_diode_drop_at_its_own_current():
-    # the front diodes pass four times the chain current while they conduct, the last two twice
-    table = DiodeTable(current=[1e-8, 1e-7, 1e-6, 1e-5], drop=[0.5, 0.6, 0.7, 0.8])
-    assert table.at(1e-6) == pytest.approx(0.7)
-    assert table.at(math.sqrt(1e-7 * 1e-6)) == pytest.approx(0.65)
-    chain = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, table)
-    front, back = 0.6 + 0.1 * math.log10(4), 0.6 + 0.1 * math.log10(2)
-    assert chain.stage_drop(0.1e-6) == pytest.approx((6 * front + back) / 7)
+def exponential_diode(saturation=1e-12, slope=0.036):
+    drop = np.linspace(0.2, 1.2, 300)
+    return DiodeTable(current=saturation * np.exp(drop / slope), drop=drop)
+
+
+def test_conduction_drop_of_an_exponential_diode():
+    # C dV/dt = -I0 exp(V / Vn) from V0 = end + Q / C gives, after time T,
+    # exp(-end / Vn) (1 - exp(-Q / (C Vn))) = T I0 / (C Vn)
+    table = exponential_diode()
+    for charge, capacitance in ((6e-12, 28e-12), (6e-12, 56e-12), (0.6e-12, 28e-12)):
+        ratio = 0.5e-6 * 1e-12 / (capacitance * 0.036 * (1 - math.exp(-charge / (capacitance * 0.036))))
+        assert table.conduction_drop(charge, capacitance, 0.5e-6) == pytest.approx(-0.036 * math.log(ratio), abs=1e-5)
+    # a small charge ends near its mean current, a large one saturates, and less time needs
+    # a higher drop at the end
+    assert table.conduction_drop(0.6e-12, 28e-12, 0.5e-6) > table.conduction_drop(0.3e-12, 28e-12, 0.5e-6) + 0.015
+    assert table.conduction_drop(12e-12, 28e-12, 0.5e-6) == pytest.approx(table.conduction_drop(6e-12, 28e-12, 0.5e-6), abs=1e-3)
+    assert table.conduction_drop(6e-12, 28e-12, 0.25e-6) > table.conduction_drop(6e-12, 28e-12, 0.5e-6) + 0.01
+
+
+def test_conduction_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        exponential_diode().conduction_drop(6e-12, 28e-12, 1.0)
+
+
+def test_ladder_meets_the_recursion_with_a_plate():
+    # the stage equation with the parasitic charge term against the charge-sharing recursion,
+    # with the plate of c7 charged from node 6 every period
+    for plate in (1e-18, 0.4e-12):
+        network = modified_chain(1.8, 7, 54.5e-12, 1e-16, 0.7, 20e-12, plate_parasitic=plate)
+        history = network.run({name: 0.0 for name in network.floating}, 2500, drain={"vpump": 0.6e-12})
+        chain = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, flat_diode(0.7), stack_parasitic=plate)
+        assert chain.output(0.6e-6) == pytest.approx(history[-1]["vpump"], abs=1e-3)
+        assert chain.solve(0.6e-6)[0] == pytest.approx(history[-2]["n6"], abs=1e-3)
+
+
+def test_front_charge_and_turn_off_loss():
+    bare = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, flat_diode(0.7))
+    plate = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, flat_diode(0.7), stack_parasitic=0.5e-12)
+    low, front, _ = plate.solve(0.6e-6)
+    assert front == pytest.approx(1.2e-12 + 0.5e-12 * low, rel=1e-6)
+    assert bare.output(0.6e-6) - plate.output(0.6e-6) == pytest.approx(10 * 0.5e-12 * low / 54.5e-12, abs=2e-3)
+    lossy = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, flat_diode(0.7), turn_off_loss=0.005)
+    levels, bare_levels = lossy.node_levels(0.6e-6)[0], bare.node_levels(0.6e-6)[0]
+    for stage, (level, reference) in enumerate(zip(levels, bare_levels), start=1):
+        assert reference - level == pytest.approx(0.005 * (stage - 1), abs=1e-5)
+    assert bare.output(0.6e-6) - lossy.output(0.6e-6) == pytest.approx(0.05, abs=1e-5)
+
+
+def test_output_against_load_falls():
+    chain = Chain(1.8, 7, 1e6, 54.5e-12, 1.0, 0.0, exponential_diode(), stack_parasitic=0.8e-12)
+    outputs = output_against_load(chain, [0.6e-6, 1.2e-6, 2.4e-6, 4.8e-6])
+    assert np.all(np.diff(outputs) < 0)
+    assert outputs[1] == pytest.approx(unregulated_output(chain, 1.2e-6))
 
 
 @pytest.mark.parametrize("current, drop", [
@@ -157,6 +203,15 @@ def test_rejection_and_its_sign():
     assert supply_sensitivity(chain, 4.0, 400e-12, 0.002) == pytest.approx(plain + 0.002)
 
 
+def test_rejection_against_frequency_follows_the_filter():
+    # a single pole at 1 kHz: 20 dB a decade above it, on top of the sensitivity's 40 dB
+    response = lambda f: 1 / (1 + 1j * f / 1e3)
+    curve = rejection_against_frequency(0.01, response, [10.0, 1e4, 1e5])
+    assert curve[0] == pytest.approx(40.0, abs=0.01)
+    assert curve[1] == pytest.approx(40 + 10 * math.log10(101), abs=0.01)
+    assert curve[2] - curve[1] == pytest.approx(20.0, abs=0.1)
+
+
 # block-run readers
 
 def test_trip_from_a_falling_output(tmp_path):
@@ -175,19 +230,76 @@ def test_trip_fails_when_the_output_never_falls(tmp_path):
         bench.read_trip(tmp_path, "trip")
 
 
-def test_stage_drops(tmp_path):
-    # b7 sits 0.05 V above ground at the end of each clka-high half and 0.2 V under node 6 at
-    # the end of each clka-low half
-    time = np.linspace(0, 12e-6, 12001)
+def stage_columns(time, vpump=12.0, draw=6e-6):
     clka = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
     clkb = 1.8 - clka
     node6 = 6.0 + clka
     plate = np.where(clka > 0.9, 0.05, 5.8)
-    write_raw(tmp_path / "stage.raw", ["time", "v(n6)", "v(b7)", "v(clka)", "v(clkb)", "v(vpump)"],
-              np.column_stack([time, node6, plate, clka, clkb, np.full_like(time, 12.0)]))
-    s1, s2 = bench.read_stage(tmp_path, 1.8, 12)
+    # the node 6 source delivers draw on average, all of it while clka is low
+    source = np.where(clka > 0.9, 0.0, -2 * draw)
+    return np.column_stack([time, node6, plate, clka, clkb, np.full_like(time, vpump), source])
+
+
+STAGE_NAMES = ["time", "v(n6)", "v(b7)", "v(clka)", "v(clkb)", "v(vpump)", "i(bnode6)"]
+
+
+def test_stage_drops_and_draw(tmp_path):
+    # b7 sits 0.05 V above ground at the end of each clka-high half and 0.2 V under node 6 at
+    # the end of each clka-low half; node 6 gives 6 pC a period
+    time = np.linspace(0, 16e-6, 16001)
+    write_raw(tmp_path / "stage.raw", STAGE_NAMES, stage_columns(time))
+    s1, s2, draw, output, drift = bench.read_stage(tmp_path, "stage", 1.8, 16)
     assert s1 == pytest.approx(0.05, abs=0.01)
     assert s2 == pytest.approx(0.2, abs=0.01)
+    assert draw == pytest.approx(6e-12, rel=0.02)
+    assert output == pytest.approx(12.0)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stage_draw_sign(tmp_path):
+    # a source that takes charge from node 6 gives a negative draw, which the chain refuses
+    time = np.linspace(0, 16e-6, 16001)
+    write_raw(tmp_path / "stage.raw", STAGE_NAMES, stage_columns(time, draw=-6e-6))
+    assert bench.read_stage(tmp_path, "stage", 1.8, 16)[2] == pytest.approx(-6e-12, rel=0.02)
+
+
+def test_front_run_known_answer(tmp_path):
+    # node 1 ends its high half at 2.8 V, node 2 ends its low half at 2.0 V, D3 passes 3 pC
+    time = np.linspace(0, 16e-6, 16001)
+    clka = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
+    clkb = 1.8 - clka
+    node1 = 1.0 + clkb
+    node2 = 2.0 + clka
+    source = np.where(clkb > 0.9, 6e-6, 0.0)
+    write_raw(tmp_path / "front.raw", ["time", "v(n1)", "v(n2)", "v(clka)", "v(clkb)", "i(bnode3)"],
+              np.column_stack([time, node1, node2, clka, clkb, source]))
+    high1, low2, passed = bench.read_front(tmp_path, 1.8, 16)
+    assert high1 == pytest.approx(2.8, abs=0.01)
+    assert low2 == pytest.approx(2.0, abs=0.01)
+    assert passed == pytest.approx(3e-12, rel=0.02)
+    write_raw(tmp_path / "front.raw", ["time", "v(n1)", "v(n2)", "v(clka)", "v(clkb)", "i(bnode3)"],
+              np.column_stack([time, node1, node2, clka, clkb, -source]))
+    with pytest.raises(ValueError):
+        bench.read_front(tmp_path, 1.8, 16)
+
+
+def test_unregulated_mean_drift_and_levels(tmp_path):
+    # vpump falls 1 mV/us, so the last 10 us window sits 10 mV under the one before
+    time = np.linspace(0, 60e-6, 60001)
+    clka = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
+    clkb = 1.8 - clka
+    columns = [time, 12.0 - 1e3 * time, clka, clkb]
+    names = ["time", "v(vpump)", "v(clka_a)", "v(clkb_a)"]
+    for stage in range(1, 8):
+        clock = clkb if stage % 2 else clka
+        columns.append(stage + 0.9 * clock)
+        names.append(f"v(n{stage}_a)")
+    write_raw(tmp_path / "unregulated.raw", names, np.column_stack(columns))
+    last, drift, levels = bench.read_unregulated(tmp_path, "unregulated", 60e-6, 10e-6, 1.8)
+    assert last == pytest.approx(12.0 - 55e-3, abs=1e-4)
+    assert drift == pytest.approx(-10e-3, abs=1e-4)
+    assert levels["n1_low"] == pytest.approx(1.0, abs=0.01)
+    assert levels["n6_high"] == pytest.approx(6 + 1.62, abs=0.01)
 
 
 def test_missing_block_run_fails(tmp_path):
@@ -196,18 +308,16 @@ def test_missing_block_run_fails(tmp_path):
 
 
 def test_garbled_block_run_fails(tmp_path):
-    write_raw(tmp_path / "stage.raw", ["time", "v(n6)", "v(b7)", "v(clka)", "v(clkb)", "v(vpump)"],
-              [[0, 1, 2, 3, 4, 5], [1e-6, 1, 2, 3, 4, 5]])
+    write_raw(tmp_path / "stage.raw", STAGE_NAMES, [[0, 1, 2, 3, 4, 5, 6], [1e-6, 1, 2, 3, 4, 5, 6]])
     text = (tmp_path / "stage.raw").read_text()
     (tmp_path / "stage.raw").write_text(text[:-20])
     with pytest.raises(RawFileError):
-        bench.read_stage(tmp_path, 1.8, 12)
+        bench.read_stage(tmp_path, "stage", 1.8, 16)
 
 
 def test_stage_run_without_enough_periods_fails(tmp_path):
     time = np.linspace(0, 2e-6, 201)
     flat = np.zeros_like(time)
-    write_raw(tmp_path / "stage.raw", ["time", "v(n6)", "v(b7)", "v(clka)", "v(clkb)", "v(vpump)"],
-              np.column_stack([time, flat, flat, flat, flat, flat]))
+    write_raw(tmp_path / "stage.raw", STAGE_NAMES, np.column_stack([time, flat, flat, flat, flat, flat, flat]))
     with pytest.raises(ValueError):
-        bench.read_stage(tmp_path, 1.8, 12)
+        bench.read_stage(tmp_path, "stage", 1.8, 16)

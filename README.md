@@ -53,10 +53,14 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | pulses per regulated event | | 1 | 1 | 1 | loop (CI) |
 | drift of `vout` across the window | | -0.08 mV | 0.17 mV | -0.37 mV | loop (CI) |
 | hand-over step at `vout` | | 5.1 mV | -2.1 mV | 48.3 mV | loop (CI) |
+| model_agreement, model against both drawn chains at 1.2 uA | within 3% | 0.38% | 0.31% | 0.40% | model (sim) |
+| series_switch_drop (project) | at most 0.2 V | 0.97 mV | 1.01 mV | 1.03 mV | model (sim) |
 
 Settling rose with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period: from 60.1 to 88.1 us at tt, and to 202.5 us at ss_cold, against the 300 us row. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, CI). Block benches at the crossings of the operating ranges (`make crossings`, `doc/crossings.rst`), the supply-rejection phase record (`make psrr-phases`, `signoff/records/psrr_phases.md`, 48 starts) and the open-loop record (`make open-loop`, `signoff/records/open_loop.md`) ran on the final circuit; every crossing met its limits, and the open-loop record holds `vpump` 0.172 V above its trip with every transistor under 5.5 V, but node 7's deep n-well junctions reach 5.82 V (listed in `signoff/pending`). Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
 Each bench's time at one corner in the CI run of fca11f9, one thread a run, eight runs on eight cores, extracted core: loop 48.8 min at tt, 82.3 min at ss_cold and 39.4 min at ff_hot; psrr 21 to 23 min a pair at 10 kHz and 5 to 6 min at 100 kHz; stress 30.2 min (ff_hot); unreg 9.7 min (ss_cold); mismatch 1.5 to 3.0 min a sample; failsafe 3.2 to 4.2 min; comparator about 10 s a sample; overvoltage about 1 s a sample; the drawn core's configuration, chain bench, drc, lvs, pex and planted faults about 4 min together. The ss_cold loop is CI's longest path: it runs alone for its last 25 minutes.
+
+The model rows come from `signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot -j 3` on the model's own commit (marked sim), about 4 CPU minutes a corner. The model, its block runs and where its terms come from are described in `doc/model.rst`.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -70,6 +74,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI
     make mismatch-long  # two ss_cold mismatch samples run to 1.5 ms, outside CI
     make open-loop      # the whole circuit at ff_hot with cmp held low on a patched copy, outside CI
     make psrr-phases    # supply rejection from eight tone starts a corner and tone, outside CI
+    make model-records  # model output against load with transistor points, and rejection against frequency, outside CI
 
 `make` first synthesises the controller (`rtl/pump_ctrl.sv`) with Yosys to sky130_fd_sc_hd cells and writes `build/pump_ctrl.spice`, which every whole-circuit bench simulates through the kit's transistor netlists of the cells. `.ci/run` installs the Python packages, builds from source, runs `make test` and prints `signoff/pending`.
 
@@ -83,10 +88,11 @@ The project needs the `signoff` command, the project's sign-off tool, installed 
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | synthesis script and the netlist writer |
 | `bench/` | ngspice decks: `loop`, `mismatch`, `unreg`, `psrr`, `stress`, `comparator`, `failsafe`, `overvoltage`, `stage` for the stage diode, `chain` for one drawn chain, `mismatch_long` for the 1.5 ms record and `open_loop` for the open-loop record |
+| `model/` | the pump model (stage equation with its measured terms, charge-sharing recursion, ripple and supply rejection), its bench with the block runs, and the writer of the model record |
 | `measure/` | measurement code (raw-file reader, tone fit, ripple, settling), the benches' post scripts and the psrr phase record's writer |
 | `layout/` | the gdstk script of the drawn pump core, which also types out `design/pump_wells.spice`, and its picture |
 | `signoff/` | `bias_pump.toml` and `pump_chain.toml`, the locked limits they include, `pending`, and `records/` for runs outside CI with their results |
 | `tests/` | pytest tests of the measurement code and of `pump_wells` against the drawing, their cases in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
-| `doc/` | design review table, design notes, the record of the crossings runs and the picture of the drawn core |
+| `doc/` | design review table, design notes, the pump model, the record of the crossings runs and the picture of the drawn core |
 
 The measurement code reads ngspice raw files with its own small reader in `measure/measure.py` rather than spicelib, because spicelib brings matplotlib, psutil and further packages that the project does not otherwise need. It uses numpy only.
