@@ -10,7 +10,7 @@ For one chain at current I, with q = I / f the output charge of a period,
 
     V = 2 VDD + (2k - 3) a VDD - sum(V_D) - dS - R_out I - dQ - dT,    R_out = (4k - 6) / (f C)
 
-The first three terms are the architecture's. ``sum(V_D)`` counts the drops of D1 to D6 twice, because node 6 is stacked on itself, and those of D7 and Dout once. The added terms are losses that a transistor run measured and that the ideal equation leaves out.
+Up to R_out I the equation is the architecture's, with each diode at its own drop. ``sum(V_D)`` counts the drops of D1 to D6 twice, because node 6 is stacked on itself, and those of D7 and Dout once. dQ and dT are losses that a transistor run with its nodes and diode currents saved showed (see below) and that the ideal equation leaves out, and each is measured in a block run.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +52,12 @@ Front stage run
 
 D2 and D3 between node 1 and node 3, both held at the model's levels plus ``clkb``, with node 2 free and node 3 placed where D2 and D3 pass the chain's own front charge. The turn-off loss is node 1 at the end of its high half less node 2 at the end of its low half, less D2's conduction drop at the charge it passed.
 
-Both block runs are made twice, the second time on the levels of the model built from the first, and the transistor run starts from the levels of the second.
+Both block runs are made twice, the second time on the levels of the model built from the first. The model built from the second is the one compared, and the transistor run starts from its levels.
 
 Where the first model's 0.9 V went
 -----------------------------------
 
-The first model gave 12.714 V at tt against 11.842 V from the transistors. A copy of the transistor run with every stage node and the current of each stage diode, S1, S2, SG and SB saved (scratch deck, tt, extracted chain, 70 us from node levels 7% under the first model's, averaged over 10 periods from 59.5 us) gave:
+The model of commit 468b53f gave 12.714 V at tt against 11.842 V from the transistors (its own model bench run, 120 us of transistors started 0.9 V high and still falling). A copy of the transistor run with every stage node and the current of each stage diode, S1, S2, SG and SB saved (scratch deck, tt, extracted chain, 70 us from the first model's node levels less 7% of their height above the supply, averaged over 10 periods from 59.5 us) gave:
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ No stage diode passed reverse charge above 1 fC while it blocked. The front diod
      - 12.714 V
      - 11.869 V
    * - transistors
-     - 11.842 V (started 0.9 V high, still falling)
+     - 11.842 V
      - 11.825 V (started from the model's levels)
 
 Results
