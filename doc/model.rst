@@ -188,4 +188,4 @@ The transistor run is 60 us of both chains from the model's node levels, average
 Limits
 ------
 
-The charge that node 6 gives DB in its high half is counted with the charge of its low half, which puts the model about 7 mV high at tt. The parasitic charge, dS and dT are measured at 1.2 uA and held at other loads. The supply rejection is the quasi-static shift of the mean ``vpump`` through the filter, so it holds only for tones slow against the event period. ``make model-records`` records the output against load with transistor points at four loads, and the rejection against frequency, in ``signoff/records/model.md``.
+The charge that node 6 gives DB in its high half is counted with the charge of its low half, which puts the model about 7 mV high at tt. The parasitic charge, dS and dT are measured at 1.2 uA and held at other loads. The supply rejection is the quasi-static shift of the mean ``vpump`` through the filter, so it holds only for tones slow against the event period. ``make model-records`` records the output against load with transistor points at four loads, and the rejection against frequency, in ``signoff/records/model.md``. There the model stands 0.40, 0.38, 0.49 and 0.73% above the transistors at 0.6, 1.2, 2.4 and 4.8 uA at tt, and 0.32 to 0.84% at ss_cold, the gap growing with the load because the terms measured at 1.2 uA are held.

@@ -59,6 +59,13 @@ def read_runs(folder, log):
     return runs
 
 
+def frequency_label(frequency):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz"), (1.0, "Hz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
 def nearest(rows, key, value):
     return min(rows, key=lambda row: abs(row[key] - value))
 
@@ -86,7 +93,8 @@ def markdown(runs, circuit):
              "Each corner builds the model from its own block runs, as the model bench does, and "
              "writes the model's unregulated `vpump` of both chains from 0.2 to 6 uA and its rejection from "
              "10 Hz to 1 MHz. At tt and ss_cold both drawn chains were also simulated as transistors at four "
-             "loads, each from the model's node levels at that load, 60 us long, and averaged over the last 10 us.", ""]
+             "loads, each from the model's node levels at that load, 60 us long, and averaged over the last 10 us. "
+             "Two corners ran at a time, each with two transistor runs at once, one thread a run.", ""]
 
     lines += ["## Output against load", "",
               "| corner | load | model | transistors | difference | drift, last 10 us | CPU |",
@@ -117,7 +125,7 @@ def markdown(runs, circuit):
             run = runs[corner]
             cells.append("failed" if run["failed"] else
                          f"{nearest(run['rejection'], 'frequency_hz', frequency)['rejection_db']:.1f} dB")
-        lines.append(f"| {frequency:g} Hz | " + " | ".join(cells) + " |")
+        lines.append(f"| {frequency_label(frequency)} | " + " | ".join(cells) + " |")
     failed = [corner for corner in CORNERS if runs[corner]["failed"]]
     if failed:
         lines += ["", "Failed runs: " + "; ".join(f"{corner}: {runs[corner]['status']}" for corner in failed)]

@@ -27,6 +27,8 @@ def test_record_known_answer_and_failed_corner(tmp_path):
     assert "| tt | 1.2 uA | 11.870 V | 11.825 V | +0.38 % | -3.0 mV | 150 s |" in text
     assert "-30.0 mV, not settled" in text
     assert "| 10 Hz | 45.0 dB | 45.0 dB | failed |" in text
+    assert "| 10 kHz | 47.5 dB | 47.5 dB | failed |" in text
+    assert record.frequency_label(1e6) == "1 MHz"
 
 
 def test_record_missing_or_garbled_input_fails(tmp_path):

@@ -60,7 +60,7 @@ Settling rose with the clock driver's soft start, which runs the plates at a red
 
 Each bench's time at one corner in the CI run of fca11f9, one thread a run, eight runs on eight cores, extracted core: loop 48.8 min at tt, 82.3 min at ss_cold and 39.4 min at ff_hot; psrr 21 to 23 min a pair at 10 kHz and 5 to 6 min at 100 kHz; stress 30.2 min (ff_hot); unreg 9.7 min (ss_cold); mismatch 1.5 to 3.0 min a sample; failsafe 3.2 to 4.2 min; comparator about 10 s a sample; overvoltage about 1 s a sample; the drawn core's configuration, chain bench, drc, lvs, pex and planted faults about 4 min together. The ss_cold loop is CI's longest path: it runs alone for its last 25 minutes.
 
-The model rows come from `signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot -j 3` on the model's own commit (marked sim), about 4 CPU minutes a corner. The model, its block runs and where its terms come from are described in `doc/model.rst`.
+The model rows come from `signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot -j 3` on the model's own commit (marked sim), about 4 CPU minutes a corner. The model, its block runs and where its terms come from are described in `doc/model.rst`. The model record (`make model-records`, `signoff/records/model.md`) puts the model 0.31 to 0.84% above both drawn chains at 0.6 to 4.8 uA at tt and ss_cold.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
