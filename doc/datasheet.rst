@@ -236,9 +236,9 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - failsafe
    * - Comparator offset, sigma of 30 samples, at the tap
      - at most 1.2 mV
-     - 0.77 mV
-     - 0.76 mV
-     - 0.78 mV
+     - 
+     - 
+     - 0.78 mV at worst
      - schematic
      - comparator
    * - Comparator hysteresis at the tap
@@ -255,13 +255,68 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - 58 and 63 ns
      - schematic
      - comparator
+   * - Unregulated ``vpump`` of both chains at 1.2 uA, model and transistors (model_agreement, at most 3 %)
+     - within 3 %
+     - 11.869 and 11.825 V, 0.38 %
+     - 7.941 and 7.916 V, 0.31 %
+     - 15.534 and 15.472 V, 0.40 %
+     - model and extracted
+     - model, f81f770
    * - Output noise at ``vout``, 20 Hz to 20 kHz, estimate
      - 
      - 28.3 uV rms
      - 25.0 uV rms
      - 31.8 uV rms
      - schematic, estimate
-     - noise, 468126d
+     - noise, 7fc37ec
+
+Model
+-----
+
+The Python model (``model/pump.py``, described in ``doc/model.rst``) gives the unregulated output from the architecture's stage equation, each diode at its own drop, with the series stage's parasitic charge and loss and the front diodes' turn-off loss as named terms. Every parameter comes from block runs of the drawn chain, its driver, the divider, the filter and the comparator that the model bench makes at the same corner, and the bench simulates both drawn chains at 1.2 uA beside it. The figures below are from ``signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot`` on commit f81f770 (about 4 CPU minutes a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Unregulated ``vpump`` at 1.2 uA, model
+     - 11.869 V
+     - 7.941 V
+     - 15.534 V
+   * - Unregulated ``vpump`` at 1.2 uA, transistors (extracted)
+     - 11.825 V
+     - 7.916 V
+     - 15.472 V
+   * - Open-circuit voltage and output resistance of one chain, model
+     - 12.98 V, 386 kOhm
+     - 8.69 V, 346 kOhm
+     - 17.09 V, 434 kOhm
+   * - Series stage loss dS, and the switch drop of S1 and S2
+     - 124 mV, 0.97 mV
+     - 96 mV, 1.01 mV
+     - 154 mV, 1.03 mV
+   * - ``vpump`` step of one pulse, model (loop bench, extracted)
+     - 53.9 mV (37.4 mV)
+     - 26.8 mV (16.1 mV)
+     - 80.2 mV (58.3 mV)
+   * - Ripple at ``vout``, model (loop bench, extracted)
+     - 1.04 mV (1.15 mV)
+     - 0.25 mV (0.43 mV)
+     - 2.31 mV (2.36 mV)
+   * - Rejection at 10 kHz, model (psrr record, worst start, extracted)
+     - 47.9 dB (45.8 dB)
+     - 50.1 dB (49.1 dB)
+     - 45.5 dB (43.8 dB)
+   * - Stages of a plain Dickson chain for the ideal output of the seven modified stages
+     - 12
+     - 11
+     - 12
+
+The model's step assumes a chain that runs steady at the trip, while a regulated pulse comes after a long idle gap in which the chain's inner nodes have drifted, so it reads 44 to 67 % above the loop bench, and its ripple and rejection inherit that. The rejection against frequency is quasi-static, valid for tones slow against the event period of about 20 us.
 
 Output noise
 ------------
@@ -297,7 +352,7 @@ The noise figure is an estimate from .noise of the output filter, the divider an
      - 25.0
      - 31.8
 
-These are from ``signoff sim signoff/bias_pump.toml noise`` on commit 468126d (schematic). Every res_xhigh_po resistor of the three runs was checked to make thermal noise.
+These are from ``signoff sim signoff/bias_pump.toml noise`` on commit 7fc37ec (schematic). Every res_xhigh_po resistor of the three runs was checked to make thermal noise.
 
 Stability and start-up
 ----------------------
@@ -328,7 +383,7 @@ The blocks that are self-biased or regenerative each have a start-up bench that 
 
 The runs cover supply ramps of 1 us and 100 us from 0 V and a supply that is already up, each regenerative node set both ways, ``vref`` present, late and absent, and ``vpump`` held at 1.5, 4.3 and 5.2 V. The runs with ``en`` high through the ramp lie outside the conditions above and are counted apart.
 
-The start-up benches gave no wrong state within the conditions above at any corner, with every output in its state within 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot of the supply, ``vref`` or ``en`` reaching its level, and each clock driver's start latch released within 1.2, 2.1 and 0.8 ns of the first high period of its gated clock (``signoff sim signoff/bias_pump.toml startup startup_clock``, commit 468126d, schematic blocks, extracted chain). With ``en`` high while ``vdd`` ramps, outside the conditions, 4 of 36 runs of the regulation blocks and all 4 runs of the start latch ended in a wrong state at every corner.
+The start-up benches gave no wrong state within the conditions above at any corner, with every output in its state within 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot of the supply, ``vref`` or ``en`` reaching its level, and each clock driver's start latch released within 1.2, 2.1 and 0.8 ns of the first high period of its gated clock (``signoff sim signoff/bias_pump.toml startup startup_clock``, commit 7fc37ec, schematic blocks, extracted chain). With ``en`` high while ``vdd`` ramps, outside the conditions, 4 of 36 runs of the regulation blocks and all 4 runs of the start latch ended in a wrong state at every corner.
 
 Controller
 ----------
@@ -341,6 +396,14 @@ Curves
 .. figure:: start_up.png
 
    ``vpump``, ``vout`` and ``byp`` from the rise of ``en`` at tt (``make sim``, extracted core, commit 468126d). Both chains pump through the soft start, ``vout`` follows through the bypass, and the controller enters regulation at about 105 us. The first regulated events come once ``vpump`` has drooped to its trip.
+
+.. figure:: load.png
+
+   Unregulated ``vpump`` of both chains against load, the model at every corner and both drawn chains as transistors at four loads at tt and ss_cold (``make model-records``, ``signoff/records/model.md``, commit 2fee53a). The dashed line is the 4.4 V row, the dotted one the 1.2 uA of the row.
+
+.. figure:: rejection.png
+
+   Rejection of a supply tone at ``vout``, the model (quasi-static) against the worst tone start of the psrr phase record at 10 and 100 kHz (``make psrr-phases``, extracted core). The dashed line is the 40 dB row at 10 kHz.
 
 .. figure:: ripple.png
 

@@ -665,7 +665,7 @@ The start bound is 2 us, because the controller passes its first period 2.4 us a
 
 These are the first version's figures, with ``en`` rising 20 us after the ramp and every run counted in ``wrong_states``. The start time is the end of a 10 us window, set by the failing runs below. Every run with the supply already up, and every run of ``startup`` with the 100 us ramp, ended in its state. The deck echoes each run's own start time, and apart from the 1 us ramps with ``vpump`` at 4.3 or 5.2 V every run reached its states within 0.74 us at tt and 1.07 us at ss_cold.
 
-With ``en`` rising 100 us after the ramp and the runs with ``en`` high through a ramp counted apart (``signoff sim signoff/bias_pump.toml startup startup_clock --corner tt,ss_cold,ff_hot``, commit 468126d with the change), ``startup.wrong_states`` read 0 at every corner, ``start_us`` 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot, ``startup_clock.wrong_states`` 0 and ``release_ns`` 1.2, 2.1 and 0.8 ns. The runs with ``en`` high through the ramp gave 4 wrong states of 36 in ``startup`` (their states reached by 17.2, 20.9 and 12.2 us) and 4 in ``startup_clock`` at every corner. ``startup`` took about 5.8 minutes of wall time a corner with the longer runs, and ``startup_clock`` about 2.7 (one thread a run, eight to ten runs on eight cores).
+With ``en`` rising 100 us after the ramp and the runs with ``en`` high through a ramp counted apart (``signoff sim signoff/bias_pump.toml startup startup_clock --corner tt,ss_cold,ff_hot``, commit 7fc37ec), ``startup.wrong_states`` read 0 at every corner, ``start_us`` 0.72, 0.82 and 0.50 us at tt, ss_cold and ff_hot, ``startup_clock.wrong_states`` 0 and ``release_ns`` 1.2, 2.1 and 0.8 ns. The runs with ``en`` high through the ramp gave 4 wrong states of 36 in ``startup`` (their states reached by 17.2, 20.9 and 12.2 us) and 4 in ``startup_clock`` at every corner. ``startup`` took about 5.8 minutes of wall time a corner with the longer runs, and ``startup_clock`` about 2.7 (one thread a run, eight to ten runs on eight cores).
 
 Edges at the phases are counted at a quarter of the supply, and the order of the phases is taken on the NOR outputs ahead of the output chains, because at ss_cold the soft start holds ``drive`` at 0.94 V and the first pulses of ``clkb`` into an empty chain reach only 0.23, 0.31, 0.36 and 0.42 V, and 0.60 V after 17 us (a scratch copy of the bench, one run). ``clka`` reaches 0.89 V. A first version of the bench, judging both at 0.9 V, read that as a missing ``clkb`` edge. How much the weak first ``clkb`` pulses add to the settling time at ss_cold was not measured.
 

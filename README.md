@@ -50,6 +50,14 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.131 V, open | stress (CI) |
 | failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (CI) |
 | overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI at tt, sim) |
+| model_agreement, model against transistors at 1.2 uA | at most 3 % | 0.38 % | 0.31 % | 0.40 % | model (sim, f81f770) |
+| series_switch_drop (project) | at most 0.2 V | 0.97 mV | 1.01 mV | 1.03 mV | model (sim, f81f770) |
+| startup_wrong_states, startup_time (project) | none, at most 2 us | 0, 0.72 us | 0, 0.82 us | 0, 0.50 us | startup (sim, 7fc37ec) |
+| startup_clock_wrong_states, startup_clock_release (project) | none, at most 500 ns | 0, 1.2 ns | 0, 2.1 ns | 0, 0.8 ns | startup_clock (sim, 7fc37ec) |
+| startup_en_high, startup_clock_en_high (stretch, outside the power-up rule) | none | 4 and 4 | 4 and 4 | 4 and 4 | startup, startup_clock (sim, 7fc37ec) |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | | logic (sim, 468126d) |
+| flow_violations, slack_slow, slack_fast | none, at least 0 ns | 0, 0.571 ns, 0.187 ns | | | flow (sim, 468126d) |
+| output noise, 20 Hz to 20 kHz, estimate | | 28.3 uV rms | 25.0 uV rms | 31.8 uV rms | noise (sim, 7fc37ec) |
 | pulses per regulated event | | 1 | 1 | 1 | loop (CI) |
 | drift of `vout` across the window | | -0.08 mV | 0.17 mV | -0.37 mV | loop (CI) |
 | hand-over step at `vout` | | 5.1 mV | -2.1 mV | 48.3 mV | loop (CI) |
@@ -61,6 +69,8 @@ Settling rose with the clock driver's soft start, which runs the plates at a red
 Each bench's time at one corner in the CI run of fca11f9, one thread a run, eight runs on eight cores, extracted core: loop 48.8 min at tt, 82.3 min at ss_cold and 39.4 min at ff_hot; psrr 21 to 23 min a pair at 10 kHz and 5 to 6 min at 100 kHz; stress 30.2 min (ff_hot); unreg 9.7 min (ss_cold); mismatch 1.5 to 3.0 min a sample; failsafe 3.2 to 4.2 min; comparator about 10 s a sample; overvoltage about 1 s a sample; the drawn core's configuration, chain bench, drc, lvs, pex and planted faults about 4 min together. The ss_cold loop is CI's longest path: it runs alone for its last 25 minutes.
 
 The model rows come from `signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot -j 3` on the model's own commit (marked sim), about 4 CPU minutes a corner. The model, its block runs and where its terms come from are described in `doc/model.rst`. The model record (`make model-records`, `signoff/records/model.md`) puts the model 0.31 to 0.84% above both drawn chains at 0.6 to 4.8 uA at tt and ss_cold.
+
+The datasheet (`doc/datasheet.rst`) holds the same figures with the pins, the power-up rule and the operating conditions, the model's figures beside the transistors', and the main curves. The error budget (`doc/error_budget.rst`) splits the output's error at each corner into its sources, and with the temperature coefficient of R_f that ngspice drops the worst output is 3.961 V at ss_cold and 4.038 V at ff_hot. Figures marked sim come from `signoff sim` of the named commit.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
