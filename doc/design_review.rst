@@ -31,7 +31,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - Filter and divider sized at tt only fail PSRR and the divider current at ff_hot, and the output resistance of the modified chain is (4k - 6)/(fC).
      - blocks psrr_10k and the divider limit
      - Divider of 5.2 MOhm at tt, one of two equal chains in regulation.
-     - ``psrr`` bench at every corner; ``loop`` bench ``idiv_ua`` at every corner; the model test of R_out is open (``model`` in ``signoff/pending``)
+     - ``psrr`` bench at every corner; ``loop`` bench ``idiv_ua`` at every corner; ``tests/test_model.py``, the charge-sharing recursion against the stage equation's open voltage and R_out of 22 / (fC); ``model`` bench, ``model_agreement`` at every corner
    * - 5
      - A high-resistance diode held to 0.3 uA cannot charge the gate of S2 within one half period at ss_cold.
      - blocks model_agreement, erodes settling
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
      - The budgets ignored the resistor corners and the temperature coefficient of res_xhigh_po, which ngspice drops.
      - erodes accuracy margin
      - Regulation tap centred between the corners, the coefficient carried in the error budget.
-     - ``mismatch`` bench at every corner; the error budget is open (``error_budget`` in ``signoff/pending``)
+     - ``mismatch`` bench at every corner; ``doc/error_budget.rst``, the coefficient's shift of the filter drop at each corner from the kit's value
    * - 9
      - The comparator decides in 1.4 to 1.6 us behind the divider's tap, so each regulated event is two to five pulses and lifts ``vpump`` by about 100 mV, and ripple is 5.9 to 8.8 mV.
      - blocks ripple, psrr_10k
