@@ -724,3 +724,10 @@ First run of the README
 -----------------------
 
 ``make sim`` was to answer a start-up and regulation run at tt in about 10 minutes. The whole circuit pumps with both chains from the rise of ``en`` until the hand-over, about 105 us at tt, and the first regulated event follows about 40 us later, when ``vpump`` has drooped from the hand-over to its trip. A 20 us copy of the loop deck from enable took 217 CPU seconds with the extracted core and 206 with the schematic core (``signoff sim`` on a scratch configuration, commit aa7acee, an idle machine), so the start mode alone costs more than 20 CPU minutes, and the schematic core does not help. ``make sim`` therefore runs the loop deck cut to 200 us and averages from 140 us. On commit 468126d it took 27 minutes of wall time beside seven other simulations and gave ``vout_v`` 4.0073 V, ``settle_us`` 88.1 us, ``idd_ua`` 25.4 uA and one pulse an event, with the window still drifting by -1.06 mV, so its ``vout_v`` and ``ripple_mv`` (2.38 mV) hold the end of the settling tail and are not the regulated figures of the loop bench. ``make regulation`` starts from a settled regulated cycle and answers in about 2.5 minutes (4.0020 V at tt).
+
+Model's diode table at -40 C
+----------------------------
+
+Cause: in the CI run of commit 5d547fa the planted fault ``boost_diode_node5`` was not credited, because its model bench at ss_cold stopped with "diode drop does not rise with its current". The dc sweep of D1 at -40 C reaches the fixture's leakage, a few tenths of a pA, below a drop of about 0.19 V, where the current stops falling with the drop, and the drawn change of the fault moved that floor enough to break the table's check. The clean sweep had passed by a hair.
+
+Fix: the table keeps the sweep from its top down to the first point where the current stops falling, and refuses the sweep only if that break lies above 1 nA, far below the microamperes that the stage diodes conduct. The model bench on the faulted copy then gave a switch drop of 6.22, 4.32 and 7.96 V at tt, ss_cold and ff_hot against the 0.2 V row (``signoff sim`` on a patched copy), and the clean bench at ss_cold was unchanged.

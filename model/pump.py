@@ -15,6 +15,9 @@ def output_resistance(k, frequency, capacitance):
     return (4 * k - 6) / (frequency * capacitance)
 
 
+LEAKAGE_FLOOR = 1e-9
+
+
 @dataclass
 class DiodeTable:
     """Drop of one stage diode against its current, from a dc sweep of the drawn device."""
@@ -26,13 +29,21 @@ class DiodeTable:
         drop = np.asarray(self.drop, dtype=float)
         keep = current > 0
         current, drop = current[keep], drop[keep]
-        order = np.argsort(current)
+        order = np.argsort(drop)[::-1]
         current, drop = current[order], drop[order]
+
+        # At -40 C the swept diode reaches the fixture's leakage, a few tenths of a pA, near
+        # 0.2 V, where the current stops falling with the drop. The sweep is cut there, but a
+        # break above LEAKAGE_FLOOR is a garbled sweep.
+        falling = (np.diff(drop) < 0) & (np.diff(current) < 0)
+        if not np.all(falling):
+            end = int(np.argmin(falling)) + 1
+            if current[end - 1] > LEAKAGE_FLOOR:
+                raise ValueError("diode drop does not rise with its current")
+            current, drop = current[:end], drop[:end]
         if len(current) < 4:
             raise ValueError("diode table has fewer than four points with forward current")
-        if np.any(np.diff(drop) <= 0) or np.any(np.diff(current) <= 0):
-            raise ValueError("diode drop does not rise with its current")
-        self.current, self.drop = current, drop
+        self.current, self.drop = current[::-1], drop[::-1]
 
     def at(self, current):
         if not self.current[0] <= current <= self.current[-1]:

@@ -145,6 +145,23 @@ def test_diode_table_rejects_garbled_sweeps(current, drop):
         DiodeTable(current=current, drop=drop)
 
 
+def test_diode_table_cuts_a_leakage_floor_and_refuses_a_break_above_it():
+    # a cold sweep whose current stops falling below 0.2 V at the fixture's leakage
+    drop = np.linspace(0.15, 1.0, 18)
+    current = 1e-12 * np.exp(drop / 0.03)
+    current[drop < 0.2] = 3e-13 + (0.2 - drop[drop < 0.2]) * 1e-11
+    table = DiodeTable(current=current, drop=drop)
+    assert len(table.drop) == len(drop) - 1 and table.drop[0] == pytest.approx(0.2)
+    assert table.at(1e-6) == pytest.approx(0.03 * math.log(1e6), abs=0.01)
+
+    # the same break at 1 uA is a garbled sweep, in either order of the points
+    broken = current.copy()
+    broken[drop > 0.6] = broken[drop > 0.6][::-1]
+    for order in (slice(None), slice(None, None, -1)):
+        with pytest.raises(ValueError):
+            DiodeTable(current=broken[order], drop=drop[order])
+
+
 def test_diode_table_refuses_to_extrapolate():
     table = DiodeTable(current=[1e-8, 1e-7, 1e-6, 1e-5], drop=[0.5, 0.6, 0.7, 0.8])
     with pytest.raises(ValueError):
