@@ -27,7 +27,7 @@ Pins
    * - ``en``
      - input
      - ``vdd``
-     - enable, active high, asynchronous; low resets the controller and stops both chains
+     - enable, active high, asynchronous. Low resets the controller and stops both chains
    * - ``vref``
      - input
      - 1.2 V
@@ -47,7 +47,7 @@ Pins
 
 ``en`` must be held low while ``vdd`` ramps, after every loss of ``vdd``, and for at least 100 us after ``vdd`` is within 1.62 to 1.98 V, with ``clk`` running for at least one period of that time. The controller's only reset is ``en`` low, and its clock gates' latches are cleared by the low half of ``clk``, so an ``en`` that is high while ``vdd`` ramps leaves the controller and the clock drivers' start latches in an undefined state. The reservoir holds ``vpump`` for milliseconds after ``vdd`` is lost, and the divider's taps then take up to about 35 us at ss_cold to recover from the clamp of their switches' wells, so the comparator and the over-voltage limit misread ``vpump`` for that time.
 
-``vref`` should be at 1.2 V, from a source of at most 10 kOhm, before ``en`` rises. The IP tolerates a late reference: while ``vref`` is absent the bias detector holds ``bias_ok`` low and no clock edge reaches either chain, and the first pump pulse follows within 10 us of ``vref`` reaching 1.2 V. A reference other than 1.2 V moves ``vout`` in proportion (3.33 V of ``vout`` per volt of ``vref``).
+``vref`` should be at 1.2 V, from a source of at most 10 kOhm, before ``en`` rises. The IP tolerates a late reference: while ``vref`` is absent the bias detector holds ``bias_ok`` low and no clock edge reaches either chain, and the first pump pulse follows within 10 us of ``vref`` reaching 1.2 V. A reference other than 1.2 V moves the regulated ``vpump`` in proportion, by 3.37 V for each volt of ``vref`` (one over the regulation ratio).
 
 Operating conditions
 --------------------
@@ -116,7 +116,7 @@ Modes
 Electrical characteristics
 --------------------------
 
-Whole-circuit figures simulate both pump chains from the drawn core's extraction and the other blocks from their schematics, with the controller as the kit's transistor netlists of its cells (marked extracted). Block figures are schematic, and model figures come from the Python model with its parameters from block runs at the same corner. Unless a row says otherwise, the figures are from the CI run of commit fca11f9 (``.ci/run`` on a clean clone, ``signoff run signoff/bias_pump.toml``). Rows marked 468126d are from ``signoff sim`` of that commit, which has the controller's mended outputs and 1 ns clock edges. The limits are the specification's, or the project's own where marked.
+Whole-circuit figures simulate both pump chains from the drawn core's extraction and the other blocks from their schematics, with the controller as the kit's transistor netlists of its cells (marked extracted). Block figures are schematic, and model figures come from the Python model with its parameters from block runs at the same corner. Unless a row says otherwise, the figures are from the CI run of commit 0061c0f (``.ci/run`` on a clean clone, ``signoff run signoff/bias_pump.toml``). The limits are the specification's, or the project's own where marked.
 
 .. list-table::
    :header-rows: 1
@@ -152,25 +152,25 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - error budget
    * - Ripple at ``vout``, peak to peak
      - at most 5 mV (1 mV stretch)
-     - 1.15 mV
-     - 0.43 mV
+     - 1.16 mV
+     - 0.42 mV
      - 2.36 mV
      - extracted
      - loop
-   * - Rejection of a 50 mV, 10 kHz supply tone at ``vout``, worst tone start
+   * - Rejection of a 50 mV, 10 kHz supply tone at ``vout``, at the worst tone start of the psrr record
      - at least 40 dB
      - 45.8 dB
-     - 49.1 dB
+     - 48.7 dB
      - 43.8 dB
      - extracted
-     - psrr record
-   * - Rejection at 100 kHz, worst tone start
+     - psrr
+   * - Rejection at 100 kHz, at the worst tone start
      - at least 60 dB (stretch)
      - 69.2 dB
      - 67.3 dB
      - 71.1 dB
      - extracted
-     - psrr record
+     - psrr
    * - Settling of ``vout`` to 1 % after ``en`` rises
      - at most 300 us at ss_cold
      - 88.1 us
@@ -236,9 +236,9 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - failsafe
    * - Comparator offset, sigma of 30 samples, at the tap
      - at most 1.2 mV
-     - 
-     - 
-     - 0.78 mV at worst
+     - 0.77 mV
+     - 0.76 mV
+     - 0.78 mV
      - schematic
      - comparator
    * - Comparator hysteresis at the tap
@@ -261,7 +261,7 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
      - 7.941 and 7.916 V, 0.31 %
      - 15.534 and 15.472 V, 0.40 %
      - model and extracted
-     - model, f81f770
+     - model
    * - Output noise at ``vout``, 20 Hz to 20 kHz, estimate
      - 
      - 28.3 uV rms
@@ -273,7 +273,7 @@ Whole-circuit figures simulate both pump chains from the drawn core's extraction
 Model
 -----
 
-The Python model (``model/pump.py``, described in ``doc/model.rst``) gives the unregulated output from the architecture's stage equation, each diode at its own drop, with the series stage's parasitic charge and loss and the front diodes' turn-off loss as named terms. Every parameter comes from block runs of the drawn chain, its driver, the divider, the filter and the comparator that the model bench makes at the same corner, and the bench simulates both drawn chains at 1.2 uA beside it. The figures below are from ``signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot`` on commit f81f770 (about 4 CPU minutes a corner).
+The Python model (``model/pump.py``, described in ``doc/model.rst``) gives the unregulated output from the architecture's stage equation, each diode at its own drop, with the series stage's parasitic charge and loss and the front diodes' turn-off loss as named terms. Every parameter comes from block runs of the drawn chain, its driver, the divider, the filter and the comparator that the model bench makes at the same corner, and the bench simulates both drawn chains at 1.2 uA beside it. The figures below are from ``signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot`` on commit f81f770, and the CI run of 0061c0f gave the same (about 4 CPU minutes a corner).
 
 .. list-table::
    :header-rows: 1
@@ -304,12 +304,12 @@ The Python model (``model/pump.py``, described in ``doc/model.rst``) gives the u
      - 26.8 mV (16.1 mV)
      - 80.2 mV (58.3 mV)
    * - Ripple at ``vout``, model (loop bench, extracted)
-     - 1.04 mV (1.15 mV)
-     - 0.25 mV (0.43 mV)
+     - 1.04 mV (1.16 mV)
+     - 0.25 mV (0.42 mV)
      - 2.31 mV (2.36 mV)
-   * - Rejection at 10 kHz, model (psrr record, worst start, extracted)
+   * - Rejection at 10 kHz, model (psrr bench at the worst start, extracted)
      - 47.9 dB (45.8 dB)
-     - 50.1 dB (49.1 dB)
+     - 50.1 dB (48.7 dB)
      - 45.5 dB (43.8 dB)
    * - Stages of a plain Dickson chain for the ideal output of the seven modified stages
      - 12
@@ -407,7 +407,7 @@ Curves
 
 .. figure:: ripple.png
 
-   One regulated cycle at tt from the settled state (``make regulation``, extracted core, commit 468126d): a single pump pulse lifts ``vpump`` by 37 mV. ``vout`` moves by 1.6 mV peak to peak in this run, which starts from set node voltages and still carries a small drift; the loop bench's ripple over its settled window is 1.15 mV.
+   One regulated cycle at tt from the settled state (``make regulation``, extracted core, commit 468126d): a single pump pulse lifts ``vpump`` by 37 mV. ``vout`` moves by 1.6 mV peak to peak in this run, which starts from set node voltages and still carries a small drift; the loop bench's ripple over its settled window is 1.16 mV.
 
 Layout
 ------

@@ -23,22 +23,22 @@ Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased 
 
 ## Results
 
-Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit fca11f9 on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8` and `signoff run signoff/pump_chain.toml -j 8`, one thread a run), which passed in 86.8 minutes with `bias_pump` OPEN on the rows of `signoff/pending` alone and `pump_chain` at SIGNOFF PASS. The overvoltage row then ran at tt alone; it now runs its 30 samples at every corner, and the ss_cold and ff_hot spans come from `signoff sim signoff/bias_pump.toml overvoltage --corner tt,ss_cold,ff_hot --samples 30` on the next commit (marked sim). The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, starting the tone at the worst phase of the psrr phase record, and the mismatch bench runs from a settled regulated cycle to the second event.
+Every whole-circuit bench simulates both pump chains from the drawn core's extraction (extracted) and the other blocks from their schematics. Figures marked CI come from the `.ci/run` of commit 0061c0f on a clean clone with an empty HOME (`signoff run signoff/bias_pump.toml -j 8` and `signoff run signoff/pump_chain.toml -j 8`, one thread a run), which passed with `bias_pump` OPEN on the rows of `signoff/pending` alone (thin_oxide), its three planted faults caught, and `pump_chain` at SIGNOFF PASS. The loop bench runs 650 us and averages from 550 us, the psrr bench fits two tone periods from the settled regulated cycle in two runs with the tone's sign reversed, starting the tone at the worst phase of the psrr phase record, and the mismatch bench runs from a settled regulated cycle to the second event.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (run) |
 |---|---|---|---|---|---|
 | regulation_tt, regulation | 3.92 to 4.08 V | 4.003 V | 3.984 V | 4.022 V | loop (CI) |
 | accuracy, 30 samples, 3 sigma span | 3.92 to 4.08 V | 3.992 to 4.012 V | 3.974 to 3.994 V | 4.011 to 4.030 V | mismatch (CI) |
-| comparator_offset, sigma of 30 samples | at most 1.2 mV | | | 0.78 mV at worst | comparator (CI) |
+| comparator_offset, sigma of 30 samples | at most 1.2 mV | 0.77 mV | 0.76 mV | 0.78 mV | comparator (CI) |
 | comparator hysteresis (project) | | 2.44 mV | 1.31 mV | 3.14 mV | comparator (CI) |
 | comparator delay, rise and fall (project) | at most 300 ns | 63 and 69 ns | 72 and 79 ns | 58 and 63 ns | comparator (CI) |
 | comparator supply shift (project) | at most 0.1 mV | 0.001 mV | 0.0015 mV | 0.0005 mV | comparator (CI) |
 | unregulated | at least 4.4 V at ss_cold | | 7.908 V | | unreg (CI) |
 | chain_unregulated, one drawn chain | at least 4.4 V | 11.54 V | 7.66 V | 15.16 V | chain (CI) |
-| psrr_10k, worst start of the phase record, and CI | at least 40 dB | 45.8 dB | 49.1 dB | 43.8 dB | psrr (CI, and the record) |
-| psrr_100k (stretch), worst start | at least 60 dB | 69.2 dB | 67.3 dB | 71.1 dB | psrr (CI, and the record) |
-| ripple | at most 5 mV | 1.15 mV | 0.43 mV | 2.36 mV | loop (CI) |
-| ripple_1mv (stretch) | at most 1 mV | 1.15 mV | 0.43 mV | 2.36 mV | loop (CI) |
+| psrr_10k, at the worst start of the phase record | at least 40 dB | 45.8 dB | 48.7 dB | 43.8 dB | psrr (CI) |
+| psrr_100k (stretch), at the worst start | at least 60 dB | 69.2 dB | 67.3 dB | 71.1 dB | psrr (CI) |
+| ripple | at most 5 mV | 1.16 mV | 0.42 mV | 2.36 mV | loop (CI) |
+| ripple_1mv (stretch) | at most 1 mV | 1.16 mV | 0.42 mV | 2.36 mV | loop (CI) |
 | settling | at most 300 us at ss_cold | 88.1 us | 202.5 us | 82.6 us | loop (CI) |
 | stress | at most 5.5 V at ff_hot | | | 4.97 V | stress (CI) |
 | supply_current | at most 60 uA at tt | 24.1 uA | 21.9 uA | 37.5 uA | loop (CI) |
@@ -47,16 +47,16 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | well_forward (project) | at most 300 mV | 121 mV | 180 mV | 114 mV | loop (CI) |
 | well_forward_stress (project) | at most 300 mV at ff_hot | | | 114 mV | stress (CI) |
 | substrate_forward (project) | at most 300 mV at ff_hot | | | 180 mV | stress (CI) |
-| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.131 V, open | stress (CI) |
+| thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.130 V, open | stress (CI) |
 | failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (CI) |
-| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI at tt, sim) |
-| model_agreement, model against transistors at 1.2 uA | at most 3 % | 0.38 % | 0.31 % | 0.40 % | model (sim, f81f770) |
-| series_switch_drop (project) | at most 0.2 V | 0.97 mV | 1.01 mV | 1.03 mV | model (sim, f81f770) |
-| startup_wrong_states, startup_time (project) | none, at most 2 us | 0, 0.72 us | 0, 0.82 us | 0, 0.50 us | startup (sim, 7fc37ec) |
-| startup_clock_wrong_states, startup_clock_release (project) | none, at most 500 ns | 0, 1.2 ns | 0, 2.1 ns | 0, 0.8 ns | startup_clock (sim, 7fc37ec) |
-| startup_en_high, startup_clock_en_high (stretch, outside the power-up rule) | none | 4 and 4 | 4 and 4 | 4 and 4 | startup, startup_clock (sim, 7fc37ec) |
-| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | | logic (sim, 468126d) |
-| flow_violations, slack_slow, slack_fast | none, at least 0 ns | 0, 0.571 ns, 0.187 ns | | | flow (sim, 468126d) |
+| overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI) |
+| model_agreement, model against transistors at 1.2 uA | at most 3 % | 0.38 % | 0.31 % | 0.40 % | model (CI) |
+| series_switch_drop (project) | at most 0.2 V | 0.97 mV | 1.01 mV | 1.03 mV | model (CI) |
+| startup_wrong_states, startup_time (project) | none, at most 2 us | 0, 0.72 us | 0, 0.82 us | 0, 0.50 us | startup (CI) |
+| startup_clock_wrong_states, startup_clock_release (project) | none, at most 500 ns | 0, 1.2 ns | 0, 2.1 ns | 0, 0.8 ns | startup_clock (CI) |
+| startup_en_high, startup_clock_en_high (stretch, outside the power-up rule) | none | 4 and 4 | 4 and 4 | 4 and 4 | startup, startup_clock (CI) |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | | logic (CI) |
+| flow_violations, slack_slow, slack_fast | none, at least 0 ns | 0, 0.571 ns, 0.187 ns | | | flow (CI) |
 | output noise, 20 Hz to 20 kHz, estimate | | 28.3 uV rms | 25.0 uV rms | 31.8 uV rms | noise (sim, 7fc37ec) |
 | pulses per regulated event | | 1 | 1 | 1 | loop (CI) |
 | drift of `vout` across the window | | -0.08 mV | 0.17 mV | -0.37 mV | loop (CI) |
@@ -66,7 +66,7 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 
 Settling rose with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period: from 60.1 to 88.1 us at tt, and to 202.5 us at ss_cold, against the 300 us row. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, CI). Block benches at the crossings of the operating ranges (`make crossings`, `doc/crossings.rst`), the supply-rejection phase record (`make psrr-phases`, `signoff/records/psrr_phases.md`, 48 starts) and the open-loop record (`make open-loop`, `signoff/records/open_loop.md`) ran on the final circuit; every crossing met its limits, and the open-loop record holds `vpump` 0.172 V above its trip with every transistor under 5.5 V, but node 7's deep n-well junctions reach 5.82 V (listed in `signoff/pending`). Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
-Each bench's time at one corner in the CI run of fca11f9, one thread a run, eight runs on eight cores, extracted core: loop 48.8 min at tt, 82.3 min at ss_cold and 39.4 min at ff_hot; psrr 21 to 23 min a pair at 10 kHz and 5 to 6 min at 100 kHz; stress 30.2 min (ff_hot); unreg 9.7 min (ss_cold); mismatch 1.5 to 3.0 min a sample; failsafe 3.2 to 4.2 min; comparator about 10 s a sample; overvoltage about 1 s a sample; the drawn core's configuration, chain bench, drc, lvs, pex and planted faults about 4 min together. The ss_cold loop is CI's longest path: it runs alone for its last 25 minutes.
+Each bench's time at one corner in the CI run of 0061c0f, one thread a run, eight runs on eight cores, extracted core: loop 46 min at tt, 68 min at ss_cold and 35 min at ff_hot; psrr 17 to 18 min a pair at 10 kHz and 3 to 5 min at 100 kHz; stress 27 min (ff_hot); unreg 8 min (ss_cold); mismatch 1.5 to 2.4 min a sample; startup 5 min; model 3 to 4 min; failsafe 2 to 3 min; startup_clock 2 min; flow 1 min (two cores); comparator about 8 s a sample; overvoltage about 1 s a sample; logic 2 s; the three planted faults 2 min together after the specification; the drawn core's configuration about 4 min. The ss_cold loop is CI's longest path, and the whole `.ci/run` took 74.7 minutes against the 30-minute aim.
 
 The model rows come from `signoff sim signoff/bias_pump.toml model --corner tt,ss_cold,ff_hot -j 3` on the model's own commit (marked sim), about 4 CPU minutes a corner. The model, its block runs and where its terms come from are described in `doc/model.rst`. The model record (`make model-records`, `signoff/records/model.md`) puts the model 0.31 to 0.84% above both drawn chains at 0.6 to 4.8 uA at tt and ss_cold.
 
@@ -117,7 +117,7 @@ The first command to run is `make sim`: the whole circuit at tt from the rise of
 |---|---|---|
 | `make sim` | start-up and first regulated events at tt, 200 us, through `signoff sim` | about 27 min (468126d, beside seven other runs on eight cores) |
 | `make regulation` | one regulated cycle at tt from the settled state (the mismatch bench's nominal sample) | about 2.5 min |
-| `make loop` | the loop bench as CI runs it, 650 us, at `LOOP_CORNER` (tt) | about 49 min at tt, 82 at ss_cold, 39 at ff_hot (CI of fca11f9) |
+| `make loop` | the loop bench as CI runs it, 650 us, at `LOOP_CORNER` (tt) | about 46 min at tt, 68 at ss_cold, 35 at ff_hot (CI of 0061c0f) |
 | `make logic` | the controller's testbench in Icarus, RTL and netlist | about 2 s |
 | `make flow` | the stock OpenROAD flow on the controller, in `build/flow` (`NUM_CORES=2`) | about 1 min |
 | `make layout` | the drawn pump core (GDS) | seconds |
