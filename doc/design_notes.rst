@@ -731,3 +731,10 @@ Model's diode table at -40 C
 Cause: in the CI run of commit 5d547fa the planted fault ``boost_diode_node5`` was not credited, because its model bench at ss_cold stopped with "diode drop does not rise with its current". The dc sweep of D1 at -40 C reaches the fixture's leakage, a few tenths of a pA, below a drop of about 0.19 V, where the current stops falling with the drop, and the drawn change of the fault moved that floor enough to break the table's check. The clean sweep had passed by a hair.
 
 Fix: the table keeps the sweep from its top down to the first point where the current stops falling, and refuses the sweep only if that break lies above 1 nA, far below the microamperes that the stage diodes conduct. The model bench on the faulted copy then gave a switch drop of 6.22, 4.32 and 7.96 V at tt, ss_cold and ff_hot against the 0.2 V row (``signoff sim`` on a patched copy), and the clean bench at ss_cold was unchanged.
+
+Model against the transistors, first cut
+----------------------------------------
+
+Cause: the first model (commit 468b53f) read 12.714 V at tt against 11.842 V from both drawn chains, 7.4 % over the model_agreement row, because it took the front diodes' charge as two output charges and held node 7 when it measured the switched plate. A transistor run with every stage node and diode current saved showed five times that charge through D1 to D6, most of it spent on the parasitics of ``b7`` and node 7.
+
+Fix: the model measures that charge, the series stage's loss and the front diodes' turn-off loss in block runs at the corner, each diode at its own end-of-conduction drop (``doc/model.rst``). The model bench then gave 0.38, 0.31 and 0.40 % at tt, ss_cold and ff_hot.

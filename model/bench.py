@@ -28,14 +28,11 @@ OUTPUT_CAPACITANCE = 20e-12
 VREF = 1.2
 SENSOR_CURRENT = 100e-9
 TONE_HZ = 10e3
-# signoff's -j counts this bench as one run, so its decks run one at a time
-RUNS = 1
-
-# the settings of signoff's own deck runs; without ng_nomodcheck the kit's 1.8 V nfet
-# stops ff_hot runs on a model parameter check
 # largest change of the mean vpump from one window to the last, as a fraction of it
 DRIFT_LIMIT = 0.002
 
+# the settings of signoff's own deck runs; without ng_nomodcheck the kit's 1.8 V nfet
+# stops ff_hot runs on a model parameter check
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 CHAIN_PORTS = "vdd clka clkb vpump vss n1 n2 n3 n4 n5 n6 n7 b7 boost " \
@@ -218,10 +215,9 @@ def run_deck(folder, name, text):
     return usage.ru_utime + usage.ru_stime
 
 
+# signoff's -j counts this bench as one run, so its decks run one at a time
 def run_all(folder, decks):
-    with ThreadPoolExecutor(max_workers=min(RUNS, len(decks))) as pool:
-        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
-        return {name: future.result() for name, future in futures.items()}
+    return {name: run_deck(folder, name, text) for name, text in decks.items()}
 
 
 # readers of the block runs
