@@ -36,10 +36,13 @@ Xwaitpa wait_mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.48
 Xwaitpb waiting started wait_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * soft start
-* For the first tens of microseconds after the first a period the outputs swing only to a
-* threshold below vdd, through the follower, because a full swing drains the stage nodes
-* below ground while the reservoir is still low. The supply switch then turns on slowly, as
-* its gate discharges through the resistor, so the swing grows over several periods.
+* Started from an operating point with en low, the outputs swing only to a threshold below vdd,
+* through the follower, for the first tens of microseconds after the first a period, because a
+* full swing drains the stage nodes below ground while the reservoir is still low. The supply
+* switch then turns on slowly, as its gate discharges through the resistor, so the swing grows
+* over several periods. After a power-up soft has charged only since the ramp and nothing
+* discharges drive, so 100 us later the switch is still partly on and the first periods swing
+* nearly fully.
 Xrsoft waiting soft vss sky130_fd_pr__res_xhigh_po w=0.69 l=3726
 Xcsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * twice the output device, so the edges lose little to it

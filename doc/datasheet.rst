@@ -105,7 +105,7 @@ Modes
      - No period is passed to either chain.
    * - Start
      - ``en`` and ``bias_ok`` high
-     - Both chains pump every period while the comparator reads "below" at the start tap, and the bypass switch shorts the filter resistor. The clock drivers swing at a reduced level for the first tens of microseconds (soft start), so no stage node falls below ground.
+     - Both chains pump every period while the comparator reads "below" at the start tap, and the bypass switch shorts the filter resistor. The clock drivers' soft start reduces the swing of the first periods only when the IP starts from an operating point with ``en`` low. After a power-up by the rule above, the first periods pull stage nodes, and their deep n-wells, below ground.
    * - Regulation
      - sixteen periods after the comparator first reads "above"
      - ``ready`` high, bypass open, the regulation tap selected. One chain pumps one period when the comparator reads "below", and each passed period blocks the next. The other chain's clock is held low.
@@ -117,6 +117,8 @@ Electrical characteristics
 --------------------------
 
 Whole-circuit figures simulate both pump chains from the drawn core's extraction and the other blocks from their schematics, with the controller as the kit's transistor netlists of its cells (marked extracted). Block figures are schematic, and model figures come from the Python model with its parameters from block runs at the same corner. Unless a row says otherwise, the figures are from the CI run of commit 0061c0f (``.ci/run`` on a clean clone, ``signoff run signoff/bias_pump.toml``). The limits are the specification's, or the project's own where marked.
+
+ngspice drops the kit's temperature coefficient of every res_xhigh_po (error budget, Temperature coefficient), so the figures at ss_cold and ff_hot that these resistors set (divider, bias and supply currents, settling, comparator delay and hysteresis) hold them at their 25 C values. With the coefficient the divider current at ff_hot is about 1.06 uA (0.92 uA over the factor of 0.871, model), against the 1.1 uA limit.
 
 .. list-table::
    :header-rows: 1

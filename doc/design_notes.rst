@@ -738,3 +738,19 @@ Model against the transistors, first cut
 Cause: the first model (commit 468b53f) read 12.714 V at tt against 11.842 V from both drawn chains, 7.4 % over the model_agreement row, because it took the front diodes' charge as two output charges and held node 7 when it measured the switched plate. A transistor run with every stage node and diode current saved showed five times that charge through D1 to D6, most of it spent on the parasitics of ``b7`` and node 7.
 
 Fix: the model measures that charge, the series stage's loss and the front diodes' turn-off loss in block runs at the corner, each diode at its own end-of-conduction drop (``doc/model.rst``). The model bench then gave 0.38, 0.31 and 0.40 % at tt, ss_cold and ff_hot.
+
+Stage nodes below ground after a power-up
+-----------------------------------------
+
+Cause: the soft start is armed only once ``soft`` has charged to ``vdd``. At a power-up ``soft`` starts discharged, so the supply switch charges ``drive`` to the full rail during the ramp, and ``soft`` charges through its resistor only from the start of the ramp. Nothing discharges ``drive`` once the switch is off. One clock driver alone at ff_hot, with 230 pF on each plate, held ``soft`` at 1.47 V of 1.98 V 100 us after a 1 us ramp with ``en`` low, and its first ``clka`` periods swung 1.85 to 1.98 V. From a DC operating point with ``en`` low ``soft`` stood at 1.98 V and the same periods swung 1.44 V.
+
+The whole circuit at ff_hot (both chains extracted, the clock with 1 ns edges through 200 Ohm, ``vref`` through 10 kOhm, the sensor load), with ``vdd`` ramped in 1 us and ``en`` raised 100 us later, took ``n5`` and ``n6`` of both chains to -0.52 V within 4 us of ``en``. A 100 us ramp gave -0.40 V, and ``en`` held low for 400 us -0.38 V. At ss_cold the same sequence gave -0.20 V and -0.16 V, and a supply already up with the start latches set the wrong way before ``en`` fell gave -0.53 V. From a DC operating point with ``en`` low the same circuit gave -23 mV at ff_hot. These were scratch runs, not project benches. The stress bench and every other whole-circuit bench start from such an operating point, so none of them saw the fault.
+
+Status: not fixed. ``power_up_substrate_forward`` stands in ``signoff/pending``, and the documents say that the soft start acts only from an operating point with ``en`` low.
+
+Temperature coefficient of every res_xhigh_po
+---------------------------------------------
+
+Cause: the error budget applied the kit's tc1 and tc2 to R_f alone, but ngspice drops them from every res_xhigh_po body. The divider, the comparator's bias and preamplifier loads, the over-voltage limit's bias and the clock drivers' timing and soft-start resistors also sit at their 25 C values in every figure at ss_cold and ff_hot. With the coefficients written into the body's expression and ``vpump`` held at 4.1 V, the divider carried 1.064 uA at ff_hot against 0.926 uA without them, and 0.579 against 0.684 uA at ss_cold. The divider, the comparator, its bias and the over-voltage limit drew 17.97 against 15.87 uA from ``vdd`` at ff_hot. The comparator's rise and fall delays at ss_cold were 79.9 and 87.2 ns against 71.5 and 79.6 ns. The whole circuit's regulated supply current was 41.5 uA at ff_hot and 18.9 uA at ss_cold, against the datasheet's 37.5 and 21.9 uA. Every row still holds, but the divider current at ff_hot has about 4 % of margin to its 1.1 uA limit, not 16 %.
+
+Fix: none in the circuit. The datasheet and the error budget state that the figures at ss_cold and ff_hot hold every res_xhigh_po at its 25 C value, and the datasheet gives the divider current at ff_hot with the coefficient from the model.

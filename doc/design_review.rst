@@ -50,7 +50,7 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
    * - 8
      - The budgets ignored the resistor corners and the temperature coefficient of res_xhigh_po, which ngspice drops.
      - erodes accuracy margin
-     - Regulation tap centred between the corners, the coefficient carried in the error budget.
+     - Regulation tap centred between the corners. The error budget carries the coefficient on R_f alone, and the datasheet states that its figures at ss_cold and ff_hot hold every res_xhigh_po at 25 C.
      - ``mismatch`` bench at every corner; ``doc/error_budget.rst``, the coefficient's shift of the filter drop at each corner from the kit's value
    * - 9
      - The comparator decides in 1.4 to 1.6 us behind the divider's tap, so each regulated event is two to five pulses and lifts ``vpump`` by about 100 mV, and ripple is 5.9 to 8.8 mV.
@@ -150,8 +150,8 @@ The plan was reviewed against the specification before design work (rows 1 to 8)
    * - 28
      - With the deep n-wells on the stage nodes, the first fall of ``clkb`` after enable takes node 5 to -1.10 V at ff_hot, -1.04 V at tt and -1.00 V at ss_cold, and nodes 3, 4 and 6 to -0.45 to -0.74 V (one chain from the disabled state with the reservoir and the divider as load), so the substrate to deep n-well junctions are forward-biased at every start. Given an area, the junction clamps node 5 at -0.74 V with a model peak of 25 mA.
      - substrate injection at every start, latch-up hazard
-     - Fixed. The clock drivers rest with both phases low while the IP is disabled, released by the first period that the controller passes, and start with a soft start that raises the plates' swing over about 55 us, so every stage node first moves up from its resting level (design notes, Stage nodes below ground at start-up). The stress bench at ff_hot gave 180.9 mV, on the gate of S2, with every stage node higher.
-     - ``stress`` bench ``substrate_forward_mv`` over the deep n-wells (row ``substrate_forward``)
+     - Fixed for a start from an operating point with ``en`` low. After a power-up by the datasheet's rule the stage nodes still fall below ground (``power_up_substrate_forward`` in ``signoff/pending``). The clock drivers rest with both phases low while the IP is disabled, released by the first period that the controller passes, so every stage node first moves up from its resting level, and from such an operating point a soft start raises the plates' swing over about 55 us (design notes, Stage nodes below ground at start-up). The stress bench, which starts there, gave 180.9 mV at ff_hot, on the gate of S2, with every stage node higher.
+     - ``stress`` bench ``substrate_forward_mv`` over the deep n-wells (row ``substrate_forward``), from an operating point with ``en`` low; after a power-up, open: ``power_up_substrate_forward`` in ``signoff/pending``
    * - 29
      - On every falling anode edge the p-wells of D6, D7, Dout and DB stand 0.66 to 0.76 V above their anodes for 1.3 to 2.7 ns at ff_hot, with ``vpump`` held at 4.75 V (one chain, schematic). The same run with the deep n-wells on ``vpump`` gives 0.66 to 0.82 V and wider well switches 0.62 to 0.78 V, so the stage node's edge rate sets it. The MOS junction's current is simulated, but the lateral and vertical npn that it would turn on are not modelled.
      - possible charge loss from each stage node, not confirmed

@@ -83,7 +83,7 @@ The regulation tap sits 46.8 mV above 4.0 V on purpose. It centres ``vout`` betw
 Temperature coefficient
 -----------------------
 
-The kit's res_xhigh_po body carries tc1 = -1.47e-3 - 5e-7 R_s per kelvin and tc2 = 2.7e-6 per kelvin squared about 25 C (R_s the sheet resistance, 2000, 2300 and 1700 Ohm per square at the nominal, high and low resistor corners), in the continuous models of the kit's combined library. ngspice simulates the body as a resistor whose value is an expression of its voltage, and drops both coefficients, so every simulated figure holds R_f at its 25 C value. The factor on R_f is 0.995 at tt (27 C), 1.182 at ss_cold (-40 C) and 0.871 at ff_hot (85 C), and the filter drop moves by the factor less one. The divider's ratio does not move, because its sections are of the same material at the same temperature. The heads' own coefficient (tc1 = -4.3e-4) acts on about 45 Ohm a head and is left out.
+The kit's res_xhigh_po body carries tc1 = -1.47e-3 - 5e-7 R_s per kelvin and tc2 = 2.7e-6 per kelvin squared about 25 C (R_s the sheet resistance, 2000, 2300 and 1700 Ohm per square at the nominal, high and low resistor corners), in the continuous models of the kit's combined library. ngspice simulates the body as a resistor whose value is an expression of its voltage, and drops both coefficients, so every simulated figure holds each res_xhigh_po, R_f among them, at its 25 C value. The factor on R_f is 0.995 at tt (27 C), 1.182 at ss_cold (-40 C) and 0.871 at ff_hot (85 C), and the filter drop moves by the factor less one. The divider's ratio does not move, because its sections are of the same material at the same temperature. The heads' own coefficient (tc1 = -4.3e-4) acts on about 45 Ohm a head and is left out.
 
 What was not run
 ----------------

@@ -2,7 +2,7 @@
 
 A regulated 4.0 V bias generator for the capacitive transducer of a sensor chip, on SKY130, from the 1.8 V core rail. Two equal seven-stage Dickson chains, each with a modified last stage that puts its two last capacitors in series on the clock-A-low phase, charge a 400 pF reservoir. The last stage's series switch is driven from a boost node, so the two capacitors stack fully. Each stage diode sits in its own p-well, whose deep n-well is tied to that stage's own cathode. A res_xhigh_po divider, compensated by MIM capacitors at its regulation tap, and a hysteretic comparator with a preamplifier compare the reservoir with a 1.2 V reference, and a small controller passes or skips whole clock periods. An RC filter takes the reservoir to the sensor node. During start-up both chains run, a switch bypasses the filter resistor and the comparator reads a second divider tap. In regulation one chain runs and a passed period always blocks the next. The main figure is the rejection of supply ripple at the sensor node.
 
-Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased comparator reads "stop". An over-voltage limit with a divider tap, an input pair and a bias branch of its own stops both chains when `vpump` passes 4.5 to 5.0 V, whatever the regulation loop does. The clock drivers rest with both phases low while the IP is disabled and start with a reduced swing, so no stage node, and so no deep n-well, is pulled below ground at a start.
+Nothing pumps until the comparator's bias is valid (`bias_ok`), and an unbiased comparator reads "stop". An over-voltage limit with a divider tap, an input pair and a bias branch of its own stops both chains when `vpump` passes 4.5 to 5.0 V, whatever the regulation loop does. The clock drivers rest with both phases low while the IP is disabled. Their soft start reduces the first periods' swing when the IP starts from an operating point with `en` low. After a power-up by the datasheet's rule it does not, and the first periods pull stage nodes, and so their deep n-wells, below ground.
 
 ```
  clk ──►┌───────────┐ clk_a  ┌────────────────┐ clka,clkb ┌──────────────┐ vpump ┌───────────────┐ vout
@@ -46,7 +46,7 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | event_step (project) | at most 75 mV | 37.4 mV | 16.1 mV | 58.3 mV | loop (CI) |
 | well_forward (project) | at most 300 mV | 121 mV | 180 mV | 114 mV | loop (CI) |
 | well_forward_stress (project) | at most 300 mV at ff_hot | | | 114 mV | stress (CI) |
-| substrate_forward (project) | at most 300 mV at ff_hot | | | 180 mV | stress (CI) |
+| substrate_forward (project), from an operating point with en low | at most 300 mV at ff_hot | | | 180 mV | stress (CI) |
 | thin_oxide (project) | at most 2.1 V at ff_hot | | | 2.130 V, open | stress (CI) |
 | failsafe_edges, failsafe_start (project) | none, at most 10 us | 0, 2.40 us | 0, 2.40 us | 0, 2.40 us | failsafe (CI) |
 | overvoltage_trip, 30 samples (project) | 4.5 to 5.0 V | 4.670 to 4.800 V | 4.686 to 4.819 V | 4.651 to 4.777 V | overvoltage (CI) |
@@ -64,7 +64,7 @@ Every whole-circuit bench simulates both pump chains from the drawn core's extra
 | model_agreement, model against both drawn chains at 1.2 uA | within 3% | 0.38% | 0.31% | 0.40% | model (sim) |
 | series_switch_drop (project) | at most 0.2 V | 0.97 mV | 1.01 mV | 1.03 mV | model (sim) |
 
-Settling rose with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period: from 60.1 to 88.1 us at tt, and to 202.5 us at ss_cold, against the 300 us row. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, CI). Block benches at the crossings of the operating ranges (`make crossings`, `doc/crossings.rst`), the supply-rejection phase record (`make psrr-phases`, `signoff/records/psrr_phases.md`, 48 starts) and the open-loop record (`make open-loop`, `signoff/records/open_loop.md`) ran on the final circuit; every crossing met its limits, and the open-loop record holds `vpump` 0.172 V above its trip with every transistor under 5.5 V, but node 7's deep n-well junctions reach 5.82 V (listed in `signoff/pending`). Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
+Settling rose with the clock driver's soft start, which runs the plates at a reduced swing for about 55 us after the first period when the IP starts from an operating point with `en` low, as the loop bench does: from 60.1 to 88.1 us at tt, and to 202.5 us at ss_cold, against the 300 us row. The drawn core passes DRC, LVS of Magic's own extraction and both planted layout faults (`signoff run signoff/pump_chain.toml`, CI). Block benches at the crossings of the operating ranges (`make crossings`, `doc/crossings.rst`), the supply-rejection phase record (`make psrr-phases`, `signoff/records/psrr_phases.md`, 48 starts) and the open-loop record (`make open-loop`, `signoff/records/open_loop.md`) ran on the final circuit; every crossing met its limits, and the open-loop record holds `vpump` 0.172 V above its trip with every transistor under 5.5 V, but node 7's deep n-well junctions reach 5.82 V (listed in `signoff/pending`). Two ss_cold mismatch samples run to 1.5 ms (`make mismatch-long`) agree with the mismatch bench within 0.66 mV on an earlier circuit.
 
 Each bench's time at one corner in the CI run of 0061c0f, one thread a run, eight runs on eight cores, extracted core: loop 46 min at tt, 68 min at ss_cold and 35 min at ff_hot; psrr 17 to 18 min a pair at 10 kHz and 3 to 5 min at 100 kHz; stress 27 min (ff_hot); unreg 8 min (ss_cold); mismatch 1.5 to 2.4 min a sample; startup 5 min; model 3 to 4 min; failsafe 2 to 3 min; startup_clock 2 min; flow 1 min (two cores); comparator about 8 s a sample; overvoltage about 1 s a sample; logic 2 s; the three planted faults 2 min together after the specification; the drawn core's configuration about 4 min. The ss_cold loop is CI's longest path, and the whole `.ci/run` took 74.7 minutes against the 30-minute aim.
 
